@@ -1,0 +1,4 @@
+# ==============================================================================
+# __init__.py  asapulse measurement package
+# ==============================================================================
+"""Measurement of the asapulse channel: pulses, periods, fits, figures."""

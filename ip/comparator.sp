@@ -1,0 +1,90 @@
+* ==============================================================================
+* comparator.sp  two-stage ramp comparator with switched reference
+* ==============================================================================
+* INP is compared against REF, which is V1 while the ramp rises and V2
+* during the reset (SEL = OUT AND EN). The pair is unequal on purpose:
+* the INP side is 1.52 times the VREF side, so both trip points sit about
+* 20 mV above V1 and V2; the offset cancels in V1 - V2 and the reset
+* toward V2 always ends. The clamp holds X near its trip level while the
+* ramp rises, so the first stage slews a small step at the trip.
+* RST (OUT OR NOT EN) and SEL come from the same regenerated edge Y1.
+
+.subckt comparator VDDA VSS INP V1 V2 EN PBIAS NCL OUT OUTB RST
+
+* tail, 2 uA from the 0.5 uA PBIAS units
+XT1 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XT2 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XT3 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XT4 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+
+* input pair, wells on the tail; 8 x 0.95 : 5 x 1 sets the 20 mV offset
+XA1 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XA2 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XA3 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XA4 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XA5 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XA6 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XA7 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XA8 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+XB1 X  REF TL TL sg13_hv_pmos w=1u l=1u
+XB2 X  REF TL TL sg13_hv_pmos w=1u l=1u
+XB3 X  REF TL TL sg13_hv_pmos w=1u l=1u
+XB4 X  REF TL TL sg13_hv_pmos w=1u l=1u
+XB5 X  REF TL TL sg13_hv_pmos w=1u l=1u
+
+* mirror load
+XLA DA DA VSS VSS sg13_hv_nmos w=3u l=3u
+XLB X  DA VSS VSS sg13_hv_nmos w=3u l=3u
+
+* X clamp, about 0.12 V below the trip level while the ramp rises
+XCL VDDA NCL X VSS sg13_hv_nmos w=1u l=2u         ; 1/2 of the NCL diode
+
+* second stage
+XN2 Y X VSS VSS sg13_hv_nmos w=1u l=0.5u          ; trips at the balanced X
+XP2A Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XP2B Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XP2C Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XP2D Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+
+* reset-phase pull-up boost, a few uA while OUTB is low (OUT high); it
+* speeds the rise of Y at the lower trip and costs nothing while the
+* ramp rises. Long and narrow: Vsg = VDDA sets its current.
+XBS Y OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=10u
+
+* regeneration: Schmitt trigger, about 0.75 V of hysteresis
+* The reference step couples through the VREF-side Cgd into X and pulls
+* Y back by about 0.2 V right after the decision; the hysteresis holds it.
+XH1P HP Y VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XH2P Y1 Y HP VDDA sg13_hv_pmos w=1u l=0.4u
+XH3P HP Y1 VSS VDDA sg13_hv_pmos w=0.5u l=0.4u
+XH1N HN Y VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XH2N Y1 Y HN VSS sg13_hv_nmos w=0.5u l=0.45u
+XH3N HN Y1 VDDA VSS sg13_hv_nmos w=0.5u l=0.45u
+XI2N OUTB Y1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XI2P OUTB Y1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+
+* output buffer, level shifter load
+XI3N OUT OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XI3P OUT OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+
+* SELB = NAND(Y1, EN)
+XS1N SELB Y1 S1 VSS sg13_hv_nmos w=1u l=0.45u
+XS2N S1 EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XS1P SELB Y1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XS2P SELB EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XI4N SEL SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XI4P SEL SELB VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+
+* RST = NAND(OUTB, EN) = OUT OR NOT EN
+XR1N RST OUTB R1 VSS sg13_hv_nmos w=2u l=0.45u
+XR2N R1 EN VSS VSS sg13_hv_nmos w=2u l=0.45u
+XR1P RST OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XR2P RST EN VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+
+* reference select
+XG1N V1 SELB REF VSS sg13_hv_nmos w=1u l=0.45u
+XG1P V1 SEL  REF VDDA sg13_hv_pmos w=1u l=0.4u
+XG2N V2 SEL  REF VSS sg13_hv_nmos w=1u l=0.45u
+XG2P V2 SELB REF VDDA sg13_hv_pmos w=1u l=0.4u
+
+.ends comparator
