@@ -9,8 +9,7 @@ import os
 import sys
 
 from .channel import COLUMNS, CURRENTS, analyse_run, figures
-from .errors import MeasurementError
-from .runlog import check_log
+from .runlog import check_log, print_figures
 from .table import read_table
 
 
@@ -25,19 +24,8 @@ def measure(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("channel_post: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        f = measure(folder)
-    except MeasurementError as e:
-        print(f"channel_post: {type(e).__name__}: {e}", file=sys.stderr)
-        return 1
-    for name, value in f.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("channel_post", measure,
+                         sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

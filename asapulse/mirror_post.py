@@ -12,7 +12,7 @@ import sys
 from .channel import VCELL, worst_abs
 from .errors import (BadValueError, MeasurementError, MissingColumnError,
                      OperatingPointError, TruncatedError)
-from .runlog import check_log
+from .runlog import check_log, print_figures
 
 COLUMNS = ("inom", "iwe", "iramp", "vcell", "out", "vdda")
 POINTS = (("40n", 40e-9), ("1u", 1e-6))
@@ -60,21 +60,15 @@ def figures(rows):
     return f
 
 
+def measure(folder):
+    """Figures of the run in folder, as a dict."""
+    check_log(os.path.join(folder, "run.log"))
+    return figures(read_points(os.path.join(folder, "mirror.txt")))
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("mirror_post: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        check_log(os.path.join(folder, "run.log"))
-        f = figures(read_points(os.path.join(folder, "mirror.txt")))
-    except MeasurementError as e:
-        print(f"mirror_post: {type(e).__name__}: {e}", file=sys.stderr)
-        return 1
-    for name, value in f.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("mirror_post", measure,
+                         sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

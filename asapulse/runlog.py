@@ -7,8 +7,9 @@ solution and yields no figure."""
 
 import os
 import re
+import sys
 
-from .errors import MissingFileError, OperatingPointError
+from .errors import MeasurementError, MissingFileError, OperatingPointError
 
 FATAL = (
     (r"transient op started", "the DC operating point failed (transient op used)"),
@@ -32,3 +33,21 @@ def check_log(path):
         if m:
             line = text[:m.start()].count("\n") + 1
             raise OperatingPointError(f"{path}:{line}: {what}")
+
+
+def print_figures(tool, measure, argv):
+    """Run measure(folder) on the run folder (argv[0], else $SIGNOFF_DIR)
+    and print one `name = number` line a figure. A measurement error prints
+    no figure and gives exit code 1."""
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{tool}: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+    except MeasurementError as e:
+        print(f"{tool}: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

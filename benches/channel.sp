@@ -36,11 +36,10 @@ REN  ENS EN 10k
 * counter input and its wire
 CPL  PULSE 0 15f
 
-* The default charge tolerance, 10 fC, is near the whole charge of the
-* comparator's small nodes, and the solver then stalled at the Schmitt
-* trigger's snap. A tighter one and more iterations a step carry it through.
-
-.options method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16
+* Tight charge and current tolerances carry the solver through the
+* comparator's regenerative snap; the wire loads of signoff/asapulse.toml
+* do the rest.
+.options method=gear maxord=2 reltol=1e-4 vntol=1e-6 abstol=1e-13 chgtol=1e-16
 
 .control
 set num_threads=1

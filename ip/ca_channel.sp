@@ -22,6 +22,15 @@ XWE    VDDA VSS WE_SENSE VWE_SET GATE VBN VBP VCN VCP      we_ota
 XCORE  VDDA VSS GATE WE V1 V2 EN IBCORE OUT                core
 XLS    VDDA VDDL VSS OUT PULSE                             level_shifter
 
+* estimated wire loads between blocks, dropped once the top is drawn
+CWGATE GATE   VSS 100f
+CWOUT  OUT    VSS 20f
+CWIBC  IBCORE VSS 30f
+CWVBN  VBN    VSS 50f
+CWVBP  VBP    VSS 50f
+CWVCN  VCN    VSS 50f
+CWVCP  VCP    VSS 50f
+
 .ends ca_channel_split
 
 * ------------------------------------------------------------------------------
