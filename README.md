@@ -22,7 +22,7 @@ The cells are one SPICE subcircuit a file in `ip/`. The signed-off leaf cells ar
 
 ## 2. Results
 
-The table below gives each row of the specification with the figure of the sign-off run named in its last column. All figures come from the schematic (transistors, kit devices and junction areas from the kit's hv models); no figure comes from an extracted layout or from a model yet.
+The table below gives each row of the specification with its figures from the sign-off run named under the table. All figures come from the schematic (transistors, kit devices and junction areas from the kit's hv models); no figure comes from an extracted layout or from a model yet.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
