@@ -15,7 +15,7 @@ Each attempt below was a full or a 10 nA channel run at one or more corners.
 | the same with cshunt = 1e-14 | ran at typ, slow and fast with either drawing of the feedback devices |
 
 ## Cause
-The Schmitt trigger's stack nodes carried only junction capacitance, a few fF, and the regenerative snap then had nearly no charge to slow it, so the solver could not converge through it at some resets. The schematic also had no wire load on these nodes, which the drawn cell will have.
+The cause was not isolated device by device. The likely one, which the last attempt supports, is that the Schmitt trigger's stack nodes carried only junction capacitance, a few fF, so the regenerative snap had nearly no charge to slow it and the solver could not converge through it at some resets. The schematic also had no wire load on these nodes, which the drawn cell will have.
 
 ## Fix
 Every node of every bench now carries 10 fF to ground (ngspice's cshunt, set once in the sign-off configuration) as the schematic's estimated wire load, and the channel deck keeps the tighter tolerances. The estimate lengthens the dead time from about 72 ns to about 100 ns at typ, which moves linearity at 40 nA from 0.95% to 1.37% of reading against 3%.
