@@ -24,6 +24,11 @@ CURRENTS = (("10n", 10e-9), ("40n", 40e-9), ("100n", 100e-9),
             ("250n", 250e-9), ("500n", 500e-9), ("1u", 1e-6))
 FIT_LABELS = ("40n", "100n", "250n", "500n", "1u")
 
+# The comparator's lower trip sits 15 to 25 mV above V2 by design. A first
+# ramp that starts further than the smallest of these from V2 is not the
+# precharged one, and its period says nothing of the enable.
+LOWER_TRIP_MIN = 0.015
+
 
 @dataclass
 class Point:
@@ -33,10 +38,10 @@ class Point:
     iwe: float           # mean WE pin current over the steady periods, A
     period: float        # mean steady period, s
     periods: np.ndarray
-    first_ratio: float   # (end of first reset - EN) / period
+    first_ratio: float   # (end of first reset - EN) / nominal period
     td: float            # T less (V1 - V2) over the ramp slope, s
     vcell_err: float     # largest abs(V_WE - V_RE - 0.65 V) after 1st period
-    ramp_min: float      # lowest RAMP after EN, V
+    ramp_min: float      # lowest RAMP from the start of EN's edge, V
     power: float         # mean supply power over the steady periods, W
     weo: float           # mean we_ota output over the steady periods, V
 
@@ -77,9 +82,21 @@ def _dead_times(t, ramp, rises, falls, v1, v2):
     return np.array(out)
 
 
-def analyse_run(d, label, inom, v1=V1, v2=V2, min_periods=3, guard=1e-6,
-                precharge_tol=0.05):
-    """Reduce the table of one run (dict of arrays) to a Point."""
+@dataclass
+class Window:
+    """Steady periods of one run, from PULSE, matched with RAMP resets."""
+    t_en: float          # EN rising edge, s
+    t_start: float       # last sample before EN leaves its low level, s
+    rises: np.ndarray    # PULSE rises after EN, one a reset
+    falls: np.ndarray    # every PULSE fall
+    periods: np.ndarray
+    period: float        # mean steady period, s
+
+
+def steady_window(d, label, v1=V1, v2=V2, min_periods=3, guard=1e-6,
+                  precharge_tol=LOWER_TRIP_MIN):
+    """Check the run starts disabled with RAMP held at V2, then take its
+    periods from PULSE, each matched with a RAMP reset."""
     t = d["time"]
     ramp, pulse, en = d["ramp"], d["pulse"], d["en"]
     vdda = float(np.median(d["vdda"]))
@@ -97,10 +114,12 @@ def analyse_run(d, label, inom, v1=V1, v2=V2, min_periods=3, guard=1e-6,
     pre = (t <= t_en) & (en < 0.1 * vdda)
     if np.count_nonzero(pre) < 2:
         raise OperatingPointError(f"{label}: no samples before EN")
-    if np.max(np.abs(ramp[pre] - v2)) > precharge_tol:
+    ramp_en = float(np.interp(t_en, t, ramp))
+    held = np.append(ramp[pre], ramp_en)
+    if np.max(np.abs(held - v2)) > precharge_tol:
         raise OperatingPointError(
-            f"{label}: RAMP spans {ramp[pre].min():.4g} to {ramp[pre].max():.4g} V "
-            f"before EN, not held at V2 = {v2} V")
+            f"{label}: RAMP spans {held.min():.4g} to {held.max():.4g} V "
+            f"up to EN, not held at V2 = {v2} V within {precharge_tol * 1e3:.3g} mV")
     if np.max(pulse[pre]) > 0.1 * vddl:
         raise OperatingPointError(f"{label}: PULSE is not low before EN")
 
@@ -118,6 +137,14 @@ def analyse_run(d, label, inom, v1=V1, v2=V2, min_periods=3, guard=1e-6,
         raise WaveformShapeError(
             f"{label}: PULSE is high for {np.nanmax(widths) * 1e6:.4g} us of a "
             f"{period * 1e6:.4g} us period: inverted or stuck")
+    return Window(t_en, float(t[pre][-1]), r, falls, per, period)
+
+
+def analyse_run(d, label, inom, v1=V1, v2=V2, **window):
+    """Reduce the table of one run (dict of arrays) to a Point."""
+    w = steady_window(d, label, v1, v2, **window)
+    t, ramp = d["time"], d["ramp"]
+    t_en, r, falls, per, period = w.t_en, w.rises, w.falls, w.periods, w.period
 
     first_end = float(falls[np.searchsorted(falls, r[0], side="right")])
     t0, t1 = float(r[0]), float(r[-1])
@@ -128,10 +155,10 @@ def analyse_run(d, label, inom, v1=V1, v2=V2, min_periods=3, guard=1e-6,
         label=label, inom=inom,
         iwe=_mean_over(t, d["iwe"], t0, t1),
         period=period, periods=per,
-        first_ratio=(first_end - t_en) / period,
+        first_ratio=(first_end - t_en) / (fit.C_INT * (v1 - v2) / inom),
         td=float(np.mean(_dead_times(t, ramp, r, falls, v1, v2))),
         vcell_err=float(np.max(np.abs(d["vcell"][after] - VCELL))),
-        ramp_min=float(np.min(ramp[t >= t_en])),
+        ramp_min=float(np.min(ramp[t >= w.t_start])),
         power=power, weo=weo)
 
 

@@ -4,12 +4,15 @@
 * INP is compared against REF, which is V1 while the ramp rises and V2
 * during the reset (SEL = OUT AND EN). The pair is unequal on purpose:
 * the INP side is 1.52 times the VREF side, so both trip points sit about
-* 20 mV above V1 and V2; the offset cancels in V1 - V2 and the reset
-* toward V2 always ends. The clamp holds X near its trip level while the
-* ramp rises, so the first stage slews a small step at the trip.
+* 20 mV above V1 and V2, and the reset toward V2 always ends. The reset
+* switch holds RAMP at V2 through the comparator's delay, so each ramp
+* starts at V2 and the span is the upper trip less V2, about 1.02 V: the
+* upper trip's offset does not cancel and is part of the gain error.
+* The clamp holds X near its trip level while the ramp rises, so the first
+* stage slews a small step at the trip.
 * RST (OUT OR NOT EN) and SEL come from the same regenerated edge Y1.
 
-.subckt comparator VDDA VSS INP V1 V2 EN PBIAS NCL OUT OUTB RST
+.subckt comparator VDDA VSS INP V1 V2 EN PBIAS NCL OUT RST RSTB
 
 * tail, 2 uA from the 0.5 uA PBIAS units
 XT1 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
@@ -67,19 +70,34 @@ XI2P OUTB Y1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XI3N OUT OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XI3P OUT OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
-* SELB = NAND(Y1, EN)
+* EN buffer: EN arrives with a slow edge, and a slow RSTI lets the dummy
+* act while the switch still conducts, so RAMP would dip at the release
+XE1N ENB EN  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XE1P ENB EN  VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XE2N ENI ENB VSS  VSS  sg13_hv_nmos w=1u l=0.45u
+XE2P ENI ENB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+
+* SELB = NAND(Y1, ENI)
 XS1N SELB Y1 S1 VSS sg13_hv_nmos w=1u l=0.45u
-XS2N S1 EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XS2N S1 ENI VSS VSS sg13_hv_nmos w=1u l=0.45u
 XS1P SELB Y1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u
-XS2P SELB EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XS2P SELB ENI VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XI4N SEL SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XI4P SEL SELB VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 
-* RST = NAND(OUTB, EN) = OUT OR NOT EN
-XR1N RST OUTB R1 VSS sg13_hv_nmos w=2u l=0.45u
-XR2N R1 EN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XR1P RST OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
-XR2P RST EN VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+* RST = NAND(OUTB, ENI) = OUT OR NOT EN, and RSTB its complement
+* RST reaches the switch through an always-on transmission gate, slower
+* than the RSTB inverter, so the dummy turns on just before the switch
+* turns off. A dummy one inverter delay late let RAMP dip 0.3 to 0.6 mV
+* below V2 at each release.
+XR1N RSTI OUTB R1   VSS  sg13_hv_nmos w=2u l=0.45u
+XR2N R1   ENI  VSS  VSS  sg13_hv_nmos w=2u l=0.45u
+XR1P RSTI OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XR2P RSTI ENI  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XTGN RSTI VDDA RST  VSS  sg13_hv_nmos w=1u l=2u      ; long: RST lags RSTB
+XTGP RSTI VSS  RST  VDDA sg13_hv_pmos w=2u l=2u
+XI5N RSTB RSTI VSS  VSS  sg13_hv_nmos w=1u l=0.45u
+XI5P RSTB RSTI VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
 * reference select
 XG1N V1 SELB REF VSS sg13_hv_nmos w=1u l=0.45u

@@ -32,13 +32,15 @@ XNMR  BR   DL   VSS  VSS  sg13_hv_nmos w=2u l=8u
 XNCL  DL   VCN  BL   VSS  sg13_hv_nmos w=2u l=1u
 XNCR  OUT  VCN  BR   VSS  sg13_hv_nmos w=2u l=1u
 
-* dominant pole and zero: Rz 11 Mohm, Cz 40 pF
+* dominant pole and zero: Rz 13.5 Mohm, Cz 60 pF
 XRZ1  OUT  RZ1  VSS  rhigh w=0.5u l=92u b=9           ; 2.7 Mohm each
 XRZ2  RZ1  RZ2  VSS  rhigh w=0.5u l=92u b=9
 XRZ3  RZ2  RZ3  VSS  rhigh w=0.5u l=92u b=9
-XRZ4  RZ3  NZ   VSS  rhigh w=0.5u l=92u b=9
+XRZ4  RZ3  RZ4  VSS  rhigh w=0.5u l=92u b=9
+XRZ5  RZ4  NZ   VSS  rhigh w=0.5u l=92u b=9
 XCZ1  NZ   VSS  cap_cmim w=115u l=115u                 ; 20 pF each
 XCZ2  NZ   VSS  cap_cmim w=115u l=115u
+XCZ3  NZ   VSS  cap_cmim w=115u l=115u
 
 * follower, n-well tied to GATE (no body effect), 2 uA
 XPF   VSS  OUT  GATE GATE sg13_hv_pmos w=8u l=1u

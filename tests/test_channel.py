@@ -15,6 +15,7 @@ from synth import channel_run, write_channel
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TD = 70e-9                      # d1 + w of the synthetic channel
+EDGE = 0.5e-9                   # PULSE's fall reaches VDDL/2 half its 1 ns edge late
 
 
 def expected_line(c=15e-12, td=TD):
@@ -40,8 +41,9 @@ def test_good_run_gives_known_figures(tmp_path):
     for k, v in want.items():
         assert f[k] == pytest.approx(v, abs=1e-4)
     assert f["td_ns"] == pytest.approx(70.0, abs=0.5)
-    assert f["first_1u_ratio"] == pytest.approx(1.0, abs=1e-4)
-    assert f["first_40n_ratio"] == pytest.approx(1.0, abs=1e-4)
+    # first period over the nominal C dV / I: (C dV / I + TD + EDGE) I / (C dV)
+    assert f["first_1u_ratio"] == pytest.approx(1.0 + (TD + EDGE) * 1e-6 / 15e-12, abs=1e-6)
+    assert f["first_40n_ratio"] == pytest.approx(1.0 + (TD + EDGE) * 40e-9 / 15e-12, abs=1e-6)
     assert f["power_uw"] == pytest.approx(3.3 * 31.0 + 1.2e-3, rel=1e-6)
     assert 3.9 < f["vcell_err_mv"] <= 4.0
     assert f["ramp_min_v"] == pytest.approx(0.5, abs=1e-6)
@@ -49,11 +51,38 @@ def test_good_run_gives_known_figures(tmp_path):
 
 
 def test_first_period_ends_at_reset_end_not_start():
-    # a 1 us reset: the first period ends at PULSE's fall, so the ratio is 1
+    # a 1 us reset: the first period ends at PULSE's fall, 16.0305 us after EN
     d, p = channel_run(1e-6, d1=30e-9, w=1e-6)
     pt = analyse_run(d, "1u", 1e-6)
-    assert pt.first_ratio == pytest.approx(1.0, abs=1e-4)
+    assert pt.first_ratio == pytest.approx(16.0305 / 15.0, abs=1e-6)
     assert pt.period == pytest.approx(p, rel=1e-6)
+
+
+def test_first_period_counts_nominal_not_measured_periods():
+    # C 12% high: steady periods are 1.12 nominal ones, and so is the first
+    d, p = channel_run(1e-6, c=16.8e-12, d1=0.0, w=1e-9)
+    pt = analyse_run(d, "1u", 1e-6)
+    assert pt.first_ratio == pytest.approx(16.8015 / 15.0, abs=1e-6)
+    assert pt.first_ratio > 1.1
+
+
+def test_ramp_min_counts_the_release_by_en():
+    # a 0.4 mV dip while EN is still on its way up, before its middle level
+    d, _ = channel_run(1e-6)
+    t = d["time"]
+    near = (t > 2e-6 - 4e-9) & (t < 2e-6 - 2e-9)
+    assert np.count_nonzero(near) > 0
+    d["ramp"] = np.where(near, d["ramp"] - 0.4e-3, d["ramp"])
+    pt = analyse_run(d, "1u", 1e-6)
+    assert pt.ramp_min == pytest.approx(0.5 - 0.4e-3, abs=1e-9)
+
+
+def test_first_ramp_away_from_v2_refused():
+    # RAMP 20 mV above V2 at EN: beyond the smallest lower trip margin
+    d, _ = channel_run(1e-6)
+    d["ramp"] = d["ramp"] + 0.02
+    with pytest.raises(OperatingPointError, match="not held at V2"):
+        analyse_run(d, "1u", 1e-6)
 
 
 def test_doubled_capacitor_fails_gain(tmp_path):

@@ -1,0 +1,51 @@
+# ==============================================================================
+# core_post.py  prints the core bench's figures
+# ==============================================================================
+"""Post script of benches/core_tb.sp: reads core_0.txt to core_4.txt (40,
+100, 250, 500 nA and 1 uA) and run.log in the run folder, fits 1/T against
+each run's measured WE current, and prints the linearity, gain and dead
+time of the core alone. Any fault prints no figure and exits 1."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import fit
+from .channel import FIT_LABELS, _mean_over, steady_window
+from .errors import FitError
+from .runlog import check_log, print_figures
+from .table import read_table
+
+COLUMNS = ("time", "ramp", "pulse", "en", "iwe", "vdda", "vddl")
+
+
+def measure(folder):
+    """Figures of the run in folder, as a dict."""
+    check_log(os.path.join(folder, "run.log"))
+    iwe, period = [], []
+    for k, label in enumerate(FIT_LABELS):
+        d = read_table(os.path.join(folder, f"core_{k}.txt"), COLUMNS)
+        w = steady_window(d, label)
+        iwe.append(_mean_over(d["time"], d["iwe"], float(w.rises[0]), float(w.rises[-1])))
+        period.append(w.period)
+    x = np.array(iwe)
+    y = 1.0 / np.array(period)
+    if np.any(np.diff(x) <= 0):
+        raise FitError("measured WE currents do not rise with the nominal ones")
+    return {
+        "lin_40n_pct": fit.lin_at_pct(x, y, FIT_LABELS.index("40n")),
+        "lin_fs_pct": fit.lin_full_scale_pct(x, y),
+        "gain_err_pct": fit.gain_err_pct(x, y),
+        "td_ns": fit.dead_time(x, period) * 1e9,
+        "period_1u_us": period[-1] * 1e6,
+    }
+
+
+def main(argv=None):
+    return print_figures("core_post", measure,
+                         sys.argv[1:] if argv is None else argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

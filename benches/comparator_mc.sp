@@ -1,0 +1,87 @@
+* comparator_mc bench: trip points and oscillation, one mismatch sample
+* ==============================================================================
+* comparator_mc.sp  comparator trip points above V1 and V2, core alone
+* ==============================================================================
+* RAMP is forced through RF with the mirror off (GATE at VDDA) and EN high.
+* A DC sweep up finds the upper trip (OUT rises, RAMP against V1), and a
+* sweep down from above V1 the lower one (OUT falls, RAMP against V2, held
+* by the reset switch). Each sweep starts where only one state is a
+* solution and follows it. Then RF opens, the mirror is set to 1 uA and
+* the core runs from EN: the deck prints the third period. A sample whose
+* oscillator stalls prints no period. signoff seeds the mismatch.
+
+.include $ROOT/ip/core.sp
+.include $ROOT/ip/level_shifter.sp
+
+XDUT VDDA 0 GATE WE V1 V2 EN IBCORE OUT core
+XLS  VDDA VDDL 0 OUT PULSE level_shifter
+VWE  WE 0 1.95                                   ; WE held, current meter
+VG   GATE_S 0 {vdd}
+RG   GATE_S GATE 50k                             ; follower output
+CG   GATE 0 100f
+VRF  RAMPF 0 0.5
+RF   RAMPF xdut.ramp 1                           ; forcing path, opened for the transient
+
+* supplies, references and the core's bias sink
+VDDA VDDA 0 {vdd}
+VDDL VDDL 0 {vddl}
+VV1  V1S 0 1.5
+RV1  V1S V1 100
+VV2  V2S 0 0.5
+RV2  V2S V2 100
+IBC  IBCORE 0 1u
+CIB  IBCORE 0 30f
+RH1  VDDA HALF 1Meg                              ; VDDA/2, OUT's decision level
+RH2  HALF 0 1Meg
+
+* enable: high for the sweeps, rising at 2 us in the transient
+VEN  ENS 0 dc {vdd} pulse(0 {vdd} 2u 20n 20n 1 2)
+REN  ENS EN 10k
+CPL  PULSE 0 15f
+
+.options method=gear maxord=2 reltol=1e-4 vntol=1e-6 abstol=1e-13 chgtol=1e-16
+
+.control
+set num_threads=1
+
+* gate search targets; a one-element vector would be a scalar, which
+* ngspice cannot index, so 40 nA comes along unused
+let itargets = vector(2)
+let itargets[0] = 40n
+let itargets[1] = 1u
+
+* trip points
+dc vrf 0.45 1.6 0.5m
+meas dc ramp_up find v(xdut.ramp) when v(out)=v(half) rise=1
+meas dc v1_up find v(v1) when v(out)=v(half) rise=1
+dc vrf 1.6 0.45 -0.5m
+meas dc ramp_lo find v(xdut.ramp) when v(out)=v(half) fall=1
+meas dc v2_lo find v(v2) when v(out)=v(half) fall=1
+let upper_trip_mv = 1000 * (dc1.ramp_up - dc1.v1_up)
+let lower_trip_mv = 1000 * (dc2.ramp_lo - dc2.v2_lo)
+print upper_trip_mv
+print lower_trip_mv
+
+* mirror gate for 1 uA, RAMP still held at V2
+alter vrf dc = 0.5
+dc vg 1.0 3.6 2m
+.endc
+.include $ROOT/benches/vgate_search.inc
+.control
+if nfound < 2
+  echo "error: the gate sweep does not reach 1 uA"
+  quit 1
+end
+let vgj = vgsets[1]
+alter vg dc = $&vgj
+alter rf 1e12
+
+* free-running core from EN
+save v(out) v(half)
+tran 3n 60u 0 3n
+meas tran rise2 when v(out)=v(half) rise=2
+meas tran rise3 when v(out)=v(half) rise=3
+let period_1u_us = (rise3 - rise2) * 1e6
+print period_1u_us
+.endc
+.end

@@ -1,7 +1,21 @@
 # Charge injection of the reset switch
 
 ## Failure
-When the reset switch turned off, its channel charge went partly into RAMP and left the released ramp about 1 mV lower than the reset had brought it, and down to 0.04 mV below V2 in one trial. A ramp that starts below V2 contradicts the rule that RAMP never falls below V2.
+When the reset switch turns off, its channel charge and its gate's overlap charge go partly into RAMP, which can leave the released ramp below V2. A ramp that starts below V2 contradicts the rule that RAMP never falls below V2 (ramp_above_v2, a project row).
+
+## Attempts
+Each attempt was judged by the lowest RAMP from the start of EN's edge to the end of the run, the EN release included.
+
+| Attempt | Drive of the half-size dummy | Lowest RAMP (V2 = 0.5 V) | Where |
+|---|---|---|---|
+| 1 | none | about 1 mV below the reset level, 0.04 mV below V2 in one trial | each release |
+| 2 | OUTB, which rises as RST falls | 0.4984 to 0.4991 V at typ, slow and fast | the release by EN, where OUTB does not move (review finding C4) |
+| 3 | RSTB, an inverter on RST | 0.4992 V at EN, 0.49968 V in steady periods (channel, typ) | a dip of about 0.1 ns at each release, the dummy one inverter delay late |
+| 4 | RST through an always-on transmission gate, RSTB through an inverter, both from RSTI | 0.4995 V at EN, 0.4999 V at steady releases (core alone at 0.7 uA, typ) | EN's slow edge makes RSTI fall slowly, so the dummy acts while the switch still conducts |
+| 5 | as 4 with the gate's channels 2 um long, so that RSTB leads RST, and EN buffered by two inverters | 0.50012, 0.50011 and 0.50019 V at EN, 0.5003 to 0.5006 V at steady releases (core alone, typ, slow, fast) | none below V2 |
+
+## Cause
+Attempts 3 and 4 showed that the order of the two edges matters more than the dummy's size. A dummy that turns on after the switch turns off lets RAMP dip for the delay between them. One that turns on while the switch still conducts takes its charge from V2 through the switch and compensates nothing. The dummy must turn on just before the switch turns off, with both edges sharp.
 
 ## Fix
-A half-size NMOS dummy, source and drain both on RAMP, is driven by OUTB, which rises as RST falls. It takes back the switch's channel charge. In the core bench the lowest RAMP of a steady period is now 1.1 to 2.0 mV above V2 at typ, slow and fast.
+Attempt 5: RST reaches the switch through an always-on transmission gate of 2 um channels, RSTB comes from an inverter on the same node RSTI, and EN reaches the NAND gates through a two-inverter buffer, so the release by EN has the same sharp edges as a release by the comparator. The ramp now starts 0.1 to 0.6 mV above V2, which adds to the gain error and does not depend on I.
