@@ -7,13 +7,15 @@ CORNERS := typ slow fast
 CONFIG  := signoff/asapulse.toml
 PYTHON  ?= python3
 
-.PHONY: sim core test signoff we_fixture crossings overload open short
+.PHONY: sim corner core test signoff we_fixture crossings overload open short
 
 # channel bench at one corner
-sim: core
+sim: corner core
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown corner '$(CORNER)'; valid corners are: $(CORNERS)" >&2; exit 2;; esac
-	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 # core layout, drawn by its gdstk script with the kit's PCells
 core:

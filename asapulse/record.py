@@ -16,6 +16,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "records/records.toml"
 LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (.*)$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
 
 def parse(text, bench):
@@ -25,10 +26,10 @@ def parse(text, bench):
         m = LINE.match(line.strip())
         if not m or m.group(1) != bench:
             continue
-        figures = {}
-        for item in m.group(4).split(", "):
-            name, _, value = item.partition("=")
-            figures[name.strip()] = value.strip()
+        items = [FIGURE.match(item.strip()) for item in m.group(4).split(", ")]
+        if not all(items):
+            continue                      # an error line, not figures
+        figures = {i.group(1): i.group(2) for i in items}
         rows.append((m.group(2), m.group(3).strip(), figures))
     return rows
 
@@ -57,8 +58,10 @@ def table(bench, results):
         got = parse(text, bench)
         rows += got
         if code != 0 or not got:
+            said = [ln.strip() for ln in text.splitlines()
+                    if ln.startswith(f"{bench} ") and not parse(ln, bench)]
             last = text.strip().splitlines()[-1] if text.strip() else "no output"
-            misses.append(f"- {corner}: exit {code}, {last}")
+            misses.append(f"- {corner}: exit {code}, " + ("; ".join(said) or last))
     names = []
     for _, _, figures in rows:
         names += [n for n in figures if n not in names]
@@ -91,10 +94,10 @@ def main(argv=None):
         results = run(bench, corners, a.at, f"{label}_{bench}")
         lines, misses = table(bench, results)
         cmds = "; ".join(" ".join(c) for _, c, _, _ in results)
-        views = sorted({ln for _, _, _, text in results for ln in text.splitlines()
-                        if ln.startswith("Not a sign-off.")})
+        views = sorted({ln.split(";")[0] for _, _, _, text in results
+                        for ln in text.splitlines() if ln.startswith("Not a sign-off.")})
         doc += [f"## {bench}", "", f"Run: `{cmds}` on {stamp}.", ""]
-        doc += [f"signoff: {v.split(';')[0]}" for v in views] + [""]
+        doc += [f"signoff says: {v}" for v in views] + [""]
         doc += lines + [""]
         if misses:
             doc += ["Runs that printed no figure or failed:", ""] + misses + [""]

@@ -39,6 +39,10 @@ VEN  ENS 0 dc {vdd} pulse(0 {vdd} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 CPL  PULSE 0 15f
 
+* With EN high and RAMP forced below V2 only OUT low is a solution, but
+* some mismatch samples found it only by the transient fallback
+.nodeset v(out)=0
+
 .options method=gear maxord=2 reltol=1e-4 vntol=1e-6 abstol=1e-13 chgtol=1e-16
 
 .control

@@ -3,7 +3,7 @@
 * electrode_fault.sp  the channel at 1 uA through a fault and back
 * ==============================================================================
 * The channel runs at 1 uA from EN, the fault is applied from 100 us to
-* 200 us and removed, and the run goes on to 500 us. iovl is the extra
+* 200 us and removed, and the run goes on to 1 ms. iovl is the extra
 * sensor current during the fault (2u makes a 3 uA overload); open = 1
 * cuts the WE pin from the electrode; short = 1 ties WE to CE through
 * 10 ohm. The switches belong to the bench and stand for the fault, not
@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xch.xcore.ramp) v(pulse) v(we_pin) v(re) v(ce) v(vdda) v(vddl) i(vmwe)
-tran 3n 500u 0 3n
+tran 3n 1m 0 3n
 let ramp = v(xdut.xch.xcore.ramp)
 let pulse = v(pulse)
 let vcell = v(we_pin) - v(re)

@@ -3,8 +3,8 @@
 * ==============================================================================
 * INP is compared against REF, which is V1 while the ramp rises and V2
 * during the reset (SEL = OUT AND EN). The pair is unequal on purpose:
-* the INP side is 1.52 times the VREF side, so both trip points sit about
-* 20 mV above V1 and V2, and the reset toward V2 always ends. The reset
+* the INP side is 1.28 times the VREF side, so both trip points sit 20 to
+* 30 mV above V1 and V2, and the reset toward V2 always ends. The reset
 * switch holds RAMP at V2 through the comparator's delay, so each ramp
 * starts at V2 and the span is the upper trip less V2, about 1.02 V: the
 * upper trip's offset does not cancel and is part of the gain error.
@@ -14,21 +14,27 @@
 
 .subckt comparator VDDA VSS INP V1 V2 EN PBIAS NCL OUT RST RSTB
 
-* tail, 2 uA from the 0.5 uA PBIAS units
+* tail, 4 uA from the 0.5 uA PBIAS units
+* 2 uA left the extracted X node slewing through the lower trip, and the
+* reset phase took 81 ns in place of 52 ns on the schematic
 XT1 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 XT2 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 XT3 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 XT4 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XT5 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XT6 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XT7 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XT8 TL PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 
-* input pair, wells on the tail; 8 x 0.95 : 5 x 1 sets the 20 mV offset
-XA1 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
-XA2 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
-XA3 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
-XA4 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
-XA5 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
-XA6 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
-XA7 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
-XA8 DA INP TL TL sg13_hv_pmos w=0.95u l=1u
+* input pair, wells on the tail; 8 x 0.8 : 5 x 1 sets the offset
+XA1 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
+XA2 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
+XA3 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
+XA4 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
+XA5 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
+XA6 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
+XA7 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
+XA8 DA INP TL TL sg13_hv_pmos w=0.8u l=1u
 XB1 X  REF TL TL sg13_hv_pmos w=1u l=1u
 XB2 X  REF TL TL sg13_hv_pmos w=1u l=1u
 XB3 X  REF TL TL sg13_hv_pmos w=1u l=1u
@@ -48,6 +54,10 @@ XP2A Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 XP2B Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 XP2C Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 XP2D Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XP2E Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XP2F Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XP2G Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
+XP2H Y PBIAS VDDA VDDA sg13_hv_pmos w=2u l=2u
 
 * reset-phase pull-up boost, a few uA while OUTB is low (OUT high); it
 * speeds the rise of Y at the lower trip and costs nothing while the

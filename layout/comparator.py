@@ -12,9 +12,9 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import ROOT, METAL, PSD, TGO, label, rect  # noqa: E402
+from draw import METAL, PSD, TGO, label, rect, write_part  # noqa: E402
 from rows import (TAP, mos, ntap, ptap, rail, riser, stub, track,  # noqa: E402
-                  via1, via2, well)
+                  supply_ports, via1, via2, well)
 
 # Pitches, um
 TRACK = 0.5            # Metal2 tracks in the channel
@@ -128,7 +128,7 @@ def draw(lib):
     # Input pair in the TL well
     x_pair = tg_well[1] + NW_APART + NW
     for i, kind in enumerate(PAIR):
-        hook(f"X{kind}{i}", "pmosHV", 0.95 if kind == "A" else 1, 1,
+        hook(f"X{kind}{i}", "pmosHV", 0.8 if kind == "A" else 1, 1,
              x_pair + i * UNIT, PAIR_NETS[kind])
     tl_well = (x_pair - NW, x_pair + (len(PAIR) - 1) * UNIT + 1.68 + NW)
     centre = x_pair + (len(PAIR) // 2) * UNIT + 0.84
@@ -142,7 +142,7 @@ def draw(lib):
     # Tail, second stage and boost in the main VDDA well
     x = tl_well[1] + NW_APART + NW
     main_left = x - NW
-    for i, name in enumerate(("XT1", "XT2", "XT3", "XT4", "XP2A", "XP2B", "XP2C", "XP2D")):
+    for i, name in enumerate([f"XT{k}" for k in range(1, 9)] + [f"XP2{k}" for k in "ABCDEFGH"]):
         drain = "TL" if name.startswith("XT") else "Y"
         hook(name, "pmosHV", 2, 2, x, ("" if i else "VDDA", "PBIAS",
                                         "VDDA" if i % 2 else drain))
@@ -252,18 +252,9 @@ def draw(lib):
         rect(cell, PSD, dev[first]["x"] - 0.18, Y_P - 0.4,
              dev[last]["right"] + 0.33, Y_P + w + 0.4)
 
-    # Supply labels and access points
-    for net, y in (("VSS", RAIL / 2), ("VDDA", HEIGHT - RAIL / 2)):
-        label(cell, net, 2, width / 2, y)
-        access[net] = [(2, 0.5, y), (2, width - 0.5, y)]
+    supply_ports(cell, width, HEIGHT, RAIL, access)
     return cell, access
 
 
 if __name__ == "__main__":
-    lib = gdstk.Library()
-    cell, ports = draw(lib)
-    out = os.path.join(ROOT, "build", "layout", "comparator.gds")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    lib.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"comparator {x1 - x0:.2f} x {y1 - y0:.2f} um, ports {sorted(ports)}")
+    write_part(draw, "comparator")

@@ -11,8 +11,9 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import ROOT, METAL, PSD, TGO, label, rect  # noqa: E402
-from rows import TAP, mos, ntap, ptap, rail, riser, stub, track, via1, via2, well  # noqa: E402
+from draw import METAL, PSD, TGO, label, rect, write_part  # noqa: E402
+from rows import (TAP, mos, ntap, ptap, rail, riser, stub, supply_ports, track,  # noqa: E402
+                  via1, via2, well)
 
 # Pitches, um
 TRACK = 0.5            # Metal2 tracks in the channel
@@ -128,17 +129,9 @@ def draw(lib):
     rect(cell, TGO, x0 - 0.6, Y_N - 0.6, x0 + 8.0, Y_N + 2.6)
     rect(cell, TGO, x0 - 0.6, Y_P - 0.7, x_cap + 11.3, Y_P + 2.62)
 
-    for net, y in (("VSS", RAIL / 2), ("VDDA", HEIGHT - RAIL / 2)):
-        label(cell, net, 2, width / 2, y)
-        access[net] = [(2, 0.5, y), (2, width - 0.5, y)]
+    supply_ports(cell, width, HEIGHT, RAIL, access)
     return cell, access
 
 
 if __name__ == "__main__":
-    lib = gdstk.Library()
-    cell, ports = draw(lib)
-    out = os.path.join(ROOT, "build", "layout", "core_bias.gds")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    lib.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"core_bias {x1 - x0:.2f} x {y1 - y0:.2f} um, ports {sorted(ports)}")
+    write_part(draw, "core_bias")

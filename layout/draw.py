@@ -152,3 +152,14 @@ def place(cell, child, x, y, rotation=0, x_reflection=False):
                           x_reflection=x_reflection)
     cell.add(ref)
     return ref
+
+
+def write_part(module_draw, name):
+    """Draw one part alone into build/layout/NAME.gds, for its own checks."""
+    lib = gdstk.Library(name)
+    cell, ports = module_draw(lib)
+    out = os.path.join(ROOT, "build", "layout", f"{name}.gds")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    lib.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{name} {x1 - x0:.2f} x {y1 - y0:.2f} um, ports {sorted(ports)}")

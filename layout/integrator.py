@@ -9,8 +9,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (ACTIV, CONT, GATPOLY, METAL, PSD, ROOT, TGO, contacts,  # noqa: E402
-                  device, label, place, rect, snap, via, wire)
+from draw import (ACTIV, CONT, GATPOLY, METAL, PSD, TGO, contacts,  # noqa: E402
+                  device, label, place, rect, snap, via, wire, write_part)
 
 MIM_LAYER = (36, 0)
 TOPVIA1 = (125, 0)
@@ -158,8 +158,4 @@ def draw(lib):
 
 
 if __name__ == "__main__":
-    library = gdstk.Library("integrator")
-    top, _ = draw(library)
-    out = os.path.join(ROOT, "build", "layout", "integrator.gds")
-    library.write_gds(out)
-    print(f"{out}: {top.bounding_box()}")
+    write_part(draw, "integrator")

@@ -13,8 +13,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (ACTIV, GATPOLY, METAL, NWELL, PSD, ROOT, TGO, contacts,  # noqa: E402
-                  device, label, place, rect, snap, via, wire)
+from draw import (ACTIV, GATPOLY, METAL, NWELL, PSD, TGO, contacts,  # noqa: E402
+                  device, label, place, rect, snap, via, wire, write_part)
 
 # ------------------------------------------------------------------------------
 # Pitches, um
@@ -196,8 +196,4 @@ def draw(lib):
 
 
 if __name__ == "__main__":
-    lib = gdstk.Library()
-    draw(lib)
-    out = os.path.join(ROOT, "build", "layout")
-    os.makedirs(out, exist_ok=True)
-    lib.write_gds(os.path.join(out, "mirror.gds"))
+    write_part(draw, "mirror")

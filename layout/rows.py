@@ -7,7 +7,7 @@
 # routing channel; terminals reach Metal2 tracks through Metal1 stubs.
 
 from draw import (ACTIV, CONT, GATPOLY, METAL, NWELL, PSD, VIA, VIA_SIZE,
-                  contacts, device, place, rect, wire)
+                  contacts, device, label, place, rect, wire)
 
 TRACK_WIDTH = 0.29     # Metal2 track and Metal3 riser, holds a via's end caps
 STUB = 0.16            # Metal1 stub, the PCell's strip width
@@ -89,6 +89,13 @@ def rail(cell, x0, x1, y0, y1):
         cx = x0 + 0.3 + i * pitch
         for cy in ((y0 + y1) / 2 - 0.25, (y0 + y1) / 2 + 0.25):
             rect(cell, VIA[1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def supply_ports(cell, width, height, rail_width, access):
+    """Label both rails and give each an access point near either end."""
+    for net, y in (("VSS", rail_width / 2), ("VDDA", height - rail_width / 2)):
+        label(cell, net, 2, width / 2, y)
+        access[net] = [(2, 0.5, y), (2, width - 0.5, y)]
 
 
 def well(cell, x0, y0, x1, y1):
