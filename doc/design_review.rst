@@ -32,7 +32,7 @@ The first review's findings and the runs that show them are listed below.
      - serious
      - Folded cascode with a class-A NMOS output stage that sinks 3 uA at the slow corner
      - channel, every corner; ``make overload``
-     - vcell_err_mv 0.14, 0.08, 0.31 at typ, slow, fast; at 3 uA into WE the cell holds and the period returns within 1% 23 to 38 us after the overload ends
+     - vcell_err_mv 0.14, 0.08, 0.31 at typ, slow, fast; at 3 uA into WE WE stays within 5 mV of 1.95 V and the period returns within 1% 13 to 30 us after the overload ends
      - fixed
    * - R3
      - The WE loop crosses among the follower, mirror and OTA poles, and the loops were not ordered

@@ -60,7 +60,17 @@ The drawn core is 25,877 um2 (239.5 by 108.1 um), most of it the four 50 by 50 u
 
 Run: `signoff run signoff/asapulse.toml` (SIGNOFF OPEN) and `signoff run signoff/core.toml` (SIGNOFF PASS) on 2026-12-23.
 
-Records made outside CI, each written under `doc/records/` by its make target with its run: the WE loop on the electrical test fixture (`make we_fixture`; 1 kohm in series with at least 470 pF keeps 45 degrees at every corner, a bare capacitor needs 2.2 nF), the crossings of the ranges (`make crossings`), and the abnormal electrode (`make overload`, `make open`, `make short`).
+Records made outside CI are written under `doc/records/` by their make targets, each with its run, and summarised below.
+
+| Record | Result |
+|---|---|
+| WE loop on the electrical test fixture (`make we_fixture`) | the pad alone oscillates; 1 kohm in series with at least 470 pF keeps 45 degrees at every corner and current, a bare capacitor needs 2.2 nF |
+| Crossings of the ranges (`make crossings`) | pstat_loop, we_loop and core_tb at ss and ff, 3.0 V, 85 C; ff, 3.6 V, 0 C; and ss and ff with the opposite passives: every loop keeps 48 degrees or more, linearity at 40 nA stays at 2.06% of reading or less |
+| 3 uA into WE (`make overload`) | WE stays within 5 mV of 1.95 V, the oscillator runs at the higher rate, and the period is back within 1% 13 to 30 us after the overload ends |
+| WE open (`make open`) | with only the pad on WE the WE loop oscillates (up to 3.9 V on the pin at fast) and PULSE gives no pulse during the fault; the period is back within 1% 28 to 67 us after WE is reconnected |
+| WE shorted to CE (`make short`) | WE is pulled to CE (0.56 V); the pin current peaks at 2 mA only while the pads discharge through the 10 ohm short; the period is back within 1% 221, 299 and 755 us after the short is removed at typ, slow and fast |
+
+Nothing latched in any of these runs.
 
 ## 3. Use
 

@@ -8,11 +8,7 @@ The shortest bench of each block at slow and fast transistors at 3.0 V and 85 C,
 
 Run: `signoff sim records/records.toml pstat_loop --corner ss_3v0_85c --out build/records/crossings_pstat_loop_ss_3v0_85c; signoff sim records/records.toml pstat_loop --corner ff_3v0_85c --out build/records/crossings_pstat_loop_ff_3v0_85c; signoff sim records/records.toml pstat_loop --corner ff_3v6_0c --out build/records/crossings_pstat_loop_ff_3v6_0c; signoff sim records/records.toml pstat_loop --corner ss_fast_passives --out build/records/crossings_pstat_loop_ss_fast_passives; signoff sim records/records.toml pstat_loop --corner ff_slow_passives --out build/records/crossings_pstat_loop_ff_slow_passives` on 2026-12-23.
 
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
 | Corner | Point | pm_deg | fc_khz |
 |---|---|---|---|
@@ -51,11 +47,7 @@ signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
 Run: `signoff sim records/records.toml we_loop --corner ss_3v0_85c --out build/records/crossings_we_loop_ss_3v0_85c; signoff sim records/records.toml we_loop --corner ff_3v0_85c --out build/records/crossings_we_loop_ff_3v0_85c; signoff sim records/records.toml we_loop --corner ff_3v6_0c --out build/records/crossings_we_loop_ff_3v6_0c; signoff sim records/records.toml we_loop --corner ss_fast_passives --out build/records/crossings_we_loop_ss_fast_passives; signoff sim records/records.toml we_loop --corner ff_slow_passives --out build/records/crossings_we_loop_ff_slow_passives` on 2026-12-23.
 
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
 | Corner | Point | pm_deg | fc_khz |
 |---|---|---|---|
@@ -109,11 +101,7 @@ signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
 Run: `signoff sim records/records.toml core_tb --corner ss_3v0_85c --out build/records/crossings_core_tb_ss_3v0_85c; signoff sim records/records.toml core_tb --corner ff_3v0_85c --out build/records/crossings_core_tb_ff_3v0_85c; signoff sim records/records.toml core_tb --corner ff_3v6_0c --out build/records/crossings_core_tb_ff_3v6_0c; signoff sim records/records.toml core_tb --corner ss_fast_passives --out build/records/crossings_core_tb_ss_fast_passives; signoff sim records/records.toml core_tb --corner ff_slow_passives --out build/records/crossings_core_tb_ff_slow_passives` on 2026-12-23.
 
-signoff: Not a sign-off. Schematic of level_shifter
-signoff: Not a sign-off. Schematic of level_shifter
-signoff: Not a sign-off. Schematic of level_shifter
-signoff: Not a sign-off. Schematic of level_shifter
-signoff: Not a sign-off. Schematic of level_shifter
+signoff says: Not a sign-off. Schematic of level_shifter
 
 | Corner | Point | lin_40n_pct | lin_fs_pct | gain_err_pct | td_ns | period_1u_us |
 |---|---|---|---|---|---|---|

@@ -8,12 +8,10 @@ The WE pin is cut from the electrode from 100 us to 200 us.
 
 Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/open_electrode_fault_typ --at open=1; signoff sim records/records.toml electrode_fault --corner slow --out build/records/open_electrode_fault_slow --at open=1; signoff sim records/records.toml electrode_fault --corner fast --out build/records/open_electrode_fault_fast --at open=1` on 2026-12-23.
 
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
-signoff: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | open=1.0 | 15.66 | 0 | 1.95 | 3.636 | 0.99991 | 27.564 | 15.633 | 1.0615 |
-| slow | open=1.0 | 17.192 | 0 | 1.95 | 3.3485 | 0.99991 | 47.502 | 17.176 | 0.60488 |
-| fast | open=1.0 | 14.162 | 0 | 1.95 | 3.9098 | 0.99994 | 66.505 | 14.05 | 2.361 |
+| typ | open=1.0 | 15.66 | 0 | 1.95 | 3.636 | 0.99991 | 27.564 | 15.636 | 1.0615 |
+| slow | open=1.0 | 17.192 | 0 | 1.95 | 3.3485 | 0.99991 | 47.502 | 17.179 | 0.60488 |
+| fast | open=1.0 | 14.162 | 0 | 1.95 | 3.9098 | 0.99994 | 66.505 | 14.088 | 2.361 |

@@ -6,10 +6,12 @@ The sensor current steps from 1 uA to 3 uA at 100 us and back at 200 us.
 
 ## electrode_fault
 
-Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/overload_electrode_fault_typ --at iovl=2u; signoff sim records/records.toml electrode_fault --corner slow --out build/records/overload_electrode_fault_slow --at iovl=2u; signoff sim records/records.toml electrode_fault --corner fast --out build/records/overload_electrode_fault_fast --at iovl=2u` on 2026-12-23, on the schematic unless the configuration names a layout.
+Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/overload_electrode_fault_typ --at iovl=2u; signoff sim records/records.toml electrode_fault --corner slow --out build/records/overload_electrode_fault_slow --at iovl=2u; signoff sim records/records.toml electrode_fault --corner fast --out build/records/overload_electrode_fault_fast --at iovl=2u` on 2026-12-23.
+
+signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | iovl=2u | 15.498 | 18 | 1.9471 | 1.95 | 3.033 | 23.009 | 15.508 | 0.42072 |
-| slow | iovl=2u | 17.059 | 17 | 1.9478 | 1.95 | 3.0623 | 31.284 | 17.062 | 0.21105 |
-| fast | iovl=2u | 14.001 | 20 | 1.9451 | 1.9502 | 3.0259 | 37.776 | 14.032 | 1.0955 |
+| typ | iovl=2u | 15.66 | 18 | 1.9471 | 1.95 | 3.0367 | 12.686 | 15.664 | 0.43812 |
+| slow | iovl=2u | 17.192 | 17 | 1.9478 | 1.95 | 3.0664 | 18.103 | 17.198 | 0.2496 |
+| fast | iovl=2u | 14.162 | 20 | 1.945 | 1.95 | 3.0283 | 29.566 | 14.182 | 1.0986 |

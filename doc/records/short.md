@@ -12,9 +12,6 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | short=1.0 | 15.66 | 47 | 0.56598 | 1.95 | 2172.5 | 221.17 | 15.742 | 2.6503 |
-
-Runs that printed no figure or failed:
-
-- slow: exit 1, Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter; runs in build/records/short_electrode_fault_slow/spec
-- fast: exit 1, Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter; runs in build/records/short_electrode_fault_fast/spec
+| typ | short=1.0 | 15.66 | 47 | 0.56598 | 1.95 | 2172.5 | 221.17 | 15.723 | 2.6503 |
+| slow | short=1.0 | 17.192 | 34 | 0.56867 | 1.95 | 2205.3 | 298.71 | 17.214 | 1.1623 |
+| fast | short=1.0 | 14.162 | 61 | 0.55845 | 1.95 | 2111.2 | 754.64 | 14.299 | 2.9569 |
