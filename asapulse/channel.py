@@ -24,9 +24,9 @@ CURRENTS = (("10n", 10e-9), ("40n", 40e-9), ("100n", 100e-9),
             ("250n", 250e-9), ("500n", 500e-9), ("1u", 1e-6))
 FIT_LABELS = ("40n", "100n", "250n", "500n", "1u")
 
-# The comparator's lower trip sits 15 to 25 mV above V2 by design. A first
-# ramp that starts further than the smallest of these from V2 is not the
-# precharged one, and its period says nothing of the enable.
+# The comparator's lower trip sits 20 to 30 mV above V2 by design. A first
+# ramp that starts more than 15 mV from V2 is not the precharged one, and
+# its period says nothing of the enable.
 LOWER_TRIP_MIN = 0.015
 
 
@@ -46,7 +46,7 @@ class Point:
     weo: float           # mean we_ota output over the steady periods, V
 
 
-def _mean_over(t, y, t0, t1):
+def mean_over(t, y, t0, t1):
     """Time average of y over [t0, t1] by the trapezoid rule."""
     m = (t >= t0) & (t <= t1)
     tt = np.concatenate([[t0], t[m], [t1]])
@@ -148,12 +148,12 @@ def analyse_run(d, label, inom, v1=V1, v2=V2, **window):
 
     first_end = float(falls[np.searchsorted(falls, r[0], side="right")])
     t0, t1 = float(r[0]), float(r[-1])
-    power = _mean_over(t, d["vdda"] * d["ivdda"] + d["vddl"] * d["ivddl"], t0, t1)
-    weo = _mean_over(t, d["weo"], t0, t1) if "weo" in d else float("nan")
+    power = mean_over(t, d["vdda"] * d["ivdda"] + d["vddl"] * d["ivddl"], t0, t1)
+    weo = mean_over(t, d["weo"], t0, t1) if "weo" in d else float("nan")
     after = t >= first_end
     return Point(
         label=label, inom=inom,
-        iwe=_mean_over(t, d["iwe"], t0, t1),
+        iwe=mean_over(t, d["iwe"], t0, t1),
         period=period, periods=per,
         first_ratio=(first_end - t_en) / (fit.C_INT * (v1 - v2) / inom),
         td=float(np.mean(_dead_times(t, ramp, r, falls, v1, v2))),

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from . import fit
-from .channel import FIT_LABELS, _mean_over, steady_window
+from .channel import FIT_LABELS, mean_over, steady_window
 from .errors import FitError
 from .runlog import check_log, print_figures
 from .table import read_table
@@ -27,7 +27,7 @@ def measure(folder):
     for k, label in enumerate(FIT_LABELS):
         d = read_table(os.path.join(folder, f"core_{k}.txt"), COLUMNS)
         w = steady_window(d, label)
-        iwe.append(_mean_over(d["time"], d["iwe"], float(w.rises[0]), float(w.rises[-1])))
+        iwe.append(mean_over(d["time"], d["iwe"], float(w.rises[0]), float(w.rises[-1])))
         period.append(w.period)
     x = np.array(iwe)
     y = 1.0 / np.array(period)
