@@ -14,7 +14,7 @@ import numpy as np
 
 from .channel import VCELL
 from .errors import WaveformShapeError
-from .pulses import pulse_edges
+from .pulses import pulse_edges, settled_from
 from .runlog import check_log, print_figures
 from .table import read_table
 
@@ -36,8 +36,7 @@ def measure(folder):
     during = rises[(rises >= FAULT_ON) & (rises < FAULT_OFF)]
     after = rises[rises >= FAULT_OFF]
     per = np.diff(after)
-    off = np.nonzero(np.abs(per / ref - 1.0) > TOLERANCE)[0]
-    first_good = int(off[-1]) + 1 if off.size else 0
+    first_good = settled_from(per, ref, TOLERANCE)
     if len(per) - first_good < 3:
         raise WaveformShapeError(
             f"the period is not back within {TOLERANCE:.0%} of {ref * 1e6:.4g} us "

@@ -107,6 +107,13 @@ def periods(rises, min_periods=1):
     return np.diff(np.asarray(rises, float))
 
 
+def settled_from(per, ref, tolerance):
+    """Index of the first period from which every later one lies within
+    tolerance (a share) of ref; len(per) when the last one does not."""
+    off = np.nonzero(np.abs(np.asarray(per, float) / ref - 1.0) > tolerance)[0]
+    return int(off[-1]) + 1 if off.size else 0
+
+
 def matched_window(rises, resets, t_start, t_stop, guard):
     """Pulse rises and resets in [t_start, stop), where stop lies at least
     guard before t_stop and no edge lies within guard before it; raises if

@@ -4,7 +4,8 @@
 """Runs benches of records/records.toml through `signoff sim` at each
 corner named, side by side, and writes every printed figure into one table
 a bench under doc/records/. A run that prints no figure, or that exits
-non-zero, is kept under its table as a miss with signoff's last line."""
+non-zero, is kept under its table as a miss with the bench's own error
+lines, or signoff's last line where there are none."""
 
 import argparse
 import datetime

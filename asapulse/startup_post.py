@@ -14,7 +14,7 @@ import numpy as np
 
 from .channel import VCELL
 from .errors import TooFewPulsesError, WaveformShapeError
-from .pulses import periods, pulse_edges
+from .pulses import periods, pulse_edges, settled_from
 from .runlog import check_log, print_figures
 from .table import read_table
 
@@ -30,13 +30,11 @@ def settle(t, pulse, vdda, vddl, tolerance=TOLERANCE, final=FINAL):
     rises, _ = pulse_edges(t, pulse, vddl[-1])
     per = periods(rises, final + 1)
     final_period = float(np.mean(per[-final:]))
-    off = np.abs(per / final_period - 1.0) > tolerance
-    if np.any(off[-final:]):
+    first_good = settled_from(per, final_period, tolerance)
+    if first_good > len(per) - final:
         raise WaveformShapeError(
             f"the last {final} periods spread over more than {tolerance:.0%}: "
             "the period has not settled by the end of the run")
-    bad = np.nonzero(off)[0]
-    first_good = int(bad[-1]) + 1 if bad.size else 0
     if len(per) - first_good < final + 2:
         raise TooFewPulsesError(
             f"only {len(per) - first_good} settled periods at the end of the run")

@@ -7,8 +7,8 @@
 * driven through the follower's output resistance, at the voltages that a
 * DC sweep finds for 40, 100, 250, 500 nA and 1 uA. Each current is one
 * transient from the DC point with EN low, EN rising at 2 us, then the
-* first period and at least three steady ones; each writes core_<current>.txt
-* for asapulse.core_post. The level shifter is the comparator's load.
+* first period and at least three steady ones; each writes core_0.txt (40 nA)
+* to core_4.txt (1 uA) for asapulse.core_post. The level shifter is the comparator's load.
 
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/level_shifter.sp

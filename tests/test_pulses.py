@@ -128,3 +128,11 @@ def test_inverted_ramp_refused():
     t, v = ramp_wave(slow_fall=True)
     with pytest.raises(WaveformShapeError, match="slow fall"):
         ramp_resets(t, v, 1.5, 0.5)
+
+
+def test_settled_from_takes_the_last_period_off():
+    from asapulse.pulses import settled_from
+    per = [10.0, 14.0, 15.0, 15.5, 15.0, 15.05, 15.0]
+    assert settled_from(per, 15.0, 0.01) == 4          # 15.5 is 3.3% off
+    assert settled_from(per[::-1], 15.0, 0.01) == 7    # the last one is off
+    assert settled_from([15.0, 15.1], 15.0, 0.01) == 0
