@@ -67,3 +67,87 @@ open: core
 short: core
 	$(FAULT) "WE shorted to CE" --label short --at short=1 \
 	  --intro "WE is tied to CE through 10 ohm from 100 us to 200 us."
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Each datasheet record runs one corner a target (NAME_typ, NAME_slow,
+# NAME_fast, each writing doc/records/NAME_CORNER.md), so that make without
+# -j runs one ngspice at a time. make datasheet only collects the last
+# sign-off runs and the records, and reruns nothing.
+
+.PHONY: datasheet power_blocks noise supply loop_curves
+
+datasheet:
+	$(PYTHON) -m asapulse.datasheet
+
+power_blocks: $(CORNERS:%=power_blocks_%)
+noise:        $(CORNERS:%=noise_%)
+supply:       $(CORNERS:%=supply_%)
+loop_curves:  $(CORNERS:%=loop_curves_%)
+	$(PYTHON) -m asapulse.datasheet_curves
+
+# supply current of each block, oscillating at 1 uA
+power_blocks_%: core
+	$(RECORD) power_blocks --label $@ --corners $* \
+	  --title "Supply current of each block at 1 uA, $*" \
+	  --intro "Mean supply current and power of each block over the steady periods at 1 uA into WE, each block on its own VDDA meter; the level shifter draws from VDDL."
+
+# front-end current noise and comparator noise, from .noise
+noise_%: core
+	$(RECORD) noise --label $@ --corners $* \
+	  --title "Noise estimate from .noise, $*" \
+	  --intro "Small-signal noise about a DC point: the current into RAMP, held at 1.0 V with EN high, at 40 nA and 1 uA, and the comparator's input noise 1 mV below its upper trip, with EN low so that the reference stays at V1. Figures in pA, uV and ns; shares in % of the current noise that one period sees."
+
+# period at 1 uA against VDDA, held at three levels and stepped by 100 mV
+supply_%: core
+	$(RECORD) supply --label $@ --corners $* \
+	  --title "Period against VDDA at 1 uA, $*" \
+	  --intro "The period at 1 uA with VDDA held at 3.0, 3.3 and 3.6 V at the corner's process and temperature, and across a 100 mV step of VDDA in 1 us toward 3.3 V."
+
+# loop gain curves of both loops at the points of their rows
+loop_curves_%: core
+	$(RECORD) loop_curves_pstat loop_curves_we --label $@ --corners $* \
+	  --title "Loop gain curves, $*" \
+	  --intro "Phase margin (pm, degrees) and unity crossing (fc, kHz) of each curve, by Cdl and WE current as in the figure's name."
+
+# ------------------------------------------------------------------------------
+# Period counter
+# ------------------------------------------------------------------------------
+
+.PHONY: counter flow
+
+# testbench and reset test in Icarus
+counter:
+	SIGNOFF_DIR=build/counter/tb sh tb/counter_tb.sh
+	SIGNOFF_DIR=build/counter/reset sh tb/counter_reset.sh
+
+# stock OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	SIGNOFF_DIR=build/counter/flow sh flow/counter_flow.sh
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+.PHONY: model model_sweep model_pvt
+
+MODEL_DIR := build/model
+
+# Verilog-A model compiled by OpenVAF, and its parameters at CORNER from that
+# corner's block runs, as a .model card
+model: corner core
+	mkdir -p $(MODEL_DIR)
+	openvaf model/asapulse_channel.va -o $(MODEL_DIR)/asapulse_channel.osdi
+	signoff sim records/model.toml model_condition --corner $(CORNER) \
+	  --out $(MODEL_DIR)/$(CORNER)
+	cp $(MODEL_DIR)/$(CORNER)/spec/model_condition/$(CORNER)/asapulse_channel.mod \
+	  $(MODEL_DIR)/asapulse_channel_$(CORNER).mod
+
+# model from 10 nA to 3 uA, 30 log-spaced points, into doc/records
+model_sweep: corner core
+	$(PYTHON) -m asapulse.model_record sweep --corner $(CORNER)
+
+# model bench at 0, 27 and 85 C and VDDA of 3.0, 3.3 and 3.6 V, into doc/records
+model_pvt: core
+	$(PYTHON) -m asapulse.model_record pvt --corner typ

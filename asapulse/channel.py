@@ -200,4 +200,5 @@ def figures(points):
         f["we_ota_out_1u_v"] = u.weo
     for lab, _ in CURRENTS:
         f[f"period_{lab}_us"] = by[lab].period * 1e6
+        f[f"iwe_{lab}_na"] = by[lab].iwe * 1e9
     return f

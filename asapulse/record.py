@@ -74,6 +74,15 @@ def table(bench, results):
     return lines, misses
 
 
+def write_record(label, doc):
+    """Writes the lines of a record table to doc/records/LABEL.md."""
+    path = os.path.join(ROOT, "doc", "records", f"{label}.md")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write("\n".join(doc).rstrip() + "\n")
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("benches", nargs="+")
@@ -103,11 +112,7 @@ def main(argv=None):
         if misses:
             doc += ["Runs that printed no figure or failed:", ""] + misses + [""]
             missed = True
-    path = os.path.join(ROOT, "doc", "records", f"{label}.md")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as f:
-        f.write("\n".join(doc).rstrip() + "\n")
-    print(f"wrote {os.path.relpath(path, ROOT)}")
+    write_record(label, doc)
     return 1 if missed else 0
 
 

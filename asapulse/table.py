@@ -55,3 +55,30 @@ def read_table(path, required=(), min_rows=2):
     if t[-1] <= t[0]:
         raise TruncatedError(f"{path}: no time span")
     return {n: data[:, i].copy() for i, n in enumerate(names)}
+
+
+def read_sweep(path, columns, min_rows=2):
+    """Array of a table whose header is exactly columns, one number a field
+    and the first column rising (a frequency sweep)."""
+    if not os.path.isfile(path):
+        raise MissingFileError(f"{path}: no such file")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if not lines or tuple(lines[0]) != tuple(columns):
+        raise MissingColumnError(f"{path}: header is not {' '.join(columns)}")
+    rows = []
+    for k, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise TruncatedError(f"{path}:{k}: {len(fields)} fields")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise BadValueError(f"{path}:{k}: not a number")
+    if len(rows) < min_rows:
+        raise TruncatedError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    d = np.array(rows)
+    if not np.all(np.isfinite(d)):
+        raise BadValueError(f"{path}: NaN or infinity")
+    if np.any(np.diff(d[:, 0]) <= 0):
+        raise TruncatedError(f"{path}: {columns[0]} does not rise")
+    return d

@@ -80,16 +80,16 @@ The first review's findings and the runs that show them are listed below.
      - The first period after EN is partial
      - minor
      - The counter counts from one pulse to the next
-     - counter bench
-     - none
-     - not built yet: the counter is later work
+     - counter_tb; channel_counter, every corner
+     - a first period of 0.3 T only starts the count (486 cycles against 485.7); on the transistor channel the count lies 0.13 to 0.81 cycles from the PULSE period
+     - fixed
    * - R10
      - 16 periods at 10 nA need 20 bits
      - minor
      - 20-bit count with an overflow flag
-     - counter bench
-     - none
-     - not built yet: the counter is later work
+     - counter_tb
+     - 16 periods at 10 nA count 768,134 cycles without overflow; at 5 nA the count stops at 1,048,575 with overflow
+     - fixed
 
 2. Second review
 ----------------
@@ -109,10 +109,10 @@ The second review's cases and what became of them are listed below.
    * - S1
      - Signed linearity and agreement figures held to a maximum only let a large negative error pass
      - serious
-     - lin_40n_pct and lin_10n_pct are absolute values; the model's agreement will be too
-     - ``tests/test_channel.py`` and ``tests/test_fit.py`` feed a -4.6% deviation at 40 nA
-     - refused by the 3% bound
-     - fixed for the channel; the model is not built yet
+     - lin_40n_pct, lin_10n_pct and the model's agreement_pct are absolute values
+     - ``tests/test_channel.py`` and ``tests/test_fit.py`` feed a -4.6% deviation at 40 nA; ``tests/test_model.py`` feeds a model 3.3% fast and one 3.2% slow
+     - refused by the 3% bound; both signs give a positive agreement figure
+     - fixed
    * - S2
      - No row looks at PULSE, so a level shifter that fails at the slow corner passes
      - serious
@@ -131,9 +131,9 @@ The second review's cases and what became of them are listed below.
      - The counter has no defined restart and counts across a disable
      - serious
      - To be built in: done and count hold until rst_n, each measurement starts with an rst_n pulse, rst_n is held low whenever EN is low, and both sequences are tested
-     - counter bench
-     - none
-     - not built yet: listed in ``signoff/pending``
+     - counter_tb
+     - restart after EN was low and a new rst_n with EN high: each count within one cycle; outputs held at zero while EN is low; a result held over 20 further pulses
+     - fixed
 
 3. Review of the first cut
 --------------------------
@@ -170,7 +170,7 @@ The findings on the first transistor channel, and the runs that show each repair
      - Not compensated for: from 10 nA into 10 nF to 1 uA into 2 pF the crossing moves by about 2e5, which needs a zero below 10 Hz. The smallest stable WE capacitance and the test fixture are recorded
      - ``make we_fixture``, every corner
      - a bare capacitor needs 2.2 nF; 1 kohm in series with 470 pF keeps 51.2 deg or more at every corner and current (46.6 deg at fast with 220 pF)
-     - recorded; the datasheet that states it is not built yet
+     - recorded and stated in the datasheet, section 7
    * - C4
      - RAMP went below V2 at the release by EN, whose edge the dummy on OUTB did not see
      - minor

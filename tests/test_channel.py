@@ -218,3 +218,19 @@ def test_lin_10n_negative_beyond_limit():
 def test_missing_current_refused():
     with pytest.raises(MeasurementError, match="100n"):
         figures([p for p in points() if p.label != "100n"])
+
+
+def test_measured_we_current_of_each_run(tmp_path):
+    # each run's mean WE pin current, not its nominal one: 3% high at 40 nA
+    # only, and 2% low at 1 uA only
+    pts = points()
+    for p in pts:
+        if p.label == "40n":
+            p.iwe = 41.2e-9
+        if p.label == "1u":
+            p.iwe = 0.98e-6
+    f = figures(pts)
+    assert f["iwe_40n_na"] == pytest.approx(41.2, abs=1e-9)
+    assert f["iwe_1u_na"] == pytest.approx(980.0, abs=1e-9)
+    assert f["iwe_10n_na"] == pytest.approx(10.0, abs=1e-9)
+    assert f["iwe_250n_na"] == pytest.approx(250.0, abs=1e-9)

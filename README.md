@@ -22,7 +22,7 @@ The cells are one SPICE subcircuit a file in `ip/`. The signed-off leaf cells ar
 
 ## 2. Results
 
-The table below gives each row of the specification, and the project's own rows, with its figures from the sign-off run named under the table. The core (mirror, integrator with its reset switch, comparator and the core's local bias) is drawn and extracted: every figure in the table comes from benches that simulate the extracted core, marked "extracted", with the other blocks (bias, pstat_ota, we_ota, level_shifter) on the schematic, with the kit's hv models and their junction areas. The extracted netlist is capacitance only, and it also carries the 10 fF of `cshunt` that every node receives as the schematic's wire load, kept on the extracted nodes as a margin. No figure comes from a model yet.
+The datasheet, `doc/datasheet.md`, holds every figure with its view and its run; `make datasheet` writes it from the last sign-off runs and the records. The table below gives each row of the specification, and the project's own rows, with its figures. The View column says where a figure comes from. "Extracted" figures come from benches that simulate the drawn core (mirror, integrator with its reset switch, comparator and the core's local bias) from its extracted netlist, with the other blocks (bias, pstat_ota, we_ota, level_shifter) on the schematic, with the kit's hv models and their junction areas. The extracted netlist is capacitance only, and it also carries the 10 fF of `cshunt` that every node receives as the schematic's wire load, kept on the extracted nodes as a margin. "Model" figures come from the Verilog-A model with its parameters from block runs on the extracted core. The counter's rows come from its RTL (driven by a behavioural model of PULSE), its gate netlist and its routed layout. Every row's run is `signoff run signoff/asapulse.toml` of 2026-12-23 (SIGNOFF OPEN), except core_linearity_40n, whose run is `signoff run signoff/core.toml` of the same day (SIGNOFF PASS).
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -36,12 +36,19 @@ The table below gives each row of the specification, and the project's own rows,
 | cell_voltage_mismatch | at most 20 mV, every sample | 0.10 to 9.04 over 30 samples | | | extracted | met |
 | ratio_40n | -5 to +5%, mean and 3 sigma | -1.56 to +1.54 | | | extracted | met |
 | ratio_1u | -5 to +5%, mean and 3 sigma | -0.45 to +0.43 | | | extracted | met |
-| pstat_phase_margin | at least 45 deg | 105.8 to 113.8 | 106.4 to 116.1 | 104.9 to 111.0 | extracted | met |
-| we_phase_margin | at least 45 deg | 61.6 to 112.4 | 59.8 to 117.0 | 67.3 to 100.9 | extracted | met |
-| we_phase_margin_10n (project) | at least 45 deg | 71.6 to 85.1 | 72.4 to 86.1 | 48.6 to 84.2 | extracted | met |
+| pstat_phase_margin | at least 45 deg | 105.8 to 113.8 | 106.4 to 116.1 | 104.9 to 111.0 | extracted core, schematic OTAs | met |
+| we_phase_margin | at least 45 deg | 61.6 to 112.4 | 59.8 to 117.0 | 67.3 to 100.9 | extracted core, schematic OTAs | met |
+| we_phase_margin_10n (project) | at least 45 deg | 71.6 to 85.1 | 72.4 to 86.1 | 48.6 to 84.2 | extracted core, schematic OTAs | met |
 | first_period_40n | at most 2 nominal periods | 1.035 | 1.137 | 0.935 | extracted | met |
 | first_period_1u | at most 2 nominal periods | 1.045 | 1.147 | 0.945 | extracted | met |
 | power | at most 170 uW (typ only) | 79.7 | 71.7 (not judged) | 87.9 (not judged) | extracted | met |
+| model_agreement | at most 2% (typ only) | 0.037 | | | model against extracted | met |
+| model_linearity_40n (project) | at most 3% of reading (typ only) | 1.76 | | | model | met |
+| counter_bench | 0 failures | 0 | | | RTL, behavioural PULSE | met |
+| counter_reset | 0 unknown outputs | 0 | | | RTL and gate netlist | met |
+| counter_routing | 0 violations | 0 | | | routed counter | met |
+| counter_slack_slow, counter_slack_fast | at least 0 ns, 5% derate | 0.268 (slow library), 0.115 (fast library) | | | routed counter, extracted parasitics | met |
+| counter_count_1u (project) | count within 2 cycles of the PULSE period | 0.13 | 0.15 | 0.81 | extracted core, RTL in d_cosim | met |
 | lower_trip_margin (project) | above V2, every sample | 20.9 to 41.3 mV over 30 samples | | | extracted | met |
 | lower_trip_margin_3sigma (project) | mean less 3 sigma above V2 | 13.0 mV (mean 30.2, sigma 5.7) | | | extracted | met |
 | oscillator_runs (project) | 10 to 20 us at 1 uA, every sample | 15.54 to 15.80 over 30 samples | | | extracted | met |
@@ -49,16 +56,16 @@ The table below gives each row of the specification, and the project's own rows,
 | startup_period (project) | 12 to 18 us | 15.87 | 17.28 | 14.71 | extracted | met |
 | startup_cell_voltage (project) | at most 20 mV | 6.5 | 3.9 | 10.7 | extracted | met |
 | ramp_above_v2 (project) | at least 0.5 V | 0.49997 | 0.49997 | 0.49992 | extracted | unmet, pending |
-| model_agreement | at most 2% (typ only) | | | | | pending: the model is not built yet |
-| counter_bench, counter_reset, counter_routing, counter_slack_slow, counter_slack_fast | 0 failures, 0 unknown outputs, 0 violations, slack at least 0 ns | | | | | pending: the counter is not built yet |
 
 The loop rows give the range over Cdl of 400 pF, 2 nF and 10 nF and WE currents of 40 nA and 1 uA (10 nA for the project row). The mismatch rows are 30 fixed-seed samples at typ. Other figures of the channel bench at typ, slow and fast: the dead time td is 159, 170 and 159 ns, and we_ota's output at 1 uA 1.38, 0.93 and 1.87 V. The gain error's parts are in `doc/gain_error.md`, and the review findings with their runs in `doc/design_review.rst`.
+
+The model's parameters (mirror ratio, capacitance, both trip points, the comparator's delays, the reset time and the cell voltage's error) come from short runs of the extracted core and of the channel at DC at the same corner; the comparator's delays and the reset time are taken on one ramp of the core alone at 500 nA. The model's linearity at 40 nA (1.76%) against the transistors' (1.81%) shows how it holds away from that current. The model's planted fault, the reset switch drawn at a tenth of its width in both schematic and layout, raises the model's reset time from 70 to 272 ns and its linearity at 40 nA to 4.3%, and is caught by model_linearity_40n.
+
+The period counter (`rtl/period_counter.sv`) is 178 cells and 3,023 um2 of cell area after the kit's stock OpenROAD flow at 32 MHz, with no routing violation. Its self-checking bench counts 10 nA, 40 nA and 1 uA over one and sixteen periods to within one clock cycle, saturates with overflow, holds its result, and restarts cleanly after EN was low. In channel_counter the transistor channel drives the counter in Icarus through d_cosim on a 32 MHz clock, and the count over one period at 1 uA (501, 550 and 454 cycles at typ, slow and fast) lies within 0.81 cycles of the PULSE period of the same run. The logic fault (saturation read one bit short) is caught by counter_bench.
 
 The drawn core is 25,877 um2 (239.5 by 108.1 um), most of it the four 50 by 50 um MIM units of the 15 pF ramp capacitor. DRC with the kit's KLayout deck finds no error, LVS matches 96 devices and 9 ports, and the layout fault is caught by LVS. A picture of the layout is `doc/core_layout.png`.
 
 ![Core layout](doc/core_layout.png)
-
-Run: `signoff run signoff/asapulse.toml` (SIGNOFF OPEN) and `signoff run signoff/core.toml` (SIGNOFF PASS) on 2026-12-23.
 
 Records made outside CI are written under `doc/records/` by their make targets, each with its run, and summarised below.
 
@@ -69,8 +76,14 @@ Records made outside CI are written under `doc/records/` by their make targets, 
 | 3 uA into WE (`make overload`) | WE stays within 5 mV of 1.95 V, the oscillator runs at the higher rate, and the period is back within 1% 13 to 30 us after the overload ends |
 | WE open (`make open`) | with only the pad on WE the WE loop oscillates (up to 3.9 V on the pin at fast) and PULSE gives no pulse during the fault; the period is back within 1% 28 to 67 us after WE is reconnected |
 | WE shorted to CE (`make short`) | WE is pulled to CE (0.56 V); the pin current peaks at 2 mA only while the pads discharge through the 10 ohm short; the period is back within 1% 221, 299 and 755 us after the short is removed at typ, slow and fast |
+| Model from 10 nA to 3 uA (`make model_sweep`) | 35 points at typ; at 10 nA the model's 1/T lies 6.39% of reading below the line through 40 nA to 1 uA, against 6.58% on the transistors (model) |
+| Model across temperature and supply (`make model_pvt`) | 0, 27 and 85 C at 3.0, 3.3 and 3.6 V, typ process: the model agrees with the transistors within 0.050% at 500 nA at every point (model against extracted) |
+| Power by block (`make power_blocks`) | at 1 uA and typ: bias, pstat_ota and we_ota 13.4 uW each, the core 39.6 uW, 79.7 uW in all (extracted) |
+| Noise (`make noise`) | an estimate from `.noise`, since ngspice has no periodic noise analysis: 0.43 to 0.55% of reading rms over one period, nearly all from the two OTAs, and 0.04% over sixteen periods (extracted) |
+| Supply (`make supply`) | the period at 1 uA moves by -0.13 to -0.14% per volt of VDDA; a 100 mV step in 1 us moves one or two periods by up to 9.3%, and every period is back within 1% 12 to 20 us later (extracted) |
+| Loop gain curves (`make loop_curves`) | the curves of the datasheet's stability plot; their margins agree with the sign-off run's within 0.5 degree (extracted core, schematic OTAs) |
 
-Nothing latched in any of these runs.
+Nothing latched in any of these runs. The figures of the electrode faults, the fixture and the crossings are on the extracted core.
 
 ## 3. Use
 
@@ -92,16 +105,38 @@ Run the measurement tests:
 make test
 ```
 
-`make signoff` runs every configuration in `signoff/`, as CI does. The records outside CI are `make we_fixture`, `make crossings`, `make overload`, `make open` and `make short`; each writes its table under `doc/records/` and exits non-zero when a run printed no figure, which its table then lists. `make doc/core_layout.png` renders the layout.
+Compile the Verilog-A model and write the corner's parameters from its block runs (`build/model/`):
+
+```
+make model CORNER=typ
+```
+
+Run the period counter's testbench and reset test in Icarus, and its flow:
+
+```
+make counter
+make flow
+```
+
+Rebuild the datasheet from the last sign-off runs and the records (it reruns nothing, and fails when a figure is missing):
+
+```
+make datasheet
+```
+
+`make signoff` runs every configuration in `signoff/`, as CI does. The records outside CI are `make we_fixture`, `make crossings`, `make overload`, `make open`, `make short`, `make model_sweep`, `make model_pvt`, `make power_blocks`, `make noise`, `make supply` and `make loop_curves`; each writes its table under `doc/records/` and exits non-zero when a run printed no figure, which its table then lists. `make doc/core_layout.png` renders the layout.
 
 ## 4. Required tools
 
 | Tool | Use |
 |---|---|
-| ngspice 45 with OSDI | every bench |
+| ngspice 45 with OSDI and XSPICE's d_cosim | every bench |
+| OpenVAF | compiles the Verilog-A model |
+| Icarus Verilog 13 | the counter's benches, and the counter inside ngspice through d_cosim |
+| Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` | the counter's synthesis, layout and timing |
 | the IHP SG13G2 kit under `$PDK_ROOT` | device models |
 | signoff | the project's sign-off |
-| Python 3 with numpy, pytest and gdstk | measurement, its tests and the layout script (`requirements.txt`) |
+| Python 3 with numpy, pytest, gdstk and matplotlib | measurement, its tests, the layout script and the datasheet's plots (`requirements.txt`) |
 | KLayout with the kit's PCell library | the kit's devices for the layout, its picture, and (through signoff) DRC |
 | Magic and Netgen | extraction and LVS, run by signoff |
 
@@ -113,9 +148,12 @@ make test
 |---|---|
 | `ip/` | one subcircuit a file: bias, pstat_ota, we_ota, mirror, integrator, comparator, core_bias, core, level_shifter, ca_channel |
 | `layout/` | the core's gdstk script (`core.py`) and its parts (mirror, integrator, comparator, core_bias), the PCell wrapper run in KLayout, and the layout's picture |
-| `benches/` | ngspice decks (channel, mirror_mc, comparator_mc, startup, pstat_loop, we_loop, core_tb, and the recorded we_fixture and electrode_fault), their shared control blocks and the electrode model |
-| `asapulse/` | Python measurement: pulse periods, fits and figures, the benches' post scripts, and the records' runner |
+| `benches/` | ngspice decks (channel, mirror_mc, comparator_mc, startup, pstat_loop, we_loop, core_tb, channel_counter, the model's block runs, and the recorded we_fixture, electrode_fault, power_blocks, noise, supply and loop curves), their shared control blocks, the electrode model and the counter's d_cosim wrapper |
+| `model/` | the Verilog-A model of the channel |
+| `rtl/`, `tb/` | the period counter in SystemVerilog, its self-checking testbench and its reset test |
+| `flow/` | the script, configuration and constraints of the counter's run through the stock OpenROAD flow |
+| `asapulse/` | Python measurement: pulse periods, fits and figures, the benches' post scripts, the model bench, the records' runner and the datasheet's generator |
 | `tests/` | pytest tests of the measurement; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations (`asapulse.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
-| `records/` | the configuration of the recorded runs, with the crossing corners |
-| `doc/` | design review table, gain error note, design failure notes, records and the layout's picture |
+| `records/` | the configurations of the recorded runs, with the crossing corners and the model's conditions |
+| `doc/` | the datasheet (generated by `make datasheet`) and its plots, design review table, gain error note, design failure notes, records and the layout's picture |
