@@ -103,7 +103,11 @@ def mismatch(path, panels, source):
     fig, axes = plt.subplots(1, len(panels), figsize=SIZE)
     for ax, (title, values, limits, unit, spread) in zip(np.atleast_1d(axes), panels):
         v = np.asarray(values, float)
-        ax.hist(v, bins=10, color="C0", alpha=0.8)
+        # bins on the scale of the limits, so that panels compare by eye
+        ends = [x for x in (limits or ()) if x is not None] + [float(v.min()), float(v.max())]
+        low = min(0.0, *ends) if not spread else min(ends)
+        ax.hist(v, bins=np.linspace(low, max(ends), 51), color="C0")
+        ax.set_axisbelow(True)
         mean, sigma = float(np.mean(v)), float(np.std(v, ddof=1))
         if spread:
             for x in (mean - 3 * sigma, mean + 3 * sigma):
