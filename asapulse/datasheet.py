@@ -367,7 +367,7 @@ def characteristics(s, c):
                                ("ramp_min_v", "lowest RAMP after EN", "V"),
                                ("first_1u_ratio", "first period after EN at 1 uA, in nominal periods", "")):
         vals = [c.f.signoff("channel", figure, corner) for corner in c.corners]
-        other.append([text, *[fmt(v, 4 if figure == "ramp_min_v" else 3) for v in vals], unit])
+        other.append([text, *[fmt(v, 5 if figure == "ramp_min_v" else 3) for v in vals], unit])
     s.table(f"The channel bench also prints the figures below ({EXTRACTED}, "
             f"{c.run_name()}).",
             ["Figure", *c.corners, "Unit"], other)

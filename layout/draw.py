@@ -5,6 +5,7 @@
 import json
 import os
 import subprocess
+import tempfile
 
 import gdstk
 
@@ -68,11 +69,17 @@ def device(kind, **size):
         os.makedirs(PCELLS, exist_ok=True)
         env = dict(os.environ)
         env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-        subprocess.run(
-            ["klayout", "-zz", "-r", os.path.join(ROOT, "layout", "pcell.py"),
-             "-rd", f"device={kind}", "-rd", f"params={json.dumps(params)}",
-             "-rd", f"name={name}", "-rd", f"out={path}.tmp"],
-            check=True, env=env, stdout=subprocess.DEVNULL)
+        # The kit's PCell library writes its preprocessed modules under fixed
+        # names in the temporary folder and deletes them, so two builds at
+        # once (a fault's copy beside the tree) break each other. Each call
+        # gets a temporary folder of its own.
+        with tempfile.TemporaryDirectory(prefix="pcell_") as scratch:
+            env["TMPDIR"] = scratch
+            subprocess.run(
+                ["klayout", "-zz", "-r", os.path.join(ROOT, "layout", "pcell.py"),
+                 "-rd", f"device={kind}", "-rd", f"params={json.dumps(params)}",
+                 "-rd", f"name={name}", "-rd", f"out={path}.tmp"],
+                check=True, env=env, stdout=subprocess.DEVNULL)
         os.replace(path + ".tmp", path)
     cell = gdstk.read_gds(path).cells[0]
     # The PCell's own text names the device, not a net, and its pin shapes

@@ -108,7 +108,7 @@ The channel bench also prints the figures below (extracted core, sign-off run of
 |---|---|---|---|---|
 | dead time td, the intercept of T against 1/I | 159 | 170 | 159 | ns |
 | we_ota output at 1 uA (follower gate) | 1.38 | 0.932 | 1.87 | V |
-| lowest RAMP after EN | 0.5000 | 0.5000 | 0.4999 | V |
+| lowest RAMP after EN | 0.49997 | 0.49997 | 0.49992 | V |
 | first period after EN at 1 uA, in nominal periods | 1.04 | 1.15 | 0.945 |  |
 
 ## 4. Transfer function
