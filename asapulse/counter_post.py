@@ -98,9 +98,9 @@ def final_value(vcd, node):
 
 def rising_edges(vcd, node):
     """Times where a node goes from 0 to 1."""
-    times, values = vcd[node] if node in vcd else (None, None)
-    if times is None:
+    if node not in vcd:
         raise MissingColumnError(f"no node {node} in the VCD")
+    times, values = vcd[node]
     return np.array([t for k, t in enumerate(times)
                      if k > 0 and values[k] == "1" and values[k - 1] == "0"])
 

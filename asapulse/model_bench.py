@@ -58,7 +58,7 @@ def label(current):
 
 def nominal_step(current):
     """Largest step of a transient at current, as in the channel bench."""
-    return 15e-12 / current / 5000
+    return fit.C_INT / current / 5000
 
 
 class Bench:
@@ -146,7 +146,7 @@ def block_parameters(bench):
                     SENSOR_CURRENT=number(I_TEST - I_RCT))
     vcell_err = printed_values(log, ("vcell_err",))["vcell_err"]
 
-    t_ramp = 15e-12 * (v_upper - V2) / I_RAMP
+    t_ramp = fit.C_INT * (v_upper - V2) / I_RAMP
     bench.run("model_ramp", RAMP_CURRENT=number(I_RAMP),
               TSTEP=number(nominal_step(I_RAMP)), TSTOP=number(2e-6 + 1.3 * t_ramp))
     d = bench.table("ramp.txt", ("ramp", "out", "en", "vdda"))
@@ -199,7 +199,7 @@ def transistor_point(bench):
     bench.run("model_channel", WE_CURRENT=number(I_TEST),
               SENSOR_CURRENT=number(I_TEST - I_RCT),
               TSTEP=number(nominal_step(I_TEST)),
-              TSTOP=number(2e-6 + 5.2 * 15e-12 / I_TEST))
+              TSTOP=number(2e-6 + 5.2 * fit.C_INT / I_TEST))
     d = bench.table("ch.txt", COLUMNS)
     return analyse_run(d, "500n", I_TEST)
 
