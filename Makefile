@@ -9,9 +9,11 @@ PYTHON  ?= python3
 
 .PHONY: sim corner core test signoff we_fixture crossings overload open short
 
-# channel bench at one corner
+# channel bench at one corner: says what it runs and how long it takes,
+# ends with a summary, and fails only on a failed simulation or on a missed
+# row that is neither a stretch row nor in signoff/pending
 sim: corner core
-	signoff sim $(CONFIG) channel --corner $(CORNER)
+	$(PYTHON) -m asapulse.sim_run $(CORNER)
 
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

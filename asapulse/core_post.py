@@ -4,7 +4,11 @@
 """Post script of benches/core_tb.sp: reads core_0.txt to core_4.txt (40,
 100, 250, 500 nA and 1 uA) and run.log in the run folder, fits 1/T against
 each run's measured WE current, and prints the linearity, gain and dead
-time of the core alone. Any fault prints no figure and exits 1."""
+time of the core alone, as the intercept of T against 1/I and at each
+current (td_40n_ns to td_1u_ns: the period less the fitted line's 1/I
+part), so that its flatness over 40 nA to 1 uA can be read. RAMP is the
+capacitor's plate, where each ramp starts. Any fault prints no figure and
+exits 1."""
 
 import os
 import sys
@@ -33,13 +37,16 @@ def measure(folder):
     y = 1.0 / np.array(period)
     if np.any(np.diff(x) <= 0):
         raise FitError("measured WE currents do not rise with the nominal ones")
-    return {
+    figures = {
         "lin_40n_pct": fit.lin_at_pct(x, y, FIT_LABELS.index("40n")),
         "lin_fs_pct": fit.lin_full_scale_pct(x, y),
         "gain_err_pct": fit.gain_err_pct(x, y),
         "td_ns": fit.dead_time(x, period) * 1e9,
         "period_1u_us": period[-1] * 1e6,
     }
+    for label, td in zip(FIT_LABELS, fit.dead_times(x, period)):
+        figures[f"td_{label}_ns"] = float(td) * 1e9
+    return figures
 
 
 def main(argv=None):

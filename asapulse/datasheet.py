@@ -6,7 +6,9 @@
 doc/records. It simulates nothing. A figure that a row of signoff/pending
 covers is written as pending with that row's reason; any other figure that
 cannot be found is named on stderr, the datasheet goes to a draft under
-build/datasheet/draft instead, and the exit code is 1."""
+build/datasheet/draft instead, and the exit code is 1. The view of every
+figure comes from the configuration that ran it (datasheet_views), never
+from what signoff wrote about the run."""
 
 import argparse
 import csv
@@ -21,6 +23,7 @@ import numpy as np
 from . import datasheet_plots as plots
 from .datasheet_sources import (Figures, SignoffRun, SourceError, read_pending,
                                 read_toml, subckt_ports)
+from .datasheet_views import OTAS, Views, ViewError, drawn, parasitics, run_config
 from .fit import C_INT, DV_NOM, line_fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -35,10 +38,8 @@ MARGIN_AGREEMENT = 0.5          # record against sign-off loop margin, degrees
 PHASE_MARGIN_MIN = 45.0
 REVIEW = "Design review of the CA channel"
 
-# views of the figures
-EXTRACTED = "extracted core"
-LOOP_VIEW = "schematic OTA with extracted core"
-NOISE_VIEW = "schematic OTAs with extracted core"
+# the view of the model's figures; every other view comes from the
+# configuration (datasheet_views)
 MODEL = "model"
 
 
@@ -51,6 +52,17 @@ def fmt(value, digits=3):
     exponent = int(math.floor(math.log10(abs(value))))
     decimals = max(0, digits - 1 - exponent)
     return f"{value:,.{decimals}f}" if abs(value) >= 10000 else f"{value:.{decimals}f}"
+
+
+def and_list(words):
+    """'a, b and c'."""
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def current_text(amps):
+    """A current in nA below 1 uA, else in uA."""
+    return f"{fmt(amps * 1e9)} nA" if amps < 0.9995e-6 else f"{fmt(amps * 1e6)} uA"
 
 
 def span(values, digits=3):
@@ -106,12 +118,8 @@ class Context:
         self.core_limits = read_toml(os.path.join(root, "signoff", "core.limits.toml"))
         self.corners = [c["name"] for c in self.limits["corner"]]
         self.plots = {}              # name: (function, args)
-        run = self.runs["asapulse"]
-        self.core_extracted = run.present and "core" not in run.schematic_cells() \
-            and bool(run.schematic_cells())
-        if run.present and not self.core_extracted:
-            self.f.miss("extracted core in the sign-off run (its notes list the core "
-                        "among the schematic cells)")
+        self.views = Views(root)
+        self.low_10n = {}            # corner: channel's 10 nA point from its 40 nA to 1 uA line, %
 
     def pending_reason(self, row):
         return self.pending.get(f"asapulse:spec:{row}")
@@ -123,41 +131,72 @@ class Context:
         rows += [dict(r, config="core") for r in self.core_limits.get("spec", [])]
         return rows
 
-    def record_view(self, label, bench):
-        """Extracted core when signoff said that the record's other blocks
-        alone were schematic, or, for a record older than that line, when
-        the record said it ran the layouts that its configuration names and
-        records/records.toml names the core's; else schematic."""
+    def rows_on(self, figure, config="asapulse"):
+        """Rows of a configuration that judge a figure (bench.name)."""
+        return [r for r in self.all_rows()
+                if r["config"] == config and r["figure"] == figure]
+
+    def view(self, bench, config="asapulse", named=()):
+        """The view of a bench of a sign-off configuration, from the
+        configuration's layouts (see datasheet_views); named are the blocks
+        that set the figure, named when they stay on the schematic."""
+        try:
+            got = self.views.bench(CONFIGS[config], bench, named)
+        except ViewError as e:
+            self.f.miss(f"the view of bench {bench} in {CONFIGS[config]} ({e})")
+            return "missing"
+        if got is None:
+            self.f.miss(f"the view of bench {bench} in {CONFIGS[config]} (it names "
+                        "no deck and no cells)")
+            return "missing"
+        return got
+
+    def off(self, bench, config="asapulse"):
+        """Blocks of a sign-off bench that stay on their schematic."""
+        try:
+            return self.views.off(CONFIGS[config], bench)
+        except ViewError:
+            return []
+
+    def record_config(self, label, bench):
+        """The configuration that a record's run of bench names, or None."""
         rec = self.f.record(label)
         if rec is None:
-            return "missing"
+            return None
         entry = rec.get(bench, rec.get(""))
         if entry is None:
             self.f.miss(f"bench {bench} in record {label}")
-            return "missing"
-        says = " ".join(entry["says"])
-        if "Schematic of" in says and "core" not in says.split("Schematic of", 1)[1]:
-            return EXTRACTED
-        if not says and "unless the configuration names a layout" in entry["note"] \
-                and self.records_name_core_layout():
-            return EXTRACTED
-        self.f.miss(f"extracted core in record {label} (signoff says: {says or 'nothing'})")
-        return "schematic"
+            return None
+        try:
+            return run_config(entry["run"])
+        except ViewError as e:
+            self.f.miss(f"the view of bench {bench} of record {label} ({e})")
+            return None
 
-    def records_name_core_layout(self):
-        """Whether the records' configuration, through its includes, gives
-        the core a layout."""
-        path = os.path.join(self.root, "records", "records.toml")
-        seen = set()
-        while path and path not in seen and os.path.isfile(path):
-            seen.add(path)
-            data = read_toml(path)
-            for cell in data.get("cell", []):
-                if cell.get("name") == "core" and cell.get("layout"):
-                    return True
-            include = data.get("include")
-            path = os.path.join(self.root, include) if include else None
-        return False
+    def record_view(self, label, bench, named=()):
+        """The view of a record's bench, from the layouts of the
+        configuration that the record's run names, through its includes."""
+        config = self.record_config(label, bench)
+        if config is None:
+            return "missing"
+        try:
+            got = self.views.bench(config, bench, named)
+        except ViewError as e:
+            self.f.miss(f"the view of bench {bench} of record {label} ({e})")
+            return "missing"
+        if got is None:
+            self.f.miss(f"the view of bench {bench} of record {label} (its bench "
+                        "names no deck and no cells)")
+            return "missing"
+        return got
+
+    def record_off(self, label, bench):
+        """Blocks of a record's bench that stay on their schematic."""
+        config = self.record_config(label, bench)
+        try:
+            return [] if config is None else self.views.off(config, bench)
+        except ViewError:
+            return []
 
     def run_name(self, config="asapulse"):
         r = self.runs[config]
@@ -193,19 +232,65 @@ def head(s, c):
         "a cascoded 1:1 PMOS mirror, and the mirror's copy of the sensor current "
         "charges a 15 pF MIM capacitor from V2 to V1. A two-stage comparator with a "
         "switched reference and a reset switch to V2 make this a relaxation "
-        "oscillator, so the period is T = C (V1 - V2) / I + td and 1/T tracks the "
-        "current from 40 nA to 1 uA. A level shifter hands one pulse a period to a "
-        "1.2 V period counter on a 32 MHz clock.")
-    s.para(
-        "Every figure names its view and its run. \"Extracted core\" means that the "
-        "core (mirror, integrator, comparator and its local bias) was drawn and "
-        "simulated from its extracted netlist, capacitance only, while bias, "
-        "pstat_ota, we_ota and level_shifter ran from their schematics with the "
-        "kit's models and junction areas. The extracted nodes also carry the 10 fF "
-        "of estimated wire load that every node receives, kept as a margin. "
-        "\"Schematic OTA with extracted core\" marks the loop figures, which the "
-        "OTAs on their schematics set. \"Model\" marks figures of the Verilog-A "
-        "model, and the counter's figures name their RTL or routed view.")
+        "oscillator. A lead resistor RL between the comparator's input and the "
+        "capacitor's plate trips every ramp RL C early and so cancels the dead time "
+        "td, T = C (V1 - V2) / I + td - RL C, and 1/T tracks the current from 40 nA "
+        "to 1 uA. A level shifter hands one pulse a period to a 1.2 V period "
+        "counter on a 32 MHz clock.")
+    s.para(views_text(c))
+
+
+def views_text(c):
+    """The paragraph that explains the views, from the configuration."""
+    config = CONFIGS["asapulse"]
+    try:
+        data = c.views.config(config)
+    except ViewError as e:
+        c.f.miss(f"the views of {config} ({e})")
+        return "The views are missing."
+    cells = data.get("library", {}).get("cells", [])
+    on = [b for b in cells if b in drawn(data)]
+    off = [b for b in cells if b not in on]
+    channel = c.view("channel")
+    loops = c.view("we_loop", named=OTAS)
+    text = ("Every figure names its view and its run. A block is simulated from its "
+            "extracted netlist when the configuration that runs its bench gives it "
+            f"a layout (`{config}` for the sign-off run, and for a record the "
+            "configuration that its run names), and from its schematic otherwise. ")
+    if not off:
+        text += (f"Every block of the channel ({and_list(cells)}) is drawn and "
+                 f"simulated from its extracted netlist "
+                 f"({parasitics(data, cells[0]) if cells else 'capacitance only'}), "
+                 "with estimated wires between the blocks: the channel's figures "
+                 f"are labelled \"{channel}\". ")
+    elif not on:
+        text += ("No block of the channel is drawn yet, so every channel figure is "
+                 f"on the schematic (\"{channel}\"). ")
+    else:
+        named = and_list(BLOCK_TEXT.get(b, b) for b in on)
+        text += (f"{named[0].upper() + named[1:]} "
+                 f"{'is' if len(on) == 1 else 'are'} drawn and simulated from "
+                 f"{'its' if len(on) == 1 else 'their'} extracted netlist, "
+                 f"{parasitics(data, on[0])}, while {and_list(off)} "
+                 + ("has no layout yet and runs from its schematic"
+                    if len(off) == 1 else "have no layout yet and run from their schematics")
+                 + " with the kit's models and "
+                 f"junction areas. The channel's figures are therefore labelled "
+                 f"\"{channel}\"")
+        if loops != channel:
+            text += (f", and the loop and noise figures, which the OTAs set, "
+                     f"\"{loops}\"")
+        text += (": until every block has a layout, no channel figure is on "
+                 "extracted blocks alone. ")
+    text += ("The extracted nodes also carry the 10 fF of estimated wire load that "
+             "every node receives, kept as a margin. \"Model\" marks figures of the "
+             "Verilog-A model, and the counter's figures name their RTL or routed "
+             "view.")
+    return text
+
+
+BLOCK_TEXT = {"core": "the core (mirror, integrator with its lead resistor, comparator "
+                      "and its local bias)"}
 
 
 def pins(s, c):
@@ -268,12 +353,20 @@ def conditions(s, c):
              ["Counter clock", "32 MHz"]])
 
 
-ROW_VIEW = {"channel": EXTRACTED, "mirror_mc": EXTRACTED, "startup": EXTRACTED,
-            "comparator_mc": EXTRACTED, "core_tb": EXTRACTED,
-            "channel_counter": f"{EXTRACTED}, counter RTL in d_cosim",
-            "pstat_loop": LOOP_VIEW, "we_loop": LOOP_VIEW, "model": MODEL,
-            "counter_tb": "RTL", "counter_reset": "RTL and gate level",
-            "counter_flow": "routed counter"}
+# benches whose view is not a configuration's drawn blocks
+FIXED_VIEW = {"model": MODEL, "counter_tb": "RTL", "counter_reset": "RTL and gate level",
+              "counter_flow": "routed counter"}
+LOOP_BENCHES = ("pstat_loop", "we_loop")
+
+
+def row_view(c, bench, config):
+    """The view of a row's bench."""
+    if bench in FIXED_VIEW:
+        return FIXED_VIEW[bench]
+    view = c.view(bench, config, OTAS if bench in LOOP_BENCHES else ())
+    if bench == "channel_counter":
+        view += ", counter RTL in d_cosim"
+    return view
 
 
 def limit_text(row):
@@ -345,9 +438,7 @@ def characteristics(s, c):
             status = "unmet, stretch row (gates nothing)"
         else:
             status = "unmet, pending" if reason else "unmet"
-        view = ROW_VIEW.get(bench, "missing") if values else ""
-        if view == "missing":
-            c.f.miss(f"the view of bench {bench} (row {name})")
+        view = row_view(c, bench, row["config"]) if values else ""
         rows.append([f"{row.get('about', name)} ({name})", condition, lo_text, typ_text,
                      hi_text, limit_text(row), status, view])
     s.table(f"The table below holds every row of the specification, the project's "
@@ -362,19 +453,21 @@ def characteristics(s, c):
 
     # other figures of the channel bench
     other = []
-    for figure, text, unit in (("td_ns", "dead time td, the intercept of T against 1/I", "ns"),
+    for figure, text, unit in (("td_ns", "remaining dead time td - RL C, the intercept of T "
+                                "against 1/I from 40 nA to 1 uA", "ns"),
                                ("we_ota_out_1u_v", "we_ota output at 1 uA (follower gate)", "V"),
-                               ("ramp_min_v", "lowest RAMP after EN", "V"),
+                               ("ramp_min_v", "lowest RAMP (the capacitor's plate) after EN", "V"),
                                ("first_1u_ratio", "first period after EN at 1 uA, in nominal periods", "")):
         vals = [c.f.signoff("channel", figure, corner) for corner in c.corners]
         other.append([text, *[fmt(v, 5 if figure == "ramp_min_v" else 3) for v in vals], unit])
-    s.table(f"The channel bench also prints the figures below ({EXTRACTED}, "
+    s.table(f"The channel bench also prints the figures below ({c.view('channel')}, "
             f"{c.run_name()}).",
             ["Figure", *c.corners, "Unit"], other)
 
 
 def transfer(s, c, plot_dir):
     s.section("Transfer function")
+    view = c.view("channel")
     rows, corners = [], {}
     for lab, inom in CURRENTS:
         cells = [lab.replace("u", " uA").replace("n", " nA")]
@@ -394,7 +487,7 @@ def transfer(s, c, plot_dir):
         fit = [k for k, (lab, _) in enumerate(CURRENTS) if lab in FIT_LABELS]
         corners[corner] = (i, period, line_fit(i[fit], 1.0 / period[fit]))
     s.table(f"The table below gives the measured WE pin current and the steady "
-            f"period at each current of the channel bench ({EXTRACTED}, "
+            f"period at each current of the channel bench ({view}, "
             f"{c.run_name()}).", ["Current", *c.corners], rows)
 
     model = None
@@ -402,31 +495,35 @@ def transfer(s, c, plot_dir):
     if model_reason is None:
         model = read_model_sweep(c)
     if len(corners) == len(c.corners):
-        c.plots["transfer.png"] = (plots.transfer, (corners, model,
-                                   f"{EXTRACTED}: {c.run_name()}"
-                                   + ("; model: record make model_sweep" if model else "")))
+        c.plots["transfer.png"] = (plots.transfer, (
+            corners, None if model is None else model[:4],
+            f"{view}: {c.run_name()}" + ("; model: record make model_sweep" if model else "")))
     s.image("1/T against WE current", "plots/transfer.png")
-    low = []
     for corner, (i, period, (a, b)) in corners.items():
-        low.append((1.0 / period[0] / (a + b * i[0]) - 1.0) * 100.0)
+        c.low_10n[corner] = (1.0 / period[0] / (a + b * i[0]) - 1.0) * 100.0
+    low = list(c.low_10n.values())
     text = ("The plot shows 1/T against the measured WE pin current at the three "
             "corners, and below it each point's deviation from that corner's "
-            "least-squares line through 40 nA to 1 uA, in % of reading. The dead "
-            "time td bends the curve at the low end")
+            "least-squares line through the five currents from 40 nA to 1 uA, in % "
+            "of reading. What RL C leaves of the dead time, td - RL C, bends the "
+            "curve at the low end")
     text += (f": the 10 nA point, outside the fitted range, lies {span(low)}% of "
              "reading from the line." if low else ".")
     if model is None:
         text += (" The model's curve from 10 nA to 3 uA is not drawn: "
                  f"{model_reason or 'missing'}.")
     else:
-        text += (f" The grey line is the model at {model[3]} from 10 nA to 3 uA "
+        text += (f" The grey line is the model at {model[3]} from 10 nA to 3 uA, with "
+                 "its deviation from its own line through the same five currents "
                  f"({MODEL}, record `make model_sweep`).")
     s.para(text)
 
 
 def read_model_sweep(c):
-    """(current A, period s, line, corner) of the model's sweep CSV and its
-    record, or None."""
+    """(current A, period s, line, corner, deviation % of reading) of the
+    model's sweep CSV and its record, or None. The line is fitted through
+    the five fit currents alone, 40 nA to 1 uA, as model_bench.write_sweep
+    fits it; the CSV's own deviation column must agree with it."""
     rec = c.f.record("model_sweep")
     path = c.f.file(os.path.join("doc", "records", "model_sweep.csv"))
     if path is None or rec is None:
@@ -441,20 +538,144 @@ def read_model_sweep(c):
     try:
         i = np.array([float(r["current_a"]) for r in rows])
         period = np.array([float(r["period_s"]) for r in rows])
+        written = np.array([float(r["deviation_pct_of_reading"]) for r in rows])
     except (KeyError, ValueError):
-        c.f.miss("current_a and period_s columns of doc/records/model_sweep.csv")
+        c.f.miss("current_a, period_s and deviation_pct_of_reading columns of "
+                 "doc/records/model_sweep.csv")
         return None
     order = np.argsort(i)
-    i, period = i[order], period[order]
-    fit = (i >= 40e-9 * 0.999) & (i <= 1e-6 * 1.001)
-    if np.count_nonzero(fit) < 2:
-        c.f.miss("model sweep points from 40 nA to 1 uA")
+    i, period, written = i[order], period[order], written[order]
+    fit = []
+    for lab, inom in CURRENTS:
+        if lab in FIT_LABELS:
+            k = np.nonzero(np.abs(i / inom - 1.0) < 1e-3)[0]
+            if k.size == 0:
+                c.f.miss(f"the model sweep's point at {lab}A in doc/records/model_sweep.csv")
+                return None
+            fit.append(int(k[0]))
+    a, b = line_fit(i[fit], 1.0 / period[fit])
+    deviation = (1.0 / period / (a + b * i) - 1.0) * 100.0
+    if np.any(np.abs(deviation - written) > 0.01 + 1e-3 * np.abs(deviation)):
+        c.f.miss("agreement of the deviation column of doc/records/model_sweep.csv "
+                 "with the line through the five fit currents from 40 nA to 1 uA")
         return None
-    return i, period, line_fit(i[fit], 1.0 / period[fit]), m.group(1)
+    return i, period, (a, b), m.group(1), deviation
+
+
+def judged(c, figure, values, config="asapulse"):
+    """'row (limit, status)' of every row that judges a figure, against the
+    values shown beside it: a list, or {corner: value}, of which a row with
+    its own corners takes those alone; 'no row' when none does."""
+    out = []
+    for row in c.rows_on(figure, config):
+        if isinstance(values, dict):
+            got = [v for k, v in values.items() if k in row.get("corners", values)]
+        else:
+            got = list(values)
+        got = [v for v in got if v is not None]
+        if not got:
+            status = "missing"
+        elif meets(row, got):
+            status = "met"
+        elif row.get("stretch"):
+            status = "unmet, stretch row (gates nothing)"
+        else:
+            status = "unmet, pending" if c.pending_reason(row["name"]) else "unmet"
+        out.append(f"{row['name']} ({limit_text(row)}, {status})")
+    return "; ".join(out) or "no row"
+
+
+def dead_time(s, c):
+    s.section("Dead time")
+    view = c.view("channel")
+    core_view = c.view("core_tb", "core")
+    cmp_view = c.view("comparator_mc")
+    rl = c.f.signoff("model", "rl_kohm", "typ") if not c.pending_reason("model_agreement") \
+        else None
+    rl_c = c.f.signoff("model", "rl_c_ns", "typ") if rl is not None else None
+    td_typ = c.f.signoff("channel", "td_ns", "typ")
+    text = ("The comparator's delay at the upper trip, the reset and its release add "
+            "a dead time td to every period, which alone would bend the transfer, "
+            "1/T = I / (C dV + I td). Section 6 of \"CA channel architecture\" "
+            "budgets td at 90 ns. The channel cancels the dead time rather than only "
+            "shortening it (section 14.2 of the same document): a lead resistor RL "
+            "(rppd) sits between CIN, the mirror's output and the comparator's "
+            "input, and RAMP, the plate of the "
+            "15 pF capacitor where the reset switch is. The comparator sees the "
+            "plate's voltage plus I RL, so every ramp trips RL C early, "
+            "T = C dV / I + td - RL C, and what bends the transfer is the remaining "
+            "td - RL C. A bypass switch driven with the reset shorts RL while the "
+            "comparator looks for the lower trip, so that the reset ends on the "
+            "plate's own voltage whatever current the mirror carries, an overload or "
+            f"a shorted electrode included (finding E1 of \"{REVIEW}\"). Each ramp's "
+            "start is read on the plate.")
+    if None not in (rl, rl_c, td_typ):
+        text += (f" At typ the model bench's block runs give RL = {fmt(rl)} kohm and "
+                 f"RL C = {fmt(rl_c)} ns, and the channel leaves {fmt(td_typ)} ns, so "
+                 f"the dead time that RL C cancels is about {fmt(rl_c + td_typ)} ns "
+                 f"(their sum, calculated; {MODEL} and {view}, {c.run_name()}).")
+    elif c.pending_reason("model_agreement"):
+        text += " RL and RL C from the model bench's block runs are pending with the model."
+    s.para(text)
+
+    rows = []
+    for figure, text in (
+            ("td_ns", "remaining dead time td - RL C, intercept of T against 1/I "
+             "from 40 nA to 1 uA, ns"),
+            ("lin_40n_pct", "1/T from its line at 40 nA, share of reading, %"),
+            ("lin_10n_pct", "1/T from its line from 10 nA to 1 uA, share of reading, %")):
+        vals = {corner: c.f.signoff("channel", figure, corner) for corner in c.corners}
+        rows.append([text, *[fmt(v) for v in vals.values()],
+                     judged(c, f"channel.{figure}", vals)])
+    s.table(f"The channel's remaining dead time and the linearity that it sets are "
+            f"below at every corner, with the rows that judge them ({view}, "
+            f"{c.run_name()}).",
+            ["Figure", *c.corners, "Rows (limit, status at these corners)"], rows)
+
+    rows, spread = [], {corner: [] for corner in c.corners}
+    for lab in FIT_LABELS:
+        cells = [lab.replace("u", " uA").replace("n", " nA")]
+        for corner in c.corners:
+            v = c.f.signoff("core_tb", f"td_{lab}_ns", corner, config="core")
+            spread[corner].append(v)
+            cells.append(fmt(v))
+        rows.append(cells)
+    rows.append(["intercept of T against 1/I",
+                 *[fmt(c.f.signoff("core_tb", "td_ns", corner, config="core"))
+                   for corner in c.corners]])
+    rows.append(["largest less smallest, 40 nA to 1 uA (calculated)",
+                 *[fmt(max(v) - min(v)) if None not in v else "missing"
+                   for v in spread.values()]])
+    s.table(f"The cancellation holds as far as td holds still over the currents. The "
+            f"core bench gives td - RL C at each current, the period less the 1/I "
+            f"part of the line fitted to T against 1/I from 40 nA to 1 uA, in ns "
+            f"({core_view}, {c.run_name('core')}).",
+            ["Current", *c.corners], rows)
+
+    rows = []
+    for figure, text in (
+            ("period_1u_us", "free-running period at 1 uA, us"),
+            ("period_3u_us", "free-running period at the 3 uA overload, us"),
+            ("reset_1u_ns", "reset, OUT high, at 1 uA, ns"),
+            ("reset_3u_ns", "reset, OUT high, at the 3 uA overload, ns")):
+        got = c.f.samples("comparator_mc", figure) or []
+        rows.append([text, fmt(min(got)) if got else "missing",
+                     fmt(float(np.mean(got))) if got else "missing",
+                     fmt(max(got)) if got else "missing",
+                     judged(c, f"comparator_mc.{figure}", got)])
+    intro = ("The reset must end on the plate's voltage even when the mirror carries "
+             "more than full scale")
+    if rl is not None:
+        intro += (f": at 3 uA RL alone would hold CIN {fmt(3e-6 * rl * 1e3 * 1e3)} mV "
+                  "above the plate through the reset (3 uA times RL at typ, calculated)")
+    s.table(intro + f". The core's 30 fixed-seed mismatch samples at typ give the "
+            f"figures below ({cmp_view}, {c.run_name()}).",
+            ["Figure", "Min", "Mean", "Max", "Rows (limit, status over the samples)"], rows)
 
 
 def gain_error(s, c):
     s.section("Gain error")
+    view = c.view("channel")
     gain = c.f.signoff("channel", "gain_err_pct", "typ")
     td = c.f.signoff("channel", "td_ns", "typ")
     trips = c.f.samples("comparator_mc", "upper_trip_mv")
@@ -468,21 +689,22 @@ def gain_error(s, c):
     dead_part = b * C_INT * DV_NOM - 1.0
     rest = (1.0 + gain / 100.0) / ((1.0 + span_part) * (1.0 + dead_part)) - 1.0
     s.table(f"The gain error is the fitted slope of 1/T against I, times 15 pF x "
-            f"1.0 V, less 1; it is {fmt(gain)}% at typ ({EXTRACTED}, "
+            f"1.0 V, less 1; it is {fmt(gain)}% at typ ({view}, "
             f"{c.run_name()}) against the specification's -10 to +10%. The parts "
             f"below multiply to it (finding C5 of \"{REVIEW}\").",
             ["Part", "Share at typ", "Taken from"],
-            [["Span: each ramp starts at V2 and ends at the upper trip, "
-              f"{fmt(trip)} mV above V1 on average", f"{fmt(span_part * 100)}%",
+            [["Span: each ramp starts at V2 on the plate and ends when CIN reaches "
+              f"the upper trip, {fmt(trip)} mV above V1 on average; the I RL by which "
+              "CIN leads the plate is counted in the dead time", f"{fmt(span_part * 100)}%",
               "mean of comparator_mc's 30 upper trips"],
-             [f"Dead time td = {fmt(td)} ns, fitted from 40 nA to 1 uA",
-              f"{fmt(dead_part * 100)}%", "five-point fit of I / (C dV + I td)"],
+             [f"Remaining dead time td - RL C = {fmt(td)} ns, fitted from 40 nA to 1 uA",
+              f"{fmt(dead_part * 100)}%", "five-point fit of I / (C dV + I (td - RL C))"],
              ["Capacitor and mirror: the MIM's value, RAMP's wiring and the "
               "devices on it, and the mirror's ratio", f"{fmt(rest * 100)}%",
               "the rest of the measured gain error"],
              ["Measured", f"{fmt(gain)}%", "channel.gain_err_pct at typ"]])
     s.para("The upper trip's offset does not cancel, because the reset switch "
-           "holds RAMP at V2 through the comparator's delay and every ramp starts "
+           "holds the plate at V2 through the comparator's delay and every ramp starts "
            f"there. Its spread over the samples (sigma {fmt(float(np.std(trips, ddof=1)))} mV) "
            "moves the gain with mismatch. The MIM moves with its wcs and bcs "
            "values at the slow and fast corners, which is why the gain row is held "
@@ -541,7 +763,7 @@ def stability(s, c, plot_dir):
             f"crossing, and the crossing frequencies, over Cdl of 400 pF, 2 nF and "
             f"10 nF and WE currents of 40 nA and 1 uA (and 10 nA for the WE loop), "
             f"each loop broken at a gate input with the other loop closed "
-            f"({LOOP_VIEW}, {c.run_name()}).",
+            f"({c.view('we_loop', named=OTAS)}, {c.run_name()}).",
             ["Loop", "Corner", "Phase margin (deg)", "Crossing (kHz)"], rows)
     ratios = []
     for corner in c.corners:
@@ -586,13 +808,15 @@ def loop_plot(s, c):
                 margins[(loop, cdl, iwe)] = (pm, fc)
         if not curves:
             c.f.miss("curves in doc/records/loop_curves.csv")
+    views = "; ".join(sorted({c.record_view(f"loop_curves_{corner}", f"loop_curves_{loop}", OTAS)
+                              for corner in c.corners for loop in ("pstat", "we")}))
     if curves and None not in [v for m in margins.values() for v in m]:
         c.plots["loops.png"] = (plots.loops, (curves, margins,
-                                f"{LOOP_VIEW}: records make loop_curves; margins: {c.run_name()}"))
+                                f"{views}: records make loop_curves; margins: {c.run_name()}"))
     s.image("Loop gains", "plots/loops.png")
     s.para("The plot shows the loop gain and phase of a few points of each loop, "
            "typ in thick lines and slow and fast in thin dashed and dotted ones "
-           "(records `make loop_curves`, one target a corner). The legend gives "
+           f"({views}; records `make loop_curves`, one target a corner). The legend gives "
            "the margin and crossing at typ from the sign-off run; the records' own "
            f"margins agree with it within {MARGIN_AGREEMENT} degree at every point "
            "and corner, which the generator checks.")
@@ -614,7 +838,7 @@ def we_fixture(s, c):
             c.f.miss(f"we_fixture.pm_deg at {corner} {point}")
             continue
         table.setdefault(params["rsd"], {}).setdefault(params["cwe"], []).append(pm)
-    view = c.record_view("we_fixture", "we_fixture")
+    view = c.record_view("we_fixture", "we_fixture", OTAS)
     lines = []
     for rsd, text in (("1m", "a bare capacitor from WE to ground"),
                       ("1k", "1 kohm in series with the capacitor")):
@@ -665,22 +889,25 @@ def matching(s, c, plot_dir):
         [("ratio error at 40 nA", r40, (-5.0, 5.0), "%", True),
          ("ratio error at 1 uA", r1u, (-5.0, 5.0), "%", True),
          ("cell voltage error, magnitude", vcell, (None, 20.0), "mV", False)],
-        f"{EXTRACTED}: mirror_mc, 30 samples, {c.run_name()}"))
+        f"{c.view('mirror_mc')}: mirror_mc, 30 samples, {c.run_name()}"))
     s.image("Mismatch spread", "plots/mismatch.png")
     s.para(f"The plot shows the 30 fixed-seed mismatch samples of mirror_mc at typ "
-           f"({EXTRACTED}, {c.run_name()}): the integrated-to-sensor current ratio "
+           f"({c.view('mirror_mc')}, {c.run_name()}): the integrated-to-sensor current ratio "
            f"from 1 at 40 nA and 1 uA, with RAMP held at 1.0 V, and the cell "
            f"voltage's error. Red lines are the specification's limits, dashed ones "
            f"the ratio's mean and 3 sigma. The mirror's two 8/30 um devices are built of 10 um "
            f"units in series, each its own instance with its own draw. The "
            f"comparator's lower trip point lies {span(trips or [])} mV above V2 over "
-           f"the same 30 samples, so the reset toward V2 always ends.")
+           f"the same 30 samples ({c.view('comparator_mc')}), and the lead resistor is "
+           f"bypassed during the reset, so the reset toward V2 always ends.")
 
 
 def noise(s, c):
     s.section("Noise")
     rows = []
-    views = {c.record_view(f"noise_{corner}", "noise") for corner in c.corners}
+    views = {c.record_view(f"noise_{corner}", "noise", OTAS) for corner in c.corners}
+    otas_off = [b for b in OTAS if any(b in c.record_off(f"noise_{corner}", "noise")
+                                       for corner in c.corners)]
     for figure, text, unit in (
             ("density_{}_pa", "input current noise density at 1 kHz", "pA/rtHz"),
             ("current_{}_pa", "current noise that one period sees, rms", "pA"),
@@ -698,8 +925,8 @@ def noise(s, c):
     s.table(f"ngspice has no periodic noise analysis, so the noise below is an "
             f"estimate from `.noise` about a DC point, with the bench's electrode "
             f"at Cdl of 2 nF "
-            f"({', '.join(sorted(views))} for the comparator, {NOISE_VIEW} for the "
-            f"front end; records `make noise`, one target a corner). The current "
+            f"({'; '.join(sorted(views))}; records `make noise`, one target a "
+            f"corner). The current "
             f"into RAMP, held at 1.0 V, is weighted by the period's sinc squared "
             f"from 1 Hz up, since a period reads the charge that one period brings. "
             f"The comparator's input noise above 1/T, taken at its X node 1 mV "
@@ -718,8 +945,9 @@ def noise(s, c):
         got = {b: c.f.recorded("noise_typ", "noise", f"share_{b}_{lab}_pct", "typ")
                for b in ("pstat_ota", "we_ota", "core", "bias", "electrode")}
         shares.append(", ".join(f"{b} {fmt(v, 2)}%" for b, v in got.items()))
-    s.para("Nearly all of the front end's noise comes from the two OTAs: their "
-           "input noise moves V_WE - V_RE, which drives a current through Cdl "
+    s.para("Nearly all of the front end's noise comes from the two OTAs"
+           + (", which these runs simulate on their schematics" if otas_off else "")
+           + ": their input noise moves V_WE - V_RE, which drives a current through Cdl "
            "within the WE loop's bandwidth, and the mirror copies it onto the "
            f"capacitor. At typ the shares of the current noise that one period "
            f"sees are {shares[0]} at 40 nA and {shares[1]} at 1 uA. The comparator "
@@ -771,7 +999,7 @@ def startup(s, c):
         rows.append([text, *[fmt(c.f.signoff("startup", figure, corner)) for corner in c.corners],
                      unit])
     s.table(f"Supplies, set-points, thresholds and IBIAS ramp from zero over 10 us "
-            f"with EN tied high, at 1 uA and 2 nF ({EXTRACTED}, {c.run_name()}).",
+            f"with EN tied high, at 1 uA and 2 nF ({c.view('startup')}, {c.run_name()}).",
             ["Figure", *c.corners, "Unit"], rows)
 
 
@@ -806,15 +1034,20 @@ def supply_choice(s, c):
            "stay inside the mirror's compliance and the comparator's PMOS common "
            "mode. The we_ota output at 1 uA measured "
            f"{', '.join(fmt(v) + ' V' for v in weo)} at {', '.join(c.corners)} "
-           f"({EXTRACTED}, {c.run_name()}), inside its 0.4 V to VDDA - 0.4 V range. "
+           f"({c.view('channel')}, {c.run_name()}), inside its 0.4 V to VDDA - 0.4 V range. "
            "Only the level shifter's output stage and the counter run from VDDL.")
 
 
 def counter(s, c):
     s.section("Period counter")
+    resets = c.f.samples("comparator_mc", "reset_1u_ns")
+    reset = float(np.mean(resets)) if resets else None
     s.para("The counter counts the 32 MHz clock over one or sixteen periods and "
-           "then raises done and holds count. PULSE lasts only the reset time, "
-           "shorter than a clock period, so it clocks a toggle flip-flop whose "
+           "then raises done and holds count. PULSE lasts the reset, "
+           f"{fmt(reset)} ns at 1 uA on average over comparator_mc's 30 samples "
+           f"({c.view('comparator_mc')}, {c.run_name()}), or "
+           f"{fmt(None if reset is None else reset * 1e-9 * CLOCK_HZ, 2)} clock "
+           "periods. It clocks a toggle flip-flop whose "
            "output is synchronised by two flip-flops, and each toggle edge ends a "
            "period. Counting runs from one pulse to the next (or the seventeenth), "
            "so a count never depends on when EN rose. A measurement starts with an "
@@ -832,7 +1065,7 @@ def counter(s, c):
         rows.append([lab.replace("u", " uA").replace("n", " nA"), fmt(counts, 4),
                      fmt(100.0 / counts, 2) + "%", fmt(100.0 / (16 * counts), 2) + "%"])
     s.table(f"One count is one clock cycle, so the resolution is one cycle over the "
-            f"count. The table gives it from the period at typ ({EXTRACTED}, "
+            f"count. The table gives it from the period at typ ({c.view('channel')}, "
             f"{c.run_name()}).",
             ["Current", "Cycles a period", "Resolution, 1 period", "Resolution, 16 periods"],
             rows)
@@ -844,7 +1077,7 @@ def counter(s, c):
                f"{fmt(first_us + period_1u)} us after EN for one period and "
                f"{fmt(first_us + 16 * period_1u)} us for sixteen, plus the "
                f"synchroniser's few clock cycles (calculated from the channel "
-               f"bench at typ, {EXTRACTED}).")
+               f"bench at typ, {c.view('channel')}).")
     reasons = {row: c.pending_reason(row) for row in
                ("counter_bench", "counter_reset", "counter_routing",
                 "counter_slack_slow", "counter_slack_fast")}
@@ -869,52 +1102,132 @@ def counter(s, c):
              for bench, name, text, view in figures])
 
 
+MODEL_COMPARE = (("40n", "agreement_40n_pct"), ("500n", "agreement_pct"),
+                 ("1u", "agreement_1u_pct"))
+MODEL_PVT = (("agreement_40n_pct", "Agreement 40 nA (%)", 3),
+             ("agreement_pct", "Agreement 500 nA (%)", 3),
+             ("agreement_1u_pct", "Agreement 1 uA (%)", 3),
+             ("lin_40n_pct", "Model lin. 40 nA (%)", 3),
+             ("gain_err_pct", "Model gain error (%)", 3),
+             ("td_ns", "Model td - RL C (ns)", 3),
+             ("rl_c_ns", "RL C (ns)", 4))
+
+
 def model_section(s, c):
     s.section("Model")
     reason = c.pending_reason("model_agreement")
     if reason:
         s.para(f"The Verilog-A model's figures are pending: {reason}.")
         return
-    names = [("agreement_pct", "1/T at 500 nA against the transistors", "%"),
-             ("ratio", "mirror ratio", ""), ("c_pf", "ramp capacitance", "pF"),
+    view = c.view("model")
+    s.para("The Verilog-A model's timing is calibrated on one ramp of the core at "
+           "1 uA into CIN: the comparator's delays at both trips, the reset time and "
+           "the ramp capacitance come from it. The mirror ratio, the lead resistor RL "
+           "and its bypass, the trip points and the cell voltage come from block runs "
+           "at 1 uA too. The model bench then runs the model and the whole channel "
+           "on transistors side by side at 40 nA, 500 nA and 1 uA, each at the "
+           "channel's measured WE current. Nothing is fitted at 40 nA or 500 nA, so "
+           "those two test the model away from its calibration; 1 uA is the current "
+           f"of the block runs. The block runs and the transistor channel are "
+           f"simulated on the view \"{view}\".")
+    rows = []
+    for lab, figure in MODEL_COMPARE:
+        value = c.f.signoff("model", figure, "typ")
+        rows.append([lab.replace("u", " uA").replace("n", " nA"),
+                     fmt(c.f.signoff("model", f"channel_iwe_{lab}_na", "typ"), 4),
+                     fmt(c.f.signoff("model", f"channel_period_{lab}_us", "typ"), 5),
+                     fmt(c.f.signoff("model", f"model_period_{lab}_us", "typ"), 5),
+                     fmt(value, 3), judged(c, f"model.{figure}", [value])])
+    s.table(f"The agreement is abs(1/T of the model - 1/T of the transistors) over 1/T "
+            f"of the transistors, at typ ({MODEL}, against the {view}; {c.run_name()}).",
+            ["Current", "WE current (nA)", "Transistors T (us)", "Model T (us)",
+             "Agreement (%)", "Rows (limit, status)"], rows)
+    names = [("ratio", "mirror ratio, CIN current over WE pin current", ""),
+             ("c_pf", "ramp capacitance C", "pF"),
+             ("rl_kohm", "lead resistor RL, CIN to the plate", "kohm"),
+             ("r_bypass_ohm", "RL's bypass switch, on", "ohm"),
+             ("rl_c_ns", "RL C, the time by which each ramp trips early", "ns"),
              ("v_upper_v", "upper trip", "V"), ("v_lower_v", "lower trip", "V"),
-             ("t_comp_ns", "comparator delay", "ns"), ("t_reset_ns", "reset time", "ns"),
-             ("vcell_err_mv", "cell voltage error", "mV"),
-             ("lin_fs_pct", "linearity, share of the 1 uA value", "%"),
-             ("gain_err_pct", "gain error", "%"), ("period_1u_us", "period at 1 uA", "us")]
-    s.table(f"The model takes its parameters from block runs at typ and is compared "
-            f"with the transistors at 500 nA ({MODEL}, {c.run_name()}).",
-            ["Figure", "typ", "Unit"],
+             ("t_comp_ns", "comparator delay at the upper trip", "ns"),
+             ("t_lower_ns", "comparator delay at the lower trip", "ns"),
+             ("t_reset_ns", "reset time", "ns"),
+             ("vcell_err_mv", "cell voltage error", "mV")]
+    s.table(f"The parameters at typ, from the block runs at 1 uA ({view}, "
+            f"{c.run_name()}):",
+            ["Parameter", "typ", "Unit"],
             [[text, fmt(c.f.signoff("model", name, "typ"), 4), unit]
              for name, text, unit in names])
-    s.para("The comparator's delays and the reset time are taken on one ramp of the "
-           "core alone, charged by a known 500 nA, the current of the agreement row. "
-           "The model's linearity at 40 nA and at full scale, to which no parameter "
-           "is fitted, shows how it holds away from that current: the transistors give "
-           f"{fmt(c.f.signoff('channel', 'lin_40n_pct', 'typ'))}% and "
-           f"{fmt(c.f.signoff('channel', 'lin_fs_pct', 'typ'))}% at typ, the model "
-           f"{fmt(c.f.signoff('model', 'lin_40n_pct', 'typ'))}% and "
-           f"{fmt(c.f.signoff('model', 'lin_fs_pct', 'typ'))}%.")
+    rows = []
+    for figure, text, unit, digits in (
+            ("lin_40n_pct", "linearity at 40 nA, share of reading", "%", 3),
+            ("lin_fs_pct", "linearity, share of the 1 uA value", "%", 3),
+            ("gain_err_pct", "gain error", "%", 3),
+            ("td_ns", "remaining dead time td - RL C", "ns", 3),
+            ("period_1u_us", "period at 1 uA", "us", 4)):
+        model = c.f.signoff("model", figure, "typ")
+        rows.append([text, fmt(model, digits),
+                     fmt(c.f.signoff("channel", figure, "typ"), digits), unit,
+                     judged(c, f"model.{figure}", [model])])
+    s.table(f"The model's own transfer figures at typ, from its five-point sweep from "
+            f"40 nA to 1 uA, set beside the transistors' ({MODEL} and {c.view('channel')}, "
+            f"{c.run_name()}):",
+            ["Figure", "Model", "Transistors", "Unit", "Rows on the model (limit, status)"],
+            rows)
+    s.para("The model leaves out: the loops, since it holds WE with a 1 ohm resistor "
+           "at a fixed 1.95 V and takes V_WE - V_RE as a constant, so it shows no "
+           "potentiostat or WE loop, no settling and no loop stability; the supply, "
+           "on which it depends only through EN's threshold at half of VDDA, so the "
+           "supply figures of this datasheet are the transistors' alone; the "
+           "mirror's compliance, so its mirror copies the WE current whatever the "
+           "voltages; and the open lead: with WE held by its resistor it cannot show "
+           "what the channel does when the electrode is cut, which the record "
+           "`make open` holds on the transistors.")
+    model_sweep(s, c)
+    model_pvt(s, c)
 
-    sweep = c.f.recorded("model_sweep", "", "lin_10n_pct", "typ")
-    if sweep is not None:
-        s.para(f"From 10 nA to 3 uA the model's 1/T lies up to {fmt(sweep)}% of reading "
-               "from the line fitted through 40 nA to 1 uA, against "
-               f"{fmt(c.f.signoff('channel', 'lin_10n_pct', 'typ'))}% on the "
-               f"transistors at typ ({MODEL}, record `make model_sweep`; the points "
-               "are in doc/records/model_sweep.csv and on the transfer plot).")
 
+def model_sweep(s, c):
+    """The model from 10 nA to 3 uA, each figure under the definition that
+    produced it."""
+    sweep = read_model_sweep(c)
+    if sweep is None:
+        return
+    i, period, _, corner, deviation = sweep
+    if corner not in c.corners:
+        c.f.miss(f"corner {corner} of record model_sweep among the sign-off corners")
+        return
+    stretch = c.f.recorded("model_sweep", "", "lin_10n_pct", corner)
+    channel = c.f.signoff("channel", "lin_10n_pct", corner)
+    low, high = deviation[0], deviation[-1]
+    rows = [r["name"] for r in c.rows_on("channel.lin_10n_pct")]
+    s.para(f"On the stretch row's definition, the largest deviation of 1/T from the "
+           f"least-squares line fitted from 10 nA to 1 uA (10 nA and the five fit "
+           f"currents), in % of each reading, the model gives {fmt(stretch)}% at "
+           f"{corner} (model_sweep.lin_10n_pct), against {fmt(channel)}% on the "
+           f"transistors (channel.lin_10n_pct"
+           + (f", judged by {and_list(rows)}" if rows else "")
+           + f"; {MODEL}, record `make model_sweep`, and {c.view('channel')}, "
+           f"{c.run_name()}).")
+    transistors = c.low_10n.get(corner)
+    s.para(f"On the line through the five fit currents from 40 nA to 1 uA, the "
+           f"definition of the record's points and of the transfer plot, the model's "
+           f"1/T lies {fmt(low)}% of reading from the line at {current_text(i[0])} "
+           f"and {fmt(high)}% at {current_text(i[-1])}"
+           + (f"; the transistors' 10 nA point lies {fmt(transistors)}% from their own "
+              "such line" if transistors is not None else "")
+           + f" ({MODEL}, record `make model_sweep`, points in "
+           "doc/records/model_sweep.csv).")
+
+
+def model_pvt(s, c):
     rec = c.f.record("model_pvt")
     if rec is None:
         return
-    columns = [("agreement_pct", 3), ("channel_period_500n_us", 5),
-               ("model_period_500n_us", 5), ("lin_40n_pct", 3),
-               ("gain_err_pct", 3), ("td_ns", 4)]
     rows = []
     for entry in rec.values():
         for corner, point, figures in entry["rows"]:
             cells = [point.replace("temp=", "").replace(" vdd=", " C, ") + " V"]
-            for name, digits in columns:
+            for name, _, digits in MODEL_PVT:
                 try:
                     cells.append(fmt(float(figures[name]), digits))
                 except (KeyError, ValueError):
@@ -926,11 +1239,9 @@ def model_section(s, c):
         return
     s.table("Across temperature and supply at the typical process, the model bench "
             "was run at each condition with its parameters from that condition's "
-            f"block runs ({MODEL}, except the channel's period, which is the "
-            "transistors'; record `make model_pvt`).",
-            ["Condition", "Agreement (%)", "Channel T at 500 nA (us)",
-             "Model T at 500 nA (us)", "Model lin. 40 nA (%)",
-             "Model gain error (%)", "Model td (ns)"], rows)
+            f"block runs at 1 uA ({MODEL}; the agreement is against the transistors "
+            "at the same condition; record `make model_pvt`).",
+            ["Condition", *[title for _, title, _ in MODEL_PVT]], rows)
 
 
 def layout(s, c):
@@ -997,6 +1308,7 @@ def build(root):
     conditions(s, c)
     characteristics(s, c)
     transfer(s, c, None)
+    dead_time(s, c)
     gain_error(s, c)
     power(s, c)
     stability(s, c, None)

@@ -27,14 +27,14 @@ def _save(fig, path, source):
 def transfer(path, corners, model, source):
     """1/T against I at each corner, and deviation from each corner's line.
     corners: {corner: (current A, period s, line (a, b))}; model: None or
-    (current A, period s, line (a, b))."""
+    (current A, period s, line (a, b), corner). The views are in source."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                       gridspec_kw={"height_ratios": [3, 2]})
     for corner, (i, period, (a, b)) in corners.items():
         color, style = CORNER_STYLE[corner]
         rate = 1.0 / period
         top.loglog(i * 1e9, rate / 1e3, style, color=color, marker="o", ms=4,
-                   label=f"{corner}, extracted core")
+                   label=f"{corner}, transistors")
         bottom.semilogx(i * 1e9, (rate / (a + b * i) - 1.0) * 100.0, style,
                         color=color, marker="o", ms=4)
     if model is not None:

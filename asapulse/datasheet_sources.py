@@ -107,16 +107,6 @@ class SignoffRun:
         """One check of report.json, or {}."""
         return self.report.get("checks", {}).get(name, {})
 
-    def schematic_cells(self):
-        """Cells that the run simulated from their SPICE netlist, from the
-        spec check's notes."""
-        cells = set()
-        for note in self.check("spec").get("notes", []):
-            m = re.match(r"^([\w, ]+): simulated from the SPICE netlist", note)
-            if m:
-                cells.update(c.strip() for c in m.group(1).split(","))
-        return cells
-
 
 # ------------------------------------------------------------------------------
 # Records

@@ -73,3 +73,15 @@ def dead_time(i, period):
         raise FitError("a current that is not positive")
     td, _ = line_fit(1.0 / i, period)
     return td
+
+
+def dead_times(i, period):
+    """Dead time at each point: the period less the fitted line's 1/I part,
+    T - b / I, where T = td + b / I is fitted against 1/I over all points.
+    Their mean is the intercept td, and their spread shows how flat the
+    dead time is over the currents."""
+    i = np.asarray(i, float)
+    if np.any(i <= 0.0):
+        raise FitError("a current that is not positive")
+    _, b = line_fit(1.0 / i, period)
+    return np.asarray(period, float) - b / i

@@ -2,11 +2,14 @@
 # model.py  channel model parameters from block runs
 # ==============================================================================
 """Each parameter of model/asapulse_channel.va comes from a short run of one
-block: the trip points from DC sweeps of the comparator, the ratio from the
-mirror at DC, the capacitance, the comparator's delays and the reset time
-from one ramp of a known current on the core alone, and the cell-voltage
-error from the loops at DC. The model's own three shape constants are then
-set so that it gives the same delays and reset time on that ramp."""
+block: the trip points from DC sweeps of the comparator's input CIN, the
+ratio from the mirror at DC, the lead resistance RL and its bypass from a
+known current into CIN at DC, the capacitance, the comparator's delays and
+the reset time from one ramp of a known current into CIN on the core alone,
+and the cell-voltage error from the loops at DC. The model's own three
+shape constants are then set so that it gives the same delays and reset
+time on that ramp. The model is then compared with the transistors at
+currents other than the block ramp's."""
 
 import math
 import os
@@ -36,6 +39,8 @@ class Parameters:
     """Values of the model's parameters, in SI units."""
     ratio: float
     c: float
+    rl: float
+    r_bypass: float
     v_upper: float
     v_lower: float
     t_comp: float
@@ -55,9 +60,9 @@ class Parameters:
 class Block:
     """What one ramp of a known current and its reset give."""
     c: float             # ramp capacitance, F
-    t_comp: float        # RAMP through the upper trip to the decision, s
+    t_comp: float        # CIN through the upper trip to the decision, s
     t_reset: float       # decision to its end, s
-    t_lower: float       # RAMP through the lower trip to the decision's end, s
+    t_lower: float       # CIN through the lower trip to the decision's end, s
 
 
 # ------------------------------------------------------------------------------
@@ -110,7 +115,8 @@ def trip_points(upper, lower, v1=V1, v2=V2):
 
 
 def mirror_ratio(we_current, ramp_current, out_high, target):
-    """Current into RAMP over the WE pin current, with the switch open."""
+    """Current through RL into the plate over the WE pin current, with the
+    reset switch and the bypass open: the mirror's copy into CIN."""
     if not out_high < 0:
         raise OperatingPointError("OUT is high with RAMP held: the reset switch "
                                   "takes part of the copy")
@@ -121,6 +127,27 @@ def mirror_ratio(we_current, ramp_current, out_high, target):
         raise OperatingPointError(
             f"WE current {we_current:.4g} A, not the {target:.4g} A searched for")
     return ramp_current / we_current
+
+
+def lead_resistance(open_v, open_out, bypass_v, bypass_out, current):
+    """RL and the bypass's on-resistance from V(CIN) - V(RAMP) at a known
+    current into CIN, with the switch open (OUT low) and with the bypass on
+    (OUT high, BYP high): RL = open_v / I and RL || R_bypass = bypass_v / I."""
+    if not current > 0:
+        raise BadValueError(f"lead current {current:.4g} A is not positive")
+    if not open_out < 0:
+        raise OperatingPointError("OUT is high with the switch open: the bypass "
+                                  "shorts RL")
+    if not bypass_out > 0:
+        raise OperatingPointError("OUT is low with the bypass meant on: the "
+                                  "comparator left the reset")
+    if not open_v > bypass_v > 0:
+        raise WaveformShapeError(
+            f"V(CIN) - V(RAMP) is {open_v * 1e3:.4g} mV open and "
+            f"{bypass_v * 1e3:.4g} mV bypassed: the bypass does not short RL")
+    rl = open_v / current
+    r_par = bypass_v / current
+    return rl, 1.0 / (1.0 / r_par - 1.0 / rl)
 
 
 def crossing(t, y, level, t_from, rising=True):
@@ -141,9 +168,12 @@ def block_timing(d, decision, high, v_upper, v_lower, i_ramp, v2=V2,
                  precharge_tol=LOWER_TRIP_MIN):
     """Capacitance, delay and reset time from one ramp and its reset.
 
-    d holds time, ramp, en and the decision column (OUT at VDDA or PULSE at
-    VDDL, high during the reset); high is that column's supply."""
-    t, ramp = d["time"], d["ramp"]
+    d holds time, ramp (the plate), cin (the comparator's input, RL above
+    the plate), en and the decision column (OUT at VDDA or PULSE at VDDL,
+    high during the reset); high is that column's supply. The capacitance
+    comes from the plate's slope, the delays from CIN's crossings of the
+    trip points, which are the comparator's."""
+    t, ramp, cin = d["time"], d["ramp"], d["cin"]
     vdda = float(np.median(d["vdda"]))
     rises, _ = schmitt_edges(t, d["en"], 0.1 * vdda, 0.9 * vdda, rising=True)
     if len(rises) != 1:
@@ -177,16 +207,16 @@ def block_timing(d, decision, high, v_upper, v_lower, i_ramp, v2=V2,
     if not slope > 0:
         raise WaveformShapeError(f"RAMP falls ({slope:.3g} V/s) while it charges")
 
-    # delay from the upper trip, reset to the end of the decision
-    t_trip = crossing(t, ramp, v_upper, t_en)
+    # delay from CIN at the upper trip, reset to the end of the decision
+    t_trip = crossing(t, cin, v_upper, t_en)
     if not t_trip < t_up:
         raise WaveformShapeError(
-            f"{decision} rises {(t_trip - t_up) * 1e9:.4g} ns before RAMP "
+            f"{decision} rises {(t_trip - t_up) * 1e9:.4g} ns before CIN "
             f"reaches the upper trip {v_upper:.5g} V")
     if not float(np.interp(t_down, t, ramp)) < v_lower:
         raise WaveformShapeError(
             f"the reset ends with RAMP above the lower trip {v_lower:.5g} V")
-    t_low = crossing(t, ramp, v_lower, t_up, rising=False)
+    t_low = crossing(t, cin, v_lower, t_up, rising=False)
     return Block(c=i_ramp / slope, t_comp=t_up - t_trip, t_reset=t_down - t_up,
                  t_lower=t_down - t_low)
 
@@ -234,6 +264,38 @@ def agreement_pct(period_model, period_transistors):
     if not (period_model > 0 and period_transistors > 0):
         raise FitError(f"periods {period_model} and {period_transistors} s")
     return abs(period_transistors / period_model - 1.0) * 100.0
+
+
+def expected_period(p, current, v2=V2):
+    """The period that the block parameters predict at a WE current:
+    c (v_upper - V2) / (ratio I) + t_comp + t_reset - RL c."""
+    if not current > 0:
+        raise BadValueError(f"current {current:.4g} A is not positive")
+    period = (p.c * (p.v_upper - v2) / (p.ratio * current) + p.t_comp + p.t_reset
+              - p.rl * p.c)
+    if not period > 0:
+        raise FitError(f"block parameters predict a period of {period:.4g} s")
+    return period
+
+
+def agreement_figures(label, iwe, period_transistors, period_model):
+    """Figures of one comparison, named by label; the 500 nA one keeps the
+    names of the locked row model_agreement."""
+    suffix = "" if label == "500n" else f"_{label}"
+    return {
+        f"channel_iwe_{label}_na": iwe * 1e9,
+        f"channel_period_{label}_us": period_transistors * 1e6,
+        f"model_period_{label}_us": period_model * 1e6,
+        f"agreement{suffix}_pct": agreement_pct(period_model, period_transistors),
+    }
+
+
+def spread_pct(periods):
+    """Largest less smallest steady period, in % of their mean."""
+    per = np.asarray(periods, float)
+    if per.size < 2 or not np.all(per > 0):
+        raise TooFewPulsesError(f"{per.size} periods, at least 2 needed")
+    return float((per.max() - per.min()) / per.mean() * 100.0)
 
 
 def sweep_figures(currents, periods):

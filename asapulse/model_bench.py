@@ -2,10 +2,13 @@
 # model_bench.py  model bench: block runs, model, transistor comparison
 # ==============================================================================
 """Command bench of the model. It works in $SIGNOFF_DIR at the corner that
-signoff gives: block runs of the core and the channel at DC set the
-parameters, OpenVAF compiles the model, and the model and the whole channel
-on transistors run at 500 nA side by side. Prints `name = number` lines on
-stdout; any failed run prints no figure and exits 1."""
+signoff gives: block runs of the core and the channel at DC, and one ramp
+of the core at 1 uA, set the parameters, OpenVAF compiles the model, and
+the model and the whole channel on transistors run side by side at 40 nA,
+500 nA and 1 uA. The timing is calibrated at 1 uA only, so 40 nA and
+500 nA are comparisons at currents to which nothing is fitted. Prints
+`name = number` lines on stdout; any failed run prints no figure and
+exits 1."""
 
 import argparse
 import csv
@@ -20,9 +23,10 @@ import numpy as np
 from . import fit
 from .channel import COLUMNS, V2, analyse_run
 from .errors import MeasurementError, MissingFileError
-from .model import (SWEEP_LABELS, Parameters, agreement_pct, block_timing,
-                    mirror_ratio, model_period, next_shape, printed_values,
-                    settled, sweep_figures, trip_points)
+from .model import (SWEEP_LABELS, Parameters, agreement_figures, block_timing,
+                    expected_period, lead_resistance, mirror_ratio, model_period,
+                    next_shape, printed_values, settled, spread_pct, sweep_figures,
+                    trip_points)
 from .runlog import check_log
 from .table import read_table
 
@@ -31,9 +35,12 @@ SOURCE = os.path.join(ROOT, "model", "asapulse_channel.va")
 PLACEHOLDER = re.compile(r"\$([A-Z][A-Z0-9_]*)")
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
-I_TEST = 500e-9          # WE current of the comparison, A
-I_RAMP = 500e-9          # known current of the block ramp, A
+I_CAL = 1e-6             # current of every block run: ratio, RL, ramp, cell, A
 I_RCT = 65e-9            # 0.65 V over the electrode's 10 Mohm Rct, A
+COMPARE = {"40n": 40e-9, "500n": 500e-9, "1u": 1e-6}   # model against transistors
+OPEN_BELOW = 0.05        # RL read this far below the upper trip, where it acts, V
+BYPASS_ABOVE = 0.03      # the bypass read this far above the lower trip, V
+STEADY_PERIODS = 3       # transistor runs: the first period and three steady ones
 SHAPE_RUNS = 8           # model runs allowed to settle the shape constants
 SWEEP_CURRENTS = {"40n": 40e-9, "100n": 100e-9, "250n": 250e-9,
                   "500n": 500e-9, "1u": 1e-6}
@@ -61,6 +68,13 @@ def nominal_step(current):
     return fit.C_INT / current / 5000
 
 
+def transistor_stop(p, current):
+    """End of a transistor run: EN at 2 us, then the first period and
+    STEADY_PERIODS steady ones as the block parameters predict them, and a
+    fifth of a period and 2 us beyond the last PULSE for the window's guard."""
+    return 2e-6 + (STEADY_PERIODS + 1.2) * expected_period(p, current) + 2e-6
+
+
 class Bench:
     """Decks of benches/ filled in and run in one folder."""
 
@@ -84,16 +98,39 @@ class Bench:
             return known[m.group(1)]
         return PLACEHOLDER.sub(fill, text)
 
-    def run(self, name, tag=None, **values):
-        """Run one deck; return its log's path."""
+    def start(self, name, tag=None, **values):
+        """Write one deck and start ngspice on it; return the job."""
         tag = tag or name
         path = os.path.join(self.folder, f"{tag}.sp")
         with open(path, "w") as f:
             f.write(self.deck(name, **values))
         log = os.path.join(self.folder, f"{tag}.log")
         with open(log, "w") as out:
-            code = subprocess.run(["ngspice", "-b", path], cwd=self.folder,
-                                  stdout=out, stderr=subprocess.STDOUT).returncode
+            proc = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder,
+                                    stdout=out, stderr=subprocess.STDOUT)
+        return tag, log, proc
+
+    def run(self, name, tag=None, **values):
+        """Run one deck; return its log's path."""
+        return self.finish(self.start(name, tag, **values))
+
+    def run_together(self, runs):
+        """Run several decks side by side, one ngspice thread each; runs is
+        a list of (name, tag, values). Returns their logs' paths. When one
+        fails, the others are stopped before the error is raised."""
+        jobs = [self.start(name, tag, **values) for name, tag, values in runs]
+        try:
+            return [self.finish(job) for job in jobs]
+        finally:
+            for _, _, proc in jobs:
+                if proc.poll() is None:
+                    proc.kill()
+                    proc.wait()
+
+    def finish(self, job):
+        """Wait for one job and check its exit and its log."""
+        tag, log, proc = job
+        code = proc.wait()
         if code != 0:
             raise SimulationError(f"{tag}: ngspice exit {code}, see {log}")
         check_log(log)
@@ -131,42 +168,50 @@ class Bench:
 # ------------------------------------------------------------------------------
 
 def block_parameters(bench):
-    """Model parameters from the block runs at this corner."""
+    """Model parameters from the block runs at this corner, all at I_CAL."""
     log = bench.run("model_trips")
     trips = printed_values(log, ("upper_trip_v", "lower_trip_v"))
     v_upper, v_lower = trip_points(trips["upper_trip_v"], trips["lower_trip_v"])
 
-    log = bench.run("model_ratio", WE_CURRENT=number(I_TEST),
+    log = bench.run("model_ratio", WE_CURRENT=number(I_CAL),
                     RAMP_HOLD=number(0.5 * (v_upper + V2)))
     got = printed_values(log, ("we_current", "ramp_current", "out_high"))
     ratio = mirror_ratio(got["we_current"], got["ramp_current"], got["out_high"],
-                         I_TEST)
+                         I_CAL)
 
-    log = bench.run("model_vcell", WE_CURRENT=number(I_TEST),
-                    SENSOR_CURRENT=number(I_TEST - I_RCT))
+    log = bench.run("model_lead", LEAD_CURRENT=number(I_CAL),
+                    RAMP_OPEN=number(v_upper - OPEN_BELOW),
+                    RAMP_BYPASS=number(v_lower + BYPASS_ABOVE))
+    got = printed_values(log, ("open_v", "open_out", "bypass_v", "bypass_out"))
+    rl, r_bypass = lead_resistance(got["open_v"], got["open_out"], got["bypass_v"],
+                                   got["bypass_out"], I_CAL)
+
+    log = bench.run("model_vcell", WE_CURRENT=number(I_CAL),
+                    SENSOR_CURRENT=number(I_CAL - I_RCT))
     vcell_err = printed_values(log, ("vcell_err",))["vcell_err"]
 
-    t_ramp = fit.C_INT * (v_upper - V2) / I_RAMP
-    bench.run("model_ramp", RAMP_CURRENT=number(I_RAMP),
-              TSTEP=number(nominal_step(I_RAMP)), TSTOP=number(2e-6 + 1.3 * t_ramp))
-    d = bench.table("ramp.txt", ("ramp", "out", "en", "vdda"))
+    t_ramp = fit.C_INT * (v_upper - V2) / I_CAL
+    bench.run("model_ramp", RAMP_CURRENT=number(I_CAL),
+              TSTEP=number(nominal_step(I_CAL)), TSTOP=number(2e-6 + 1.3 * t_ramp))
+    d = bench.table("ramp.txt", ("ramp", "cin", "out", "en", "vdda"))
     block = block_timing(d, "out", float(np.median(d["vdda"])), v_upper, v_lower,
-                         I_RAMP)
-    return Parameters(ratio=ratio, c=block.c, v_upper=v_upper, v_lower=v_lower,
-                      t_comp=block.t_comp, t_lower=block.t_lower,
-                      t_reset=block.t_reset, vcell_err=vcell_err), block
+                         I_CAL)
+    return Parameters(ratio=ratio, c=block.c, rl=rl, r_bypass=r_bypass,
+                      v_upper=v_upper, v_lower=v_lower, t_comp=block.t_comp,
+                      t_lower=block.t_lower, t_reset=block.t_reset,
+                      vcell_err=vcell_err), block
 
 
 def shape(bench, p, target, vddl):
-    """Set the model's shape constants on the block ramp; return the model's
-    own timing of that ramp. The model starts from its defaults."""
-    t_ramp = p.c * (p.v_upper - V2) / I_RAMP
+    """Set the model's shape constants on the block ramp at I_CAL; return the
+    model's own timing of that ramp. The model starts from its defaults."""
+    t_ramp = p.c * (p.v_upper - V2) / I_CAL
     for _ in range(SHAPE_RUNS):
         bench.run("model_block", MODEL_PARAMETERS=p.card(),
-                  WE_CURRENT=number(I_RAMP / p.ratio),
-                  TSTEP=number(nominal_step(I_RAMP)), TSTOP=number(2e-6 + 1.3 * t_ramp))
-        d = bench.table("block.txt", ("ramp", "pulse", "en", "vdda", "vddl"))
-        got = block_timing(d, "pulse", vddl, p.v_upper, p.v_lower, I_RAMP)
+                  WE_CURRENT=number(I_CAL / p.ratio),
+                  TSTEP=number(nominal_step(I_CAL)), TSTOP=number(2e-6 + 1.3 * t_ramp))
+        d = bench.table("block.txt", ("ramp", "cin", "pulse", "en", "vdda", "vddl"))
+        got = block_timing(d, "pulse", vddl, p.v_upper, p.v_lower, I_CAL)
         if settled(target, got):
             return got
         p.k_comp, p.k_lower, p.k_reset = next_shape(p.k_comp, p.k_lower, p.k_reset,
@@ -194,14 +239,18 @@ def model_periods(bench, p, currents, tag):
     return out
 
 
-def transistor_point(bench):
-    """The whole channel on transistors at the comparison current."""
-    bench.run("model_channel", WE_CURRENT=number(I_TEST),
-              SENSOR_CURRENT=number(I_TEST - I_RCT),
-              TSTEP=number(nominal_step(I_TEST)),
-              TSTOP=number(2e-6 + 5.2 * fit.C_INT / I_TEST))
-    d = bench.table("ch.txt", COLUMNS)
-    return analyse_run(d, "500n", I_TEST)
+def transistor_points(bench, p):
+    """The whole channel on transistors at each comparison current, by
+    label. The runs go side by side: each takes as many steps, about 90 s
+    at typ, the 40 nA one included."""
+    bench.run_together([
+        ("model_channel", f"model_channel_{lab}",
+         {"LABEL": lab, "WE_CURRENT": number(i), "SENSOR_CURRENT": number(i - I_RCT),
+          "TSTEP": number(nominal_step(i)), "TSTOP": number(transistor_stop(p, i))})
+        for lab, i in COMPARE.items()])
+    return {lab: analyse_run(bench.table(f"ch_{lab}.txt", COLUMNS), lab, i,
+                             min_periods=STEADY_PERIODS)
+            for lab, i in COMPARE.items()}
 
 
 def as_run(currents):
@@ -252,6 +301,7 @@ def measure(folder, env, sweep_points=0):
 
     figures = {
         "ratio": p.ratio, "ratio_err_pct": (p.ratio - 1.0) * 100.0, "c_pf": p.c * 1e12,
+        "rl_kohm": p.rl * 1e-3, "r_bypass_ohm": p.r_bypass, "rl_c_ns": p.rl * p.c * 1e9,
         "v_upper_v": p.v_upper, "v_lower_v": p.v_lower,
         "t_comp_ns": p.t_comp * 1e9, "t_lower_ns": p.t_lower * 1e9,
         "t_reset_ns": p.t_reset * 1e9, "vcell_err_mv": p.vcell_err * 1e3,
@@ -262,14 +312,14 @@ def measure(folder, env, sweep_points=0):
     if sweep_points:
         currents.update(log_currents(sweep_points))
     else:
-        point = transistor_point(bench)
-        (period,) = model_periods(bench, p, as_run([point.iwe]), "model_500n").values()
-        figures.update({
-            "channel_iwe_na": point.iwe * 1e9,
-            "channel_period_500n_us": point.period * 1e6,
-            "model_period_500n_us": period * 1e6,
-            "agreement_pct": agreement_pct(period, point.period),
-        })
+        points = transistor_points(bench, p)
+        runs = {lab: as_run([pt.iwe]) for lab, pt in points.items()}
+        merged = {k: v for run in runs.values() for k, v in run.items()}
+        periods = model_periods(bench, p, merged, "model_compare")
+        for lab, pt in points.items():
+            (run,) = runs[lab]
+            figures.update(agreement_figures(lab, pt.iwe, pt.period, periods[run]))
+            figures[f"channel_spread_{lab}_pct"] = spread_pct(pt.periods)
 
     periods = model_periods(bench, p, currents, "model_sweep")
     figures.update(sweep_figures(currents, periods))

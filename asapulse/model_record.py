@@ -64,15 +64,17 @@ def main(argv=None):
         intro = ("The model's period at 30 log-spaced currents from 10 nA to 3 uA and "
                  "at the five fit currents, from the DC point with EN low, EN rising "
                  "at 2 us, then the first period and at least three steady ones. The "
-                 "deviation is from the least-squares line of 1/T over 40 nA to 1 uA, "
-                 "in % of each reading.")
+                 "deviation in the points' table is from the least-squares line of "
+                 "1/T over the five fit currents, 40 nA to 1 uA, in % of each "
+                 "reading; the figure lin_10n_pct in the runs' table is the stretch "
+                 "row's, from the line over 10 nA to 1 uA.")
     else:
         bench, at, jobs = "model_condition", [f"temp={a.temps}", f"vdd={a.vdds}"], 2
         title = f"Model across temperature and supply, {a.corner} process"
-        intro = ("The model bench at each temperature and VDDA: block runs for the "
-                 "parameters, the model and the whole channel on transistors at "
-                 "500 nA, and the model's five-point sweep from 40 nA to 1 uA. "
-                 "VDDL stays at the corner's value.")
+        intro = ("The model bench at each temperature and VDDA: block runs at 1 uA "
+                 "for the parameters, the model and the whole channel on transistors "
+                 "at 40 nA, 500 nA and 1 uA, and the model's five-point sweep from "
+                 "40 nA to 1 uA. VDDL stays at the corner's value.")
     label = f"model_{a.record}"
     out = os.path.join("build", "records", label)
     cmd, code, text = simulate(bench, out, a.corner, at, jobs)

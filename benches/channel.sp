@@ -6,6 +6,8 @@
 * at V2), EN rising at 2 us, then the first period and at least three
 * steady ones. Each run writes ch_<current>.txt; asapulse.channel_post
 * reduces them and prints every figure. The deck itself prints none.
+* RAMP is the ramp capacitor's plate, where each ramp starts: the
+* comparator's input CIN sits I RL above it while the ramp rises.
 
 .include $ROOT/ip/ca_channel.sp
 .include $ROOT/benches/electrode.sp

@@ -2,13 +2,17 @@
 * ==============================================================================
 * comparator_mc.sp  comparator trip points above V1 and V2, core alone
 * ==============================================================================
-* RAMP is forced through RF with the mirror off (GATE at VDDA) and EN high.
-* A DC sweep up finds the upper trip (OUT rises, RAMP against V1), and a
-* sweep down from above V1 the lower one (OUT falls, RAMP against V2, held
-* by the reset switch). Each sweep starts where only one state is a
-* solution and follows it. Then RF opens, the mirror is set to 1 uA and
-* the core runs from EN: the deck prints the third period. A sample whose
-* oscillator stalls prints no period. signoff seeds the mismatch.
+* The comparator's input CIN is forced through RF with the mirror off (GATE
+* at VDDA) and EN high. A DC sweep up finds the upper trip (OUT rises, CIN
+* against V1), and a sweep down from above V1 the lower one (OUT falls,
+* CIN against V2, held by the reset switch through the bypass). Each sweep
+* starts where only one state is a solution and follows it. Then RF opens,
+* the mirror is set to 1 uA and then to 3 uA, the overload, and the core
+* runs from EN each time: the deck prints the third period and the third
+* reset's length (OUT high) at each. With the lead resistor, 3 uA holds CIN
+* about 30 mV above the plate; the reset must still end on the plate's own
+* voltage. A sample whose oscillator stalls, or whose reset does not end,
+* prints no period. signoff seeds the mismatch.
 
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/level_shifter.sp
@@ -20,7 +24,7 @@ VG   GATE_S 0 {vdd}
 RG   GATE_S GATE 50k                             ; follower output
 CG   GATE 0 100f
 VRF  RAMPF 0 0.5
-RF   RAMPF xdut.ramp 1                           ; forcing path, opened for the transient
+RF   RAMPF xdut.cin 1                            ; forcing path, opened for the transient
 
 * supplies, references and the core's bias sink
 VDDA VDDA 0 {vdd}
@@ -48,44 +52,62 @@ CPL  PULSE 0 15f
 .control
 set num_threads=1
 
-* gate search targets; a one-element vector would be a scalar, which
-* ngspice cannot index, so 40 nA comes along unused
+* gate search targets: 1 uA and the 3 uA overload
 let itargets = vector(2)
-let itargets[0] = 40n
-let itargets[1] = 1u
+let itargets[0] = 1u
+let itargets[1] = 3u
 
 * trip points
 dc vrf 0.45 1.6 0.5m
-meas dc ramp_up find v(xdut.ramp) when v(out)=v(half) rise=1
+meas dc ramp_up find v(xdut.cin) when v(out)=v(half) rise=1
 meas dc v1_up find v(v1) when v(out)=v(half) rise=1
 dc vrf 1.6 0.45 -0.5m
-meas dc ramp_lo find v(xdut.ramp) when v(out)=v(half) fall=1
+meas dc ramp_lo find v(xdut.cin) when v(out)=v(half) fall=1
 meas dc v2_lo find v(v2) when v(out)=v(half) fall=1
 let upper_trip_mv = 1000 * (dc1.ramp_up - dc1.v1_up)
 let lower_trip_mv = 1000 * (dc2.ramp_lo - dc2.v2_lo)
 print upper_trip_mv
 print lower_trip_mv
 
-* mirror gate for 1 uA, RAMP still held at V2
+* mirror gate for 1 uA and 3 uA, CIN still held at V2
 alter vrf dc = 0.5
 dc vg 1.0 3.6 2m
 .endc
 .include $ROOT/benches/vgate_search.inc
 .control
 if nfound < 2
-  echo "error: the gate sweep does not reach 1 uA"
+  echo "error: the gate sweep does not reach 1 uA and 3 uA"
   quit 1
 end
-let vgj = vgsets[1]
-alter vg dc = $&vgj
+* the gate values as variables: the transient's plot no longer holds the
+* sweep's vectors
+let vg1u = vgsets[0]
+let vg3u = vgsets[1]
+set vg1u = $&vg1u
+set vg3u = $&vg3u
 alter rf 1e12
-
-* free-running core from EN
 save v(out) v(half)
+
+* free-running core from EN at 1 uA
+alter vg dc = $vg1u
 tran 3n 60u 0 3n
 meas tran rise2 when v(out)=v(half) rise=2
 meas tran rise3 when v(out)=v(half) rise=3
+meas tran fall3 when v(out)=v(half) fall=3
 let period_1u_us = (rise3 - rise2) * 1e6
+let reset_1u_ns = (fall3 - rise3) * 1e9
 print period_1u_us
+print reset_1u_ns
+
+* and at 3 uA, the overload
+alter vg dc = $vg3u
+tran 1n 20u 0 1n
+meas tran rise2_3u when v(out)=v(half) rise=2
+meas tran rise3_3u when v(out)=v(half) rise=3
+meas tran fall3_3u when v(out)=v(half) fall=3
+let period_3u_us = (rise3_3u - rise2_3u) * 1e6
+let reset_3u_ns = (fall3_3u - rise3_3u) * 1e9
+print period_3u_us
+print reset_3u_ns
 .endc
 .end

@@ -9,6 +9,7 @@
 * transient from the DC point with EN low, EN rising at 2 us, then the
 * first period and at least three steady ones; each writes core_0.txt (40 nA)
 * to core_4.txt (1 uA) for asapulse.core_post. The level shifter is the comparator's load.
+* RAMP is the ramp capacitor's plate, where each ramp starts.
 
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/level_shifter.sp

@@ -3,16 +3,16 @@
 * model_block.sp  one ramp of a known current, decision and reset, model
 * ==============================================================================
 * The ramp, the enable and the run length of model_ramp.sp, on the model:
-* its WE current is set so that the mirror puts the same current on RAMP.
-* Writes block.txt. asapulse.model_bench fills in the fields marked with a
-* dollar sign.
+* its WE current is set so that the mirror puts the same current into CIN.
+* Writes block.txt with the plate (ramp) and CIN (cin).
+* asapulse.model_bench fills in the fields marked with a dollar sign.
 
 .control
 pre_osdi $MODEL_OSDI
 .endc
 
 .model channel asapulse_channel $MODEL_PARAMETERS
-NCH  VDDA VDDL 0 WE VCELL V2 EN RAMP PULSE channel
+NCH  VDDA VDDL 0 WE VCELL V2 EN CIN RAMP PULSE channel
 IWE  WE 0 $WE_CURRENT
 
 * supplies and references
@@ -35,10 +35,11 @@ set wr_singlescale
 set wr_vecnames
 tran $TSTEP $TSTOP 0 $TSTEP
 let ramp = v(ramp)
+let cin = v(cin)
 let pulse = v(pulse)
 let en = v(en)
 let vdda = v(vdda)
 let vddl = v(vddl)
-wrdata block.txt ramp pulse en vdda vddl
+wrdata block.txt ramp cin pulse en vdda vddl
 .endc
 .end

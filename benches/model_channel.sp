@@ -3,9 +3,12 @@
 * model_channel.sp  period of the channel beside the model's
 * ==============================================================================
 * As the channel bench at one current: from the DC point with EN low, EN
-* rising at 2 us, then the first period and at least three steady ones.
-* Writes ch.txt in the channel bench's columns. asapulse.model_bench fills
-* in the fields marked with a dollar sign.
+* rising at 2 us, then the first period and three steady ones (the channel
+* bench runs four): the run stops a fifth of a period and 2 us after the
+* fourth PULSE that the block parameters predict, since a 40 nA period
+* takes about 390 us. Writes ch_<current>.txt in the channel bench's
+* columns, the plate as ramp. asapulse.model_bench fills in the fields
+* marked with a dollar sign.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -52,6 +55,6 @@ let ivdda = -i(vdda)
 let ivddl = -i(vddl)
 let vdda = v(vdda)
 let vddl = v(vddl)
-wrdata ch.txt ramp pulse en vcell iwe ivdda ivddl vdda vddl
+wrdata ch_$LABEL.txt ramp pulse en vcell iwe ivdda ivddl vdda vddl
 .endc
 .end

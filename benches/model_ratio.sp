@@ -4,9 +4,10 @@
 * ==============================================================================
 * WE is held at its set-point by a source that measures the current, and
 * the mirror's gate is driven through the follower's output resistance at
-* the voltage that a DC sweep finds for the target current. RAMP is then
-* swept up from 0.4 V, where only OUT low is a solution, to mid-ramp, so
-* the reset switch stays open, and the source holding it takes the copy.
+* the voltage that a DC sweep finds for the target current. The plate RAMP
+* is then swept up from 0.4 V, where only OUT low is a solution, to
+* mid-ramp, so the reset switch and the bypass stay open, and the copy
+* crosses RL into the source holding the plate.
 * asapulse.model_bench fills in the fields marked with a dollar sign.
 
 .include $SIGNOFF_HEADER
@@ -17,7 +18,7 @@ XLS  VDDA VDDL 0 OUT PULSE level_shifter
 VWE  WE 0 1.95                                   ; WE held, current meter
 VG   GATE_S 0 {vdd - 1}
 RG   GATE_S GATE 50k                             ; follower output
-VRAMP xdut.ramp 0 0.4                            ; holds RAMP, takes its current
+VRAMP xdut.ramp 0 0.4                            ; holds the plate, takes the copy
 
 * supplies, references and the core's bias sink
 VDDA VDDA 0 {vdd}

@@ -12,7 +12,7 @@ pre_osdi $MODEL_OSDI
 .endc
 
 .model channel asapulse_channel $MODEL_PARAMETERS
-NCH  VDDA VDDL 0 WE VCELL V2 EN RAMP PULSE channel
+NCH  VDDA VDDL 0 WE VCELL V2 EN CIN RAMP PULSE channel
 IWE  WE 0 {iwe}
 .param iwe=500n
 

@@ -1,18 +1,23 @@
 * ==============================================================================
 * comparator.sp  two-stage ramp comparator with switched reference
 * ==============================================================================
-* INP is compared against REF, which is V1 while the ramp rises and V2
-* during the reset (SEL = OUT AND EN). The pair is unequal on purpose:
-* the INP side is 1.28 times the VREF side, so both trip points sit 20 to
-* 30 mV above V1 and V2, and the reset toward V2 always ends. The reset
-* switch holds RAMP at V2 through the comparator's delay, so each ramp
-* starts at V2 and the span is the upper trip less V2, about 1.02 V: the
-* upper trip's offset does not cancel and is part of the gain error.
+* INP (CIN, the lead resistor's mirror end, I RL above the capacitor's
+* plate while the ramp rises) is compared against REF, which is V1 while
+* the ramp rises and V2 during the reset (SEL = OUT AND EN). The pair is
+* unequal on purpose: the INP side is 1.28 times the VREF side, so both
+* trip points sit 20 to 30 mV above V1 and V2, and the reset toward V2
+* always ends; the lead resistor is bypassed while the comparator looks
+* for the lower trip (BYP), so it sees the plate's own voltage then. The
+* reset switch holds the plate at V2 through the comparator's delay, so
+* each ramp starts at V2 and the span is the upper trip less V2, about
+* 1.02 V: the upper trip's offset does not cancel and is part of the gain
+* error.
 * The clamp holds X near its trip level while the ramp rises, so the first
 * stage slews a small step at the trip.
-* RST (OUT OR NOT EN) and SEL come from the same regenerated edge Y1.
+* RST (OUT OR NOT EN), SEL, BYP and BYPB come from the same regenerated
+* edge Y1.
 
-.subckt comparator VDDA VSS INP V1 V2 EN PBIAS NCL OUT RST RSTB
+.subckt comparator VDDA VSS INP V1 V2 EN PBIAS NCL OUT RST RSTB BYP BYPB
 
 * tail, 4 uA from the 0.5 uA PBIAS units
 * 2 uA left the extracted X node slewing through the lower trip, and the
@@ -94,6 +99,17 @@ XS1P SELB Y1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XS2P SELB ENI VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XI4N SEL SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XI4P SEL SELB VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+
+* BYPB = NAND(Y1, ENI) again, apart from SELB, for the bypass's dummy
+* (about 40 fF), and BYP = NOT BYPB for the bypass: BYP is high while the
+* comparator looks for the lower trip and falls ahead of RST, and the
+* dummy turns on an inverter delay before the bypass turns off
+XS3N BYPB Y1   S3   VSS  sg13_hv_nmos w=2u l=0.45u
+XS4N S3   ENI  VSS  VSS  sg13_hv_nmos w=2u l=0.45u
+XS3P BYPB Y1   VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XS4P BYPB ENI  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XI6N BYP  BYPB VSS  VSS  sg13_hv_nmos w=1u l=0.45u
+XI6P BYP  BYPB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
 * RST = NAND(OUTB, ENI) = OUT OR NOT EN, and RSTB its complement
 * RST reaches the switch through an always-on transmission gate, slower

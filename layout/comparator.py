@@ -30,13 +30,13 @@ PAD = 0.6              # access point landing
 
 # Track index in each half of the channel; nets on one index do not overlap.
 # NET:a names a separate piece of NET's track, joined through Metal3.
-N_TRACKS = {"HN": 0, "V1": 0, "DA": 0, "RSTB": 0,
-            "S1": 1, "V2": 1, "NCL": 1, "OUT": 1,
+N_TRACKS = {"HN": 0, "V1": 0, "DA": 0, "BYP": 0, "RSTB": 0,
+            "S1": 1, "V2": 1, "NCL": 1, "S3": 1, "OUT": 1,
             "R1": 2, "REF": 2, "X": 2, "Y1": 2,
-            "SEL": 3, "RST": 3, "RSTI": 4, "SELB": 5, "VDDA:b": 5, "EN": 5,
+            "SEL": 3, "BYPB": 3, "RST": 3, "RSTI": 4, "SELB": 5, "VDDA:b": 5, "EN": 5,
             "VDDA": 6, "OUTB": 6, "ENB": 6, "Y": 7, "ENI": 7}
-P_TRACKS = {"INP": 0, "SEL:a": 0, "PBIAS": 0, "HP": 0, "SEL:b": 0, "RSTB": 0,
-            "DA": 1, "SELB:a": 1, "Y": 1, "OUT": 1, "RST": 1,
+P_TRACKS = {"INP": 0, "SEL:a": 0, "PBIAS": 0, "HP": 0, "SEL:b": 0, "BYP": 0, "RSTB": 0,
+            "DA": 1, "SELB:a": 1, "Y": 1, "BYPB": 1, "OUT": 1, "RST": 1,
             "X": 2, "V1": 2, "OUTB": 2, "ENB": 2,
             "TL": 3, "V2": 3, "Y1": 3, "VSS:b": 3,
             "REF": 4, "VSS": 4, "SELB:b": 4, "RSTI": 4,
@@ -67,6 +67,11 @@ LOGIC = [
     (("XS1P", 1, 0.4, ("VDDA", "Y1", "SELB:b")), ("XS1N", 1, 0.45, ("S1", "Y1", "SELB"))),
     (("XS2P", 1, 0.4, ("SELB:b", "ENI", "VDDA")), ("XS2N", 1, 0.45, ("VSS", "ENI", "S1"))),
     (("XI4P", 1, 0.4, ("VDDA", "SELB:b", "SEL:b")), ("XI4N", 0.5, 0.45, ("VSS", "SELB", "SEL"))),
+    # BYPB NAND and BYP inverter: beside the SELB NAND on the same Y1 and
+    # ENI tracks, and under the ports that drop to the integrator's lines
+    (("XS3P", 2, 0.4, ("VDDA", "Y1", "BYPB")), ("XS3N", 2, 0.45, ("S3", "Y1", "BYPB"))),
+    (("XS4P", 2, 0.4, ("BYPB", "ENI", "VDDA")), ("XS4N", 2, 0.45, ("VSS", "ENI", "S3"))),
+    (("XI6P", 2, 0.4, ("VDDA", "BYPB", "BYP")), ("XI6N", 1, 0.45, ("VSS", "BYPB", "BYP"))),
     (("XI2P", 1, 0.4, ("VDDA", "Y1", "OUTB")), ("XI2N", 0.5, 0.45, ("VSS", "Y1", "OUTB"))),
     (("XI3P", 2, 0.4, ("VDDA", "OUTB", "OUT")), ("XI3N", 1, 0.45, ("VSS", "OUTB", "OUT"))),
     (("XR1P", 2, 0.4, ("VDDA", "OUTB", "RSTI")), ("XR1N", 2, 0.45, ("R1", "OUTB", "RSTI"))),
@@ -172,18 +177,20 @@ def draw(lib):
              ("DA", "DA", centre - 2.2), ("X", "X", centre + 2.2),
              ("Y", "Y", col[0] - 0.35), ("Y1", "Y1", gap(2)),
              ("SELB", "SELB:b", gap(3)), ("SEL", "SEL:b", gap(5)),
-             ("OUTB", "OUTB", gap(6)), ("OUT", "OUT", gap(7)),
-             ("ENI", "ENI", gap(8)), ("RSTI", "RSTI", gap(9)),
-             ("RST", "RST", col[10] + 1.4), ("RSTB", "RSTB", col[11] - 0.25),
-             ("ENB", "ENB", gap(12)), ("EN", "EN", gap(13))]
+             ("BYPB", "BYPB", gap(6)), ("BYP", "BYP", gap(8)),
+             ("OUTB", "OUTB", gap(9)), ("OUT", "OUT", gap(10)),
+             ("ENI", "ENI", gap(11)), ("RSTI", "RSTI", gap(12)),
+             ("RST", "RST", col[13] + 1.4), ("RSTB", "RSTB", col[14] - 0.25),
+             ("ENB", "ENB", gap(15)), ("EN", "EN", gap(16))]
     ports = [("N", "V2", x_tg + 2.6, "bottom"), ("P", "INP", centre - 1.1, "bottom"),
-             ("N", "RST", col[10] + 1.4, "bottom"), ("N", "RSTB", col[11] - 0.25, "bottom"),
+             ("N", "BYPB", gap(6), "bottom"), ("N", "BYP", gap(8), "bottom"),
+             ("N", "RST", col[13] + 1.4, "bottom"), ("N", "RSTB", col[14] - 0.25, "bottom"),
              ("N", "V1", 0, "left"), ("N", "OUT", width, "right"),
              ("P", "EN", width, "right"),
              ("P", "PBIAS", dev["XT4"]["right"], "top"),
              ("N", "NCL", centre + 5.2, "top")]
     supplies = [("N", "VDDA", dev["XCL"]["right"] + 0.5), ("P", "VSS", col[2] + 0.6),
-                ("N", "VDDA:b", col[10] + 0.9), ("P", "VSS:b", col[10] + 0.4)]
+                ("N", "VDDA:b", col[13] + 0.9), ("P", "VSS:b", col[13] + 0.4)]
 
     # Metal3 joins and their track ends
     def y_of(half, key):

@@ -2,7 +2,7 @@
 # core.py  core assembly: mirror, integrator, comparator, bias
 # ==============================================================================
 # The MIM row lies at the bottom. The mirror stands over the middle of it,
-# so its RAMP output drops straight onto the integrator's RAMP, and the
+# so its output drops straight onto the integrator's CIN, and the
 # comparator sits to its right with the local bias above. Nets between the
 # parts run as Metal4 tracks in the two channels, entered by Metal2 or
 # Metal3 stubs from each part's landing. The supplies are Metal4 straps at
@@ -24,13 +24,13 @@ from draw import METAL, ROOT, label, rect, via, wire  # noqa: E402
 # Floorplan, um
 # ------------------------------------------------------------------------------
 
-CHANNEL = 6.0                 # integrator top to the parts above
+CHANNEL = 7.0                 # integrator top to the parts above: six tracks
 GAP = 2.0                     # mirror to comparator
 TRACK = 1.0                   # Metal4 track pitch in a channel
 TRACK_WIDTH = 0.3
 STRAP = 2.0                   # supply strap width
 
-X_MIRROR = integrator.WIDTH / 2 - 22.72     # mirror RAMP over integrator RAMP
+X_MIRROR = integrator.WIDTH / 2 - 22.72     # mirror output over integrator CIN
 Y_PARTS = integrator.HEIGHT + CHANNEL
 X_COMPARATOR = X_MIRROR + mirror.WIDTH + GAP
 Y_BIAS = Y_PARTS + comparator.HEIGHT + CHANNEL
@@ -79,7 +79,7 @@ def draw(lib):
         cell, ports = module.draw(lib)
         cells[name] = cell
         # Parts keep their own labels off the core: only the core's ports
-        # and RAMP, the probed node, name nets in the extraction.
+        # and RAMP and CIN, the probed nodes, name nets in the extraction.
         cell.remove(*cell.labels)
         core.add(gdstk.Reference(cell, (x, y)))
         parts[name] = moved(ports, x, y)
@@ -89,13 +89,17 @@ def draw(lib):
     x_vss = right + 2.2                       # supply straps, right of everything
     x_vdda = x_vss + STRAP + 1.5
 
-    # lower channel: integrator to mirror and comparator
+    # lower channel: integrator to mirror and comparator. The integrator's
+    # lines all stand right of CIN, so only CIN's track, the highest, runs
+    # over CIN's drop; V2's riser is the one line that crosses CIN's track.
     y0 = integrator.HEIGHT + 0.8
-    wire(core, 2, [integ["RAMP"][0][1:], mir["RAMP"][0][1:]], width=0.29)
+    wire(core, 2, [integ["CIN"][0][1:], mir["RAMP"][0][1:]], width=0.29)   # mirror output
     connect(core, integ["RST"][0], comp["RST"][0], y0)
     connect(core, integ["RSTB"][0], comp["RSTB"][0], y0 + TRACK)
-    connect(core, integ["V2"][0], comp["V2"][0], y0 + 2 * TRACK)
-    connect(core, (2, integ["RAMP"][0][1], y0 + 3 * TRACK), comp["INP"][0], y0 + 3 * TRACK)
+    connect(core, integ["BYPB"][0], comp["BYPB"][0], y0 + 2 * TRACK)
+    connect(core, integ["BYP"][0], comp["BYP"][0], y0 + 3 * TRACK)
+    connect(core, integ["V2"][0], comp["V2"][0], y0 + 4 * TRACK)
+    connect(core, (2, integ["CIN"][0][1], y0 + 5 * TRACK), comp["INP"][0], y0 + 5 * TRACK)
 
     # upper channel: bias to comparator, VCASP to the mirror
     y1 = Y_PARTS + comparator.HEIGHT + 1.3
@@ -121,13 +125,14 @@ def draw(lib):
     stack(core, 2, 4, xb, yb)
     wire(core, 4, [(xm, ym), (xb, ym), (xb, yb)], width=1.0)
 
-    # ports of the core, and RAMP for the benches' probes
+    # ports of the core, and RAMP and CIN for the benches' probes
     for net, (lv, x, y) in (
             ("VDDA", mir["VDDA"][0]), ("VSS", integ["VSS"][0]),
             ("GATE", mir["GATE"][0]), ("WE", mir["WE"][0]),
             ("V1", comp["V1"][0]), ("V2", integ["V2"][0]),
             ("EN", comp["EN"][0]), ("IBCORE", bias["IBCORE"][0]),
-            ("OUT", comp["OUT"][0]), ("RAMP", integ["RAMP"][0])):
+            ("OUT", comp["OUT"][0]), ("RAMP", integ["RAMP"][0]),
+            ("CIN", integ["CIN"][0])):
         label(core, net, lv, x, y)
     return core
 

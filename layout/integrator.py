@@ -1,6 +1,13 @@
 # ==============================================================================
-# integrator.py  ramp capacitor bank and reset switch layout
+# integrator.py  ramp capacitor bank, lead resistor, bypass and reset switches
 # ==============================================================================
+# The MIM row lies at the bottom, its top plates joined on TopMetal1 (RAMP).
+# Above its middle stands one column of four NMOS rows, widths along x,
+# with every gate on the right: the reset switch and its dummy, then the
+# bypass's dummy and the bypass, whose top strip is CIN. The lead resistor
+# lies to the left at the bypass's level, its near head on that strip, its
+# far head dropped onto the plates by TopMetal1. Gate and V2 lines climb on
+# Metal2 at the right, clear of CIN, RAMP and the resistor.
 
 import math
 import os
@@ -11,6 +18,11 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (ACTIV, CONT, GATPOLY, METAL, PSD, TGO, contacts,  # noqa: E402
                   device, label, place, rect, snap, via, wire, write_part)
+
+# Lead resistor XRL: must equal l of XRL in ip/integrator.sp (30 to 50 um);
+# the far head and its drop onto the plates follow it
+RL_LENGTH = 34.0
+RL_WIDTH = 1.0
 
 MIM_LAYER = (36, 0)
 TOPVIA1 = (125, 0)
@@ -28,22 +40,26 @@ RAIL = 1.5           # VSS rail width
 BOTTOM = 2.1         # cell bottom to MIM
 PLATE = 0.43         # TopMetal1 inset in the cmim PCell
 BAR = 2.07           # TopMetal1 bar joining neighbouring top plates
-STUB = 3.0           # TopMetal1 stub from the middle gap to the switch
+STUB = 3.0           # TopMetal1 stub from the middle gap to the switches
 ACCESS = 0.7         # port landing on Metal2
 
 WIDTH = 2 * MARGIN + UNITS * UNIT + (UNITS - 1) * GAP
 XC = WIDTH / 2
 TOP_MIM = BOTTOM + UNIT
 Y_TV = TOP_MIM + 2.2         # TopVia1 and via stack down to Metal2
-Y_DUMMY = Y_TV + 1.1         # dummy active bottom
-Y_SWITCH = Y_DUMMY + 1.7     # switch active bottom
-HEIGHT = Y_SWITCH + 3.4
+Y_ROW = Y_TV + 1.1           # lowest row's active bottom
+ROW = 1.7                    # row pitch
+HEIGHT = Y_ROW + 3 * ROW + 3.4
 Y_PORT = HEIGHT - ACCESS / 2
 
-X_RST = XC - 3.35
-X_V2 = XC + 2.5
-X_RSTB = XC + 4.75
-X_TAPS = (XC - 6.0, XC + 6.5)
+# Metal2 lines at the right of the column, one port pitch apart; the upper
+# rows' gate lines stand nearest, so that no line crosses another
+X_LINES = {net: XC + 6.35 + i * 1.0 for i, net in enumerate(("BYP", "BYPB", "RSTB", "RST", "V2"))}
+X_V2_VIA = XC + 2.5          # V2 via on the reset switch's lower strip
+Y_V2 = Y_TV + 0.55           # V2's run below the rows to its line
+X_TAPS = (XC - 7.6, XC + 11.8)
+X_RL = XC - 8.0              # resistor body's near (CIN) end
+TM1_WIDTH = 2.0              # TopMetal1 drop, over the 1.64 minimum
 
 SD = (0.07, 0.23, 0.9, 1.06)  # source and drain Metal1 strips, across the PCell
 POLY = (0.34, 0.79)           # gate poly, across the PCell
@@ -104,39 +120,69 @@ def draw(lib):
     rect(cell, METAL[5], XC - 0.45, Y_TV - 0.45, XC + 0.45, Y_TV + 0.45)
     stack(cell, 2, 5, XC, Y_TV)
 
-    # switch and dummy, one thick-oxide region
-    d_bottom, d_top, d_gate, d_gx = mos(cell, 3, Y_DUMMY, +1)
-    s_bottom, s_top, s_gate, s_gx = mos(cell, 6, Y_SWITCH, -1)
-    rect(cell, TGO, XC - 3.9, Y_DUMMY - 0.4, XC + 3.6, Y_SWITCH + 1.5)
+    # The four switches, one thick-oxide region, bottom up
+    rows = [Y_ROW + i * ROW for i in range(4)]
+    # XMRS: lowest, so that its V2 strip leaves below the RAMP strips
+    rs = mos(cell, 6, rows[0], +1)
+    # XMRD: on the switch's RAMP strip, as before
+    rd = mos(cell, 3, rows[1], +1)
+    # XMBD: under the bypass, so the pair shares a RAMP strip and matches
+    bd = mos(cell, 12, rows[2], +1)
+    # XMBY: highest, its top strip CIN beside the resistor's near head
+    by = mos(cell, 12, rows[3], +1)
+    rect(cell, TGO, XC - 6.7, rows[0] - 0.4, XC + 6.9, rows[3] + 1.53)
 
-    # RAMP: dummy strips and switch drain on one Metal2 trunk
-    rect(cell, METAL[1], XC - 1.5, d_top - 0.08, XC + 1.5, s_bottom + 0.08)
-    for y in (d_bottom, (d_top + s_bottom) / 2):
-        via(cell, 1, 2, XC, y)
-    wire(cell, 2, [(XC, Y_TV), (XC, Y_PORT)], 0.3)
-    ports["RAMP"] = [access(cell, "RAMP", XC)]
+    # RAMP: the strips from the switch's top to the bypass's bottom, joined
+    # on Metal1 row to row and by one Metal2 trunk down to TopVia1
+    for lower, upper in ((rs, rd), (rd, bd), (bd, by)):
+        rect(cell, METAL[1], XC - 1.5, lower[1] - 0.08, XC + 1.5, upper[0] + 0.08)
+        via(cell, 1, 2, XC, (lower[1] + upper[0]) / 2)
+    wire(cell, 2, [(XC, Y_TV), (XC, by[0])], 0.3)
+    via(cell, 1, 2, XC, by[0])
+    ports["RAMP"] = [(2, snap(XC), snap(Y_TV))]
+    label(cell, "RAMP", 2, XC, Y_TV)
 
-    # V2: switch source
-    via(cell, 1, 2, X_V2, s_top)
-    wire(cell, 2, [(X_V2, s_top), (X_V2, Y_PORT)])
-    ports["V2"] = [access(cell, "V2", X_V2)]
+    # XRL: lying along the MIM row at the bypass's level, left of the
+    # column, so that its near head is on the bypass's CIN strip with no
+    # Metal2 and no line above its body; bulk on the substrate (VSS)
+    yr = by[1]
+    res = device("rppd", w=RL_WIDTH, l=RL_LENGTH, b=0)
+    place(cell, res, X_RL, yr - RL_WIDTH / 2, rotation=math.pi / 2)
+    # CIN: near head to the bypass's top strip, up to the mirror on Metal2
+    rect(cell, METAL[1], X_RL + 0.13, yr - 0.08, XC - 5.5, yr + 0.08)
+    via(cell, 1, 2, XC, yr)
+    wire(cell, 2, [(XC, yr), (XC, Y_PORT)], 0.3)
+    ports["CIN"] = [access(cell, "CIN", XC)]
+    # RAMP: far head out past the pSD, up to TopVia1, TopMetal1 down onto
+    # the plates' joined edge wherever RL_LENGTH puts it
+    xf = X_RL - RL_LENGTH - 0.95
+    rect(cell, METAL[1], xf - 0.25, yr - RL_WIDTH / 2 + 0.02,
+         X_RL - RL_LENGTH - 0.13, yr + RL_WIDTH / 2 - 0.02)
+    stack(cell, 1, 5, xf, yr)
+    rect(cell, METAL[5], xf - 0.45, yr - 0.45, xf + 0.45, yr + 0.45)
+    rect(cell, TOPVIA1, xf - 0.21, yr - 0.21, xf + 0.21, yr + 0.21)
+    rect(cell, TOPMETAL1, xf - TM1_WIDTH / 2, TOP_MIM - PLATE - BAR,
+         xf + TM1_WIDTH / 2, yr + 0.7)
 
-    # RST: switch gate
-    via(cell, 1, 2, s_gx, s_gate)
-    wire(cell, 2, [(s_gx, s_gate), (X_RST, s_gate), (X_RST, Y_PORT)])
-    ports["RST"] = [access(cell, "RST", X_RST)]
+    # V2: switch's lower strip, down below the rows and out to its line
+    via(cell, 1, 2, X_V2_VIA, rs[0])
+    wire(cell, 2, [(X_V2_VIA, rs[0]), (X_V2_VIA, Y_V2), (X_LINES["V2"], Y_V2),
+                   (X_LINES["V2"], Y_PORT)])
+    ports["V2"] = [access(cell, "V2", X_LINES["V2"])]
 
-    # RSTB: dummy gate
-    via(cell, 1, 2, d_gx, d_gate)
-    wire(cell, 2, [(d_gx, d_gate), (X_RSTB, d_gate), (X_RSTB, Y_PORT)])
-    ports["RSTB"] = [access(cell, "RSTB", X_RSTB)]
+    # gates: out to the right at their own row, then up
+    for net, (_, _, gy, gx) in (("RST", rs), ("RSTB", rd), ("BYPB", bd), ("BYP", by)):
+        via(cell, 1, 2, gx, gy)
+        wire(cell, 2, [(gx, gy), (X_LINES[net], gy), (X_LINES[net], Y_PORT)])
+        ports[net] = [access(cell, net, X_LINES[net])]
 
-    # VSS: ptaps beside the switch, down to the bottom plate
-    for x in X_TAPS:
-        rect(cell, ACTIV, x - 0.5, Y_DUMMY, x + 0.5, Y_SWITCH + 1.13)
-        rect(cell, PSD, x - 0.68, Y_DUMMY - 0.18, x + 0.68, Y_SWITCH + 1.31)
-        contacts(cell, x - 0.35, Y_DUMMY + 0.15, x + 0.35, Y_SWITCH + 0.98)
-        rect(cell, METAL[1], x - 0.4, Y_TV - 0.25, x + 0.4, Y_SWITCH + 1.08)
+    # VSS: ptaps beside the column, down to the bottom plate; the left one
+    # stops under the resistor
+    for x, top in ((X_TAPS[0], rows[2] + 1.13), (X_TAPS[1], rows[3] + 1.13)):
+        rect(cell, ACTIV, x - 0.5, rows[0], x + 0.5, top)
+        rect(cell, PSD, x - 0.68, rows[0] - 0.18, x + 0.68, top + 0.18)
+        contacts(cell, x - 0.35, rows[0] + 0.15, x + 0.35, top - 0.15)
+        rect(cell, METAL[1], x - 0.4, Y_TV - 0.25, x + 0.4, top - 0.05)
         rect(cell, METAL[5], x - 0.5, TOP_MIM, x + 0.5, Y_TV + 0.3)
         stack(cell, 1, 5, x, Y_TV)
 

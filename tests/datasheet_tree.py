@@ -2,33 +2,47 @@
 # datasheet_tree.py  project tree with a made-up sign-off run
 # ==============================================================================
 """Writes, under a test's folder, the project files that the datasheet
-reads (copied from the project) and a sign-off run and records of known
-figures, every one inside its limit, in the formats that signoff and
-asapulse.record write them."""
+reads (copied from the project: the configurations, ip/ and the decks) and
+a sign-off run and records of known figures, every one inside its limit,
+in the formats that signoff and asapulse.record write them. The rows of
+spec/values.csv are made from the configuration's rows and the figures
+that the tree's benches print, so that a row added or renamed in the
+configuration needs no edit here."""
 
 import csv
+import glob
+import itertools
 import json
 import os
 import shutil
+import tomllib
 
 import numpy as np
 
+from asapulse import fit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("typ", "slow", "fast")
+# what signoff writes in its notes; the datasheet must take no view from it
 SCHEMATIC_NOTE = ("bias, pstat_ota, we_ota, level_shifter: simulated from the "
                   "SPICE netlist, with no layout extracted")
 COPIED = ("signoff/asapulse.limits.toml", "signoff/asapulse.toml",
           "signoff/core.limits.toml", "signoff/core.toml", "records/records.toml",
-          "ip/ca_channel.sp")
-PENDING = ("asapulse:spec:model_agreement     the model is not built yet\n"
-           "asapulse:spec:counter_bench       the counter is not built yet\n"
+          "records/model.toml", "ip/*.sp", "benches/*.sp", "benches/*.inc")
+PENDING = ("asapulse:spec:counter_bench       the counter is not built yet\n"
            "asapulse:spec:counter_reset       the counter is not built yet\n"
            "asapulse:spec:counter_routing     the counter is not built yet\n"
            "asapulse:spec:counter_slack_slow  the counter is not built yet\n"
            "asapulse:spec:counter_slack_fast  the counter is not built yet\n")
+MODEL_PENDING = "asapulse:spec:model_agreement     the model is not built yet\n"
 CURRENTS = (("10n", 10e-9), ("40n", 40e-9), ("100n", 100e-9),
             ("250n", 250e-9), ("500n", 500e-9), ("1u", 1e-6))
-TD = {"typ": 160e-9, "slow": 170e-9, "fast": 150e-9}
+FIT = CURRENTS[1:]
+TD = {"typ": 8e-9, "slow": -12e-9, "fast": 15e-9}       # td - RL C left, s
+CORE_TD = {"typ": (9.0, 8.0, 7.5, 7.0, 6.5), "slow": (-10.0, -11.0, -12.0, -12.5, -13.0),
+           "fast": (17.0, 16.0, 15.0, 14.0, 13.0)}      # core_tb's td at 40n..1u, ns
+MODEL_TD = 6e-9
+C_MODEL = 15.16e-12
 DATE = "2026-12-23"
 
 
@@ -45,7 +59,7 @@ def printed(figures):
 
 
 def channel_figures(corner):
-    f = {"lin_fs_pct": 0.11, "lin_40n_pct": 1.8, "lin_10n_pct": 6.5,
+    f = {"lin_fs_pct": 0.03, "lin_40n_pct": 0.3, "lin_10n_pct": 1.2,
          "period_1u_us": 15.66, "gain_err_pct": -4.2, "vcell_err_mv": 0.2,
          "first_40n_ratio": 1.04, "first_1u_ratio": 1.05, "power_uw": 79.7,
          "td_ns": TD[corner] * 1e9, "ramp_min_v": 0.50001, "we_ota_out_1u_v": 1.4}
@@ -55,7 +69,44 @@ def channel_figures(corner):
     return f
 
 
-def record(root, label, title, sections):
+def core_figures(corner):
+    f = {"lin_40n_pct": 0.3, "lin_fs_pct": 0.03, "gain_err_pct": -4.1,
+         "td_ns": float(np.mean(CORE_TD[corner])), "period_1u_us": 15.6}
+    for (label, _), td in zip(FIT, CORE_TD[corner]):
+        f[f"td_{label}_ns"] = td
+    return f
+
+
+def model_period(i):
+    return C_MODEL * 1.0 / i + MODEL_TD
+
+
+def model_figures():
+    """The model bench's figures at typ, as asapulse.model_bench names them."""
+    f = {"ratio": 1.0001, "ratio_err_pct": 0.01, "c_pf": C_MODEL * 1e12,
+         "rl_kohm": 10.3, "r_bypass_ohm": 140.0, "rl_c_ns": 10.3e3 * C_MODEL * 1e9,
+         "v_upper_v": 1.524, "v_lower_v": 0.534, "t_comp_ns": 100.0, "t_lower_ns": 47.0,
+         "t_reset_ns": 70.0, "vcell_err_mv": 0.13, "k_comp": 29.0, "k_lower": 5.5,
+         "k_reset": 4.2}
+    for label, inom, agreement in (("40n", 40e-9, 0.9), ("500n", 500e-9, 0.2),
+                                   ("1u", 1e-6, 0.05)):
+        suffix = "" if label == "500n" else f"_{label}"
+        f[f"channel_iwe_{label}_na"] = inom * 1e9 * 1.001
+        f[f"channel_period_{label}_us"] = model_period(inom) * 1e6 * (1 + agreement / 100)
+        f[f"model_period_{label}_us"] = model_period(inom) * 1e6
+        f[f"agreement{suffix}_pct"] = agreement
+        f[f"channel_spread_{label}_pct"] = 0.01
+    x = np.array([i for _, i in FIT])
+    period = np.array([model_period(i) for i in x])
+    f.update({"lin_fs_pct": fit.lin_full_scale_pct(x, 1 / period),
+              "lin_40n_pct": fit.lin_at_pct(x, 1 / period, 0),
+              "gain_err_pct": fit.gain_err_pct(x, 1 / period),
+              "period_1u_us": period[-1] * 1e6,
+              "td_ns": fit.dead_time(x, period) * 1e9})
+    return f
+
+
+def record(root, label, title, sections, config="records/records.toml"):
     """A record table as asapulse.record writes it; sections: [(bench,
     [(corner, point, {figure: value})])]."""
     lines = [f"# {title}", "",
@@ -65,7 +116,7 @@ def record(root, label, title, sections):
         for _, _, figures in rows:
             names += [n for n in figures if n not in names]
         lines += [f"## {bench}", "",
-                  f"Run: `signoff sim records/records.toml {bench}` on {DATE}.", "",
+                  f"Run: `signoff sim {config} {bench} --corner {rows[0][0]}` on {DATE}.", "",
                   "signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter",
                   "", "| Corner | Point | " + " | ".join(names) + " |",
                   "|---" * (len(names) + 2) + "|"]
@@ -74,6 +125,40 @@ def record(root, label, title, sections):
                          + " | ".join(f"{figures[n]:.6g}" for n in names) + " |")
         lines.append("")
     put(root, f"doc/records/{label}.md", "\n".join(lines))
+
+
+def model_records(root):
+    """model_sweep (its table and CSV) and model_pvt, as
+    asapulse.model_record writes them: one table with no bench heading."""
+    sweep = dict(model_figures())
+    x = np.array([i for _, i in CURRENTS])
+    sweep["lin_10n_pct"] = fit.lin_reading_pct(x, [1 / model_period(i) for i in x])
+    names = [n for n in sweep if not n.startswith(("channel_", "model_period", "agreement"))]
+    put(root, "doc/records/model_sweep.md", "\n".join([
+        "# Model sweep from 10 nA to 3 uA at typ", "",
+        "Run: `signoff sim records/model.toml model_sweep --corner typ --out "
+        "build/records/model_sweep -j 1` on 2026-12-23.", "",
+        "| Corner | Point | " + " | ".join(names) + " |", "|---" * (len(names) + 2) + "|",
+        "| typ | nominal | " + " | ".join(f"{sweep[n]:.6g}" for n in names) + " |"]) + "\n")
+    points = sorted(set(np.logspace(np.log10(10e-9), np.log10(3e-6), 30)) | set(x[1:]))
+    a, b = fit.line_fit(x[1:], [1 / model_period(i) for i in x[1:]])
+    rows = ["current_a,period_s,frequency_hz,line_hz,deviation_pct_of_reading"]
+    for i in points:
+        period = model_period(i)
+        line = a + b * i
+        rows.append(f"{i:.6g},{period:.8g},{1 / period:.8g},{line:.8g},"
+                    f"{(1 / period / line - 1) * 100:.5g}")
+    put(root, "doc/records/model_sweep.csv", "\n".join(rows) + "\n")
+
+    pvt = ["# Model across temperature and supply, typ process", "",
+           "Run: `signoff sim records/model.toml model_condition --corner typ "
+           "--out x --at temp=0,85` on 2026-12-23.", ""]
+    names = ["agreement_40n_pct", "agreement_pct", "agreement_1u_pct", "lin_40n_pct",
+             "gain_err_pct", "td_ns", "rl_c_ns"]
+    pvt += ["| Corner | Point | " + " | ".join(names) + " |", "|---" * (len(names) + 2) + "|",
+            "| typ | temp=0.0 vdd=3.0 | 0.85 | 0.025 | 0.04 | 0.31 | -4.09 | 5.1 | 152.3 |",
+            "| typ | temp=85.0 vdd=3.6 | 1.1 | 0.031 | 0.06 | 0.36 | -4.68 | 7.4 | 160.2 |"]
+    put(root, "doc/records/model_pvt.md", "\n".join(pvt) + "\n")
 
 
 def loop_margin(loop, cdl, iwe, corner):
@@ -88,73 +173,72 @@ def loop_crossing(loop, cdl, iwe):
         {"400p": 400e-12, "2n": 2e-9, "10n": 10e-9}[cdl]
 
 
-def make_tree(root):
-    """The whole tree; returns root."""
-    for relative in COPIED:
-        os.makedirs(os.path.dirname(os.path.join(root, relative)), exist_ok=True)
-        shutil.copyfile(os.path.join(ROOT, relative), os.path.join(root, relative))
-    put(root, "signoff/pending", PENDING)
+def copy_project(root):
+    for pattern in COPIED:
+        for source in glob.glob(os.path.join(ROOT, pattern)):
+            relative = os.path.relpath(source, ROOT)
+            os.makedirs(os.path.dirname(os.path.join(root, relative)), exist_ok=True)
+            shutil.copyfile(source, os.path.join(root, relative))
+
+
+def make_tree(root, model=True):
+    """The whole tree; returns root. model=False leaves the model pending
+    and writes none of its figures."""
+    copy_project(root)
+    put(root, "signoff/pending", PENDING + ("" if model else MODEL_PENDING))
     put(root, "doc/core_layout.png", "not a picture, but a file\n")
     run = os.path.join("build", "signoff", "asapulse")
+    benches = {}          # bench: {(corner, ((parameter, value), ...)): figures}
+
+    def bench_run(bench, corner, log, figures, **point):
+        folder = "_".join([corner] + [f"{k}_{v}" for k, v in point.items()])
+        put(root, f"{run}/spec/{bench}/{folder}/{log}", printed(figures))
+        benches.setdefault(bench, {})[(corner, tuple(sorted(point.items())))] = figures
 
     # benches of the channel's sign-off run
     for corner in CORNERS:
-        put(root, f"{run}/spec/channel/{corner}/post.log", printed(channel_figures(corner)))
-        put(root, f"{run}/spec/startup/{corner}/post.log",
-            printed({"settle_us": 300.0, "final_period_us": 15.8, "vcell_err_mv": 6.0}))
+        bench_run("channel", corner, "post.log", channel_figures(corner))
+        bench_run("startup", corner, "post.log",
+                  {"settle_us": 300.0, "final_period_us": 15.8, "vcell_err_mv": 6.0})
+        bench_run("channel_counter", corner, "post.log", {"count_error_cycles": 0.5})
         for loop, bench in (("pstat", "pstat_loop"), ("we", "we_loop")):
             for cdl in ("400p", "2n", "10n"):
                 for iwe in (("10n", "40n", "1u") if loop == "we" else ("40n", "1u")):
-                    put(root, f"{run}/spec/{bench}/{corner}_cdl_{cdl}_iwe_{iwe}/run.log",
-                        printed({"pm_deg": loop_margin(loop, cdl, iwe, corner),
-                                 "fc_khz": loop_crossing(loop, cdl, iwe)}))
+                    bench_run(bench, corner, "run.log",
+                              {"pm_deg": loop_margin(loop, cdl, iwe, corner),
+                               "fc_khz": loop_crossing(loop, cdl, iwe)}, cdl=cdl, iwe=iwe)
     rng = np.random.default_rng(1)
     for k in range(1, 31):
-        put(root, f"{run}/spec/mirror_mc/typ_sample_{k}/post.log",
-            printed({"ratio_err_40n_pct": rng.normal(0, 0.5),
-                     "ratio_err_1u_pct": rng.normal(0, 0.15),
-                     "vcell_err_mv": abs(rng.normal(0, 3))}))
-        put(root, f"{run}/spec/comparator_mc/typ_sample_{k}/run.log",
-            printed({"upper_trip_mv": 23.0 + rng.normal(0, 4.8),
-                     "lower_trip_mv": 30.0 + rng.normal(0, 5.0),
-                     "period_1u_us": 15.6 + rng.normal(0, 0.05)}))
+        bench_run("mirror_mc", "typ", "post.log",
+                  {"ratio_err_40n_pct": rng.normal(0, 0.5),
+                   "ratio_err_1u_pct": rng.normal(0, 0.15),
+                   "vcell_err_mv": abs(rng.normal(0, 3))}, sample=k)
+        bench_run("comparator_mc", "typ", "run.log",
+                  {"upper_trip_mv": 23.0 + rng.normal(0, 4.8),
+                   "lower_trip_mv": 30.0 + rng.normal(0, 5.0),
+                   "period_1u_us": 15.6 + rng.normal(0, 0.05),
+                   "period_3u_us": 5.05 + rng.normal(0, 0.02),
+                   "reset_1u_ns": 72.0 + rng.normal(0, 2.0),
+                   "reset_3u_ns": 76.0 + rng.normal(0, 2.0)}, sample=k)
+    if model:
+        for corner in CORNERS:
+            bench_run("model", corner, "command.log", model_figures())
 
-    # the run's row values, as signoff writes spec/values.csv
-    rows = []
-    f = {c: channel_figures(c) for c in CORNERS}
-    for corner in CORNERS:
-        rows += [("linearity_full_scale", corner, f[corner]["lin_fs_pct"]),
-                 ("linearity_40n", corner, f[corner]["lin_40n_pct"]),
-                 ("linearity_10n", corner, f[corner]["lin_10n_pct"]),
-                 ("period_1u", corner, f[corner]["period_1u_us"]),
-                 ("cell_voltage", corner, f[corner]["vcell_err_mv"]),
-                 ("first_period_40n", corner, 1.04), ("first_period_1u", corner, 1.05),
-                 ("ramp_above_v2", corner, 0.50001), ("startup_settle", corner, 300.0),
-                 ("startup_period", corner, 15.8), ("startup_cell_voltage", corner, 6.0)]
-        for loop, row, currents in (("pstat", "pstat_phase_margin", ("40n", "1u")),
-                                    ("we", "we_phase_margin", ("40n", "1u")),
-                                    ("we", "we_phase_margin_10n", ("10n",))):
-            for cdl in ("400p", "2n", "10n"):
-                for iwe in currents:
-                    rows.append((row, f"{corner} cdl={cdl} iwe={iwe}",
-                                 loop_margin(loop, cdl, iwe, corner)))
-    rows += [("gain_typ", "typ", -4.2), ("power", "typ", 79.7)]
-    for k in range(1, 31):
-        rows += [("cell_voltage_mismatch", f"typ sample {k}", 3.0),
-                 ("lower_trip_margin", f"typ sample {k}", 30.0),
-                 ("oscillator_runs", f"typ sample {k}", 15.6)]
-    for row, lo, hi in (("ratio_40n", -1.5, 1.5), ("ratio_1u", -0.45, 0.43),
-                        ("lower_trip_margin_3sigma", 13.0, 47.0)):
-        rows += [(row, "typ, 3sigma of 30 samples", lo), (row, "typ, 3sigma of 30 samples", hi)]
-    rows += other_rows(root, {r[0] for r in rows})
-    write_values(os.path.join(root, run, "spec", "values.csv"), rows)
+    write_values(os.path.join(root, run, "spec", "values.csv"),
+                 row_values(root, ("signoff/asapulse.limits.toml", "signoff/asapulse.toml"),
+                            benches, PENDING + ("" if model else MODEL_PENDING)))
     put(root, f"{run}/report.json", json.dumps({
         "verdict": "OPEN", "checks": {"spec": {"status": "open", "notes": [SCHEMATIC_NOTE]}}}))
 
     # the core's sign-off run
     core = os.path.join("build", "signoff", "core")
+    core_benches = {"core_tb": {}}
+    for corner in CORNERS:
+        put(root, f"{core}/spec/core_tb/{corner}/post.log", printed(core_figures(corner)))
+        core_benches["core_tb"][(corner, ())] = core_figures(corner)
     write_values(os.path.join(root, core, "spec", "values.csv"),
-                 [("core_linearity_40n", c, 1.8) for c in CORNERS])
+                 row_values(root, ("signoff/core.limits.toml", "signoff/core.toml"),
+                            core_benches, ""))
     put(root, f"{core}/report.json", json.dumps({
         "verdict": "PASS", "figures": {"core.area_um2": 25877.0, "core.wiring_fF": 407.7},
         "checks": {"drc": {"status": "pass", "items": [{"text": "0 errors"}]},
@@ -207,21 +291,58 @@ def make_tree(root):
                 for freq in np.logspace(1, 8, 71):
                     w.writerow((corner, loop, cdl, iwe, f"{freq:.5g}",
                                 f"{100 - 20 * np.log10(freq):.4f}", "-120.0"))
+    if model:
+        model_records(root)
     return root
 
 
-def other_rows(root, written):
-    """A value on its bound at typ for every other row of the copied
-    configuration that the pending list does not hold."""
-    import tomllib
-    pending = {line.split()[0].split(":")[-1] for line in PENDING.splitlines()}
+def row_values(root, configs, benches, pending):
+    """spec/values.csv rows of every row of the configurations that the
+    pending list does not hold, from the figures that the benches printed;
+    a row on a figure that no bench of the tree prints gets its bound."""
+    held = {line.split()[0].split(":")[-1] for line in pending.splitlines() if line.strip()}
     rows = []
-    for relative in ("signoff/asapulse.limits.toml", "signoff/asapulse.toml"):
+    for relative in configs:
         with open(os.path.join(root, relative), "rb") as f:
-            for row in tomllib.load(f).get("spec", []):
-                name = row["name"]
-                if name not in written and name not in pending:
-                    rows.append((name, "typ", row.get("min", row.get("max", 0.0))))
+            specs = tomllib.load(f).get("spec", [])
+        for row in specs:
+            name = row["name"]
+            if name in held:
+                continue
+            bench, figure = row["figure"].split(".")
+            runs = benches.get(bench, {})
+            if "samples" in row:
+                got = [fig[figure] for (corner, point), fig in sorted(
+                    runs.items(), key=lambda r: int(dict(r[0][1]).get("sample", 0)))
+                       if "sample" in dict(point) and figure in fig]
+                if got and row.get("statistic") == "3sigma":
+                    mean, sigma = float(np.mean(got)), float(np.std(got, ddof=1))
+                    rows += [(name, "typ, 3sigma of 30 samples", mean - 3 * sigma),
+                             (name, "typ, 3sigma of 30 samples", mean + 3 * sigma)]
+                    continue
+                if got:
+                    rows += [(name, f"typ sample {k}", v) for k, v in enumerate(got, 1)]
+                    continue
+            elif "at" in row:
+                keys = sorted(row["at"])
+                got = []
+                for corner in CORNERS:
+                    for combo in itertools.product(*(row["at"][k] for k in keys)):
+                        fig = runs.get((corner, tuple(zip(keys, combo))), {})
+                        if figure in fig:
+                            where = " ".join([corner] + [f"{k}={v}" for k, v in zip(keys, combo)])
+                            got.append((name, where, fig[figure]))
+                if got:
+                    rows += got
+                    continue
+            else:
+                corners = row.get("corners", CORNERS)
+                got = [(name, c, runs[(c, ())][figure]) for c in corners
+                       if figure in runs.get((c, ()), {})]
+                if got:
+                    rows += got
+                    continue
+            rows.append((name, "typ", row.get("min", row.get("max", 0.0))))
     return rows
 
 
@@ -241,3 +362,23 @@ def remove_figure(root, relative, name):
         lines = [ln for ln in f if not ln.startswith(f"{name} =")]
     with open(path, "w") as f:
         f.writelines(lines)
+
+
+def draw_every_block(root, how="cells"):
+    """Give every block of the channel a layout in the tree's
+    signoff/asapulse.toml: one [[cell]] entry each, or ("library") the
+    [library] default."""
+    path = os.path.join(root, "signoff", "asapulse.toml")
+    with open(path) as f:
+        text = f.read()
+    if how == "library":
+        text = text.replace('schematic = "ip/{cell}.sp"\n',
+                            'schematic = "ip/{cell}.sp"\nlayout    = "build/layout/{cell}.gds"\n', 1)
+    else:
+        for cell in ("bias", "level_shifter"):
+            text += f'\n[[cell]]\nname   = "{cell}"\nlayout = "build/layout/{cell}.gds"\n'
+        for cell in ("pstat_ota", "we_ota"):
+            text = text.replace(f'[[cell]]\nname  = "{cell}"\n',
+                                f'[[cell]]\nname  = "{cell}"\nlayout = "build/layout/{cell}.gds"\n')
+    with open(path, "w") as f:
+        f.write(text)

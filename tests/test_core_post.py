@@ -33,6 +33,11 @@ def test_known_line(tmp_path):
     assert f["gain_err_pct"] == pytest.approx((b * 15e-12 - 1) * 100, abs=1e-4)
     assert f["td_ns"] == pytest.approx(70.0, abs=0.5)
     assert len(FIT_LABELS) == len(CURRENTS)
+    # a constant dead time is flat over the currents, and the points'
+    # dead times average to the intercept
+    tds = [f[f"td_{lab}_ns"] for lab in FIT_LABELS]
+    assert max(tds) - min(tds) < 1.0
+    assert np.mean(tds) == pytest.approx(f["td_ns"], abs=1e-6)
 
 
 def test_doubled_capacitor(tmp_path):

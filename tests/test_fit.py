@@ -73,3 +73,17 @@ def test_dead_time_is_intercept_not_offset():
     assert fit.dead_time(i, t) == pytest.approx(50e-9, abs=1e-15)
     y = 1 / (15.3e-12 / i)
     assert fit.gain_err_pct(i, y) == pytest.approx(100 * (15 / 15.3 - 1), abs=1e-9)
+
+
+def test_dead_times_show_a_current_dependent_part():
+    i = np.array([40e-9, 100e-9, 250e-9, 500e-9, 1e-6])
+    td = np.array([150e-9, 150e-9, 150e-9, 150e-9, 110e-9])
+    period = 15e-12 / i + td
+    got = fit.dead_times(i, period)
+    assert np.mean(got) == pytest.approx(fit.dead_time(i, period), abs=1e-15)
+    assert got[-1] < min(got[:-1]) - 20e-9
+
+
+def test_dead_times_refuse_a_zero_current():
+    with pytest.raises(FitError):
+        fit.dead_times([0.0, 1e-6], [1.0, 15e-6])

@@ -10,4 +10,4 @@ The drawn comparator carries 17 fF of wiring on X, 31 fF on Y, 19 fF on DA and 2
 The tail and the second stage's load each became eight 0.5 uA units (4 uA), and the input pair's INP-side units went from 0.95 to 0.8 um so that the trip points stay 20 to 30 mV above V1 and V2 at the larger current. Power rose from 68 to 80 uW at typ.
 
 ## Result
-In the sign-off run of 2026-12-23 on the extracted core, td is 159, 170 and 159 ns at typ, slow and fast, and linearity at 40 nA 1.81, 1.76 and 1.95% (channel) and 1.82, 1.76 and 1.96% (core_tb). The dead time is still above the plan's 90 ns budget, which stays listed in `signoff/pending`. Shorter Y and X wiring in the comparator's layout is the next step.
+In the sign-off run of 2026-12-23 on the extracted core, td is 159, 170 and 159 ns at typ, slow and fast, and linearity at 40 nA 1.81, 1.76 and 1.95% (channel) and 1.82, 1.76 and 1.96% (core_tb). The dead time was then still above the plan's 90 ns budget. It is now cancelled by a lead resistor between the mirror and the ramp capacitor ("CA channel architecture", section 14.2; note on centring the lead resistor), and the project row dead_time_budget holds what is left of it within 90 ns at every corner.
