@@ -67,8 +67,8 @@ open: core
 	$(FAULT) "WE open" --label open --at open=1 \
 	  --intro "The WE pin is cut from the electrode from 100 us to 200 us."
 short: core
-	$(FAULT) "WE shorted to CE" --label short --at short=1 \
-	  --intro "WE is tied to CE through 10 ohm from 100 us to 200 us."
+	$(FAULT) "WE shorted to CE" --label short --at short=1 --at tstop=1.5m \
+	  --intro "WE is tied to CE through 10 ohm from 100 us to 200 us; the run goes on to 1.5 ms, because the electrode's double layer relaxes slowly after the short."
 
 # ------------------------------------------------------------------------------
 # Datasheet

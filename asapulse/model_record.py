@@ -11,11 +11,15 @@ import argparse
 import csv
 import datetime
 import os
+import re
 import shutil
 import subprocess
 import sys
 
-from .record import ROOT, parse, table, write_record
+from .record import LINE, ROOT, parse, table, write_record
+
+MORE = re.compile(r" and \d+ more$")
+PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 CONFIG = "records/model.toml"
 NOTE = ("Every figure below is tagged model: it comes from the Verilog-A model "
@@ -32,7 +36,33 @@ def simulate(bench, out, corner, at, jobs):
         cmd += ["--at", a]
     run = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, text=True)
-    return cmd, run.returncode, run.stdout
+    return cmd, run.returncode, whole(run.stdout, out, bench)
+
+
+def whole(text, out, bench):
+    """signoff's output with each line that it cut short ('... and 5 more')
+    written out in full from the bench's own log in its run folder, where
+    the bench printed one `name = number` line a figure. A line whose log
+    is missing or holds fewer figures is left as signoff printed it, and
+    the record then lists it as a run that printed no figure."""
+    lines = []
+    for line in text.splitlines():
+        m = LINE.match(line.strip())
+        if m and m.group(1) == bench and MORE.search(line.strip()):
+            where = m.group(3).split()
+            folder = "_".join([m.group(2)] + [w.replace("=", "_") for w in where])
+            log = os.path.join(ROOT, out, "spec", bench, folder, "command.log")
+            figures = []
+            if os.path.isfile(log):
+                with open(log, errors="replace") as f:
+                    figures = [PRINTED.match(ln.strip()) for ln in f]
+                figures = [g for g in figures if g]
+            shown = m.group(4).count("=")
+            if len(figures) > shown:
+                line = (f"{m.group(1)} {m.group(2)}{m.group(3)}: "
+                        + ", ".join(f"{g.group(1)}={g.group(2)}" for g in figures))
+        lines.append(line)
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
 def sweep_points(path):

@@ -3,7 +3,8 @@
 * electrode_fault.sp  the channel at 1 uA through a fault and back
 * ==============================================================================
 * The channel runs at 1 uA from EN, the fault is applied from 100 us to
-* 200 us and removed, and the run goes on to 1 ms. iovl is the extra
+* 200 us and removed, and the run goes on to tstop, 1 ms unless the record
+* sets it (the short's slow electrode relaxation). iovl is the extra
 * sensor current during the fault (2u makes a 3 uA overload); open = 1
 * cuts the WE pin from the electrode; short = 1 ties WE to CE through
 * 10 ohm. The switches belong to the bench and stand for the fault, not
@@ -12,7 +13,8 @@
 .include $ROOT/ip/ca_channel.sp
 .include $ROOT/benches/electrode.sp
 
-.param iovl=0 open=0 short=0
+.param iovl=0 open=0 short=0 tstop=1m
+.csparam tstop={tstop}
 
 XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
 VMWE WE_PIN WE_SW 0                              ; WE pin current meter
@@ -50,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xch.xcore.ramp) v(pulse) v(we_pin) v(re) v(ce) v(vdda) v(vddl) i(vmwe)
-tran 3n 1m 0 3n
+tran 3n $&tstop 0 3n
 let ramp = v(xdut.xch.xcore.ramp)
 let pulse = v(pulse)
 let vcell = v(we_pin) - v(re)

@@ -24,3 +24,22 @@ def test_run_without_figures_is_a_miss():
     assert lines[2] == "| typ | nominal | 1.8 |"
     assert len(lines) == 3
     assert misses == ["- slow: exit 1, core_tb slow: ngspice: error: the gate sweep reaches only some"]
+
+
+def test_model_record_writes_out_a_cut_line(tmp_path, monkeypatch):
+    from asapulse import model_record
+    folder = tmp_path / "out" / "spec" / "model_condition" / "typ_temp_0.0_vdd_3.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("a = 1\nb = 2\nc = 3\n")
+    monkeypatch.setattr(model_record, "ROOT", str(tmp_path))
+    text = "model_condition typ temp=0.0 vdd=3.0: a=1 and 2 more\nother line\n"
+    got = model_record.whole(text, "out", "model_condition")
+    assert got.splitlines()[0] == "model_condition typ temp=0.0 vdd=3.0: a=1, b=2, c=3"
+    assert got.splitlines()[1] == "other line"
+
+
+def test_model_record_keeps_a_cut_line_without_its_log(tmp_path, monkeypatch):
+    from asapulse import model_record
+    monkeypatch.setattr(model_record, "ROOT", str(tmp_path))
+    text = "model_condition typ: a=1 and 2 more\n"
+    assert model_record.whole(text, "out", "model_condition") == text

@@ -1,6 +1,6 @@
 # asapulse
 
-asapulse is a chronoamperometry readout channel for an implantable metabolite-monitoring chip on IHP SG13G2. A potentiostat holds the working electrode (WE) 650 mV above the reference electrode (RE). A second loop drives a cascoded 1:1 PMOS mirror, whose one half sources the sensor current into the WE and whose other half charges a 15 pF MIM capacitor from V2 to V1. A two-stage comparator with a switched reference and a reset switch to V2 turn the capacitor into a relaxation oscillator, so the period is T = C (V1 - V2) / I and 1/T tracks the sensor current from 40 nA to 1 uA. A level shifter hands one pulse per period to the 1.2 V logic.
+asapulse is a chronoamperometry readout channel for an implantable metabolite-monitoring chip on IHP SG13G2. A potentiostat holds the working electrode (WE) 650 mV above the reference electrode (RE). A second loop drives a cascoded 1:1 PMOS mirror, whose one half sources the sensor current into the WE and whose other half charges a 15 pF MIM capacitor from V2 to V1 through a lead resistor RL. A two-stage comparator with a switched reference and a reset switch to V2 turn the capacitor into a relaxation oscillator. The comparator watches the mirror's end of RL, I RL above the capacitor, so every ramp trips RL C early and cancels most of the dead time td of the comparator and the reset: the period is T = C (V1 - V2) / I + td - RL C, and 1/T tracks the sensor current from 40 nA to 1 uA, and from 10 nA on the stretch row. RL is bypassed while the comparator looks for the end of the reset, so that the reset ends on the capacitor's own voltage at any current. A level shifter hands one pulse per period to the 1.2 V logic.
 
 The analog path runs on thick-oxide sg13_hv devices from VDDA (3.0 to 3.6 V), because the cell bias, the mirror compliance and the counter-electrode swing do not fit in the 1.2 V core supply. The current-to-pulse converter follows section II.C of "An Integrated Control and Readout Circuit for Implantable Multi-Target Electrochemical Biosensing" (IEEE Transactions on Biomedical Circuits and Systems, 2014).
 
@@ -10,15 +10,15 @@ The analog path runs on thick-oxide sg13_hv devices from VDDA (3.0 to 3.6 V), be
  VRE_SET --->[pstat_ota]---> CE ---------+
  RE      -------^                        |      electrode (WE, RE, CE)
  VWE_SET --->[we_ota + follower]---> GATE --+--[M1 + M1c]---> WE
- WE      -------^                           +--[M2 + M2c]---> RAMP ---[15 pF]
-                                                                |  [reset and precharge switch to V2]
- V1, V2, EN ---------------------------------> [comparator] <---+
+ WE      -------^                           +--[M2 + M2c]---> CIN --[RL]-- RAMP --[15 pF]
+                                                              |  [bypass]   |  [reset and precharge switch to V2]
+ V1, V2, EN ---------------------------------> [comparator] <-+
                                                     | OUT (VDDA)
                                              [level_shifter] ---> PULSE (VDDL)
  IBIAS ---> [bias] ---> tails and cascode biases of every block
 ```
 
-The cells are one SPICE subcircuit a file in `ip/`. The signed-off leaf cells are bias, pstat_ota, we_ota, core (mirror, integrator, comparator and the core's local bias) and level_shifter, and `ca_channel` is the top. The core is drawn by `layout/core.py`, a gdstk script that places the kit's PCells (drawn by KLayout one at a time) and wires them net by net: the mirror's units are interdigitated as an ABBA array of strings with dummies at the ends, the comparator's input pair is a common-centroid row in its own well, and the four MIM units sit side by side under the mirror, whose RAMP output drops straight onto them.
+The cells are one SPICE subcircuit a file in `ip/`. The signed-off leaf cells are bias, pstat_ota, we_ota, core (mirror, integrator, comparator and the core's local bias) and level_shifter, and `ca_channel` is the top. The core is drawn by `layout/core.py`, a gdstk script that places the kit's PCells (drawn by KLayout one at a time) and wires them net by net: the mirror's units are interdigitated as an ABBA array of strings with dummies at the ends, the comparator's input pair is a common-centroid row in its own well, and the four MIM units sit side by side under the mirror, whose output drops straight onto CIN beside them, with the lead resistor lying along the MIM row and the reset switch, the bypass and their dummies in one column between the mirror and the capacitors.
 
 ## 2. Results
 
@@ -93,7 +93,7 @@ Draw the core (writes `build/layout/core.gds`; every bench then simulates its ex
 make core
 ```
 
-Simulate the whole channel at one corner (typ, slow or fast), from its DC operating point at 10, 40, 100, 250, 500 nA and 1 uA:
+Simulate the whole channel at one corner (typ, slow or fast), from its DC operating point at 10, 40, 100, 250, 500 nA and 1 uA. It says first what it runs and about how long that takes (about 12 minutes on one core at typ), shows signoff's output, and ends with a summary: the rows met, and the rows missed with their figures, each marked as a stretch row or as listed in `signoff/pending` where it is one. It exits non-zero only when a simulation failed or a row missed that is neither:
 
 ```
 make sim CORNER=typ

@@ -12,6 +12,6 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | open=1.0 | 15.66 | 0 | 1.95 | 3.636 | 0.99991 | 27.564 | 15.636 | 1.0615 |
-| slow | open=1.0 | 17.192 | 0 | 1.95 | 3.3485 | 0.99991 | 47.502 | 17.179 | 0.60488 |
-| fast | open=1.0 | 14.162 | 0 | 1.95 | 3.9098 | 0.99994 | 66.505 | 14.088 | 2.361 |
+| typ | open=1.0 | 15.605 | 0 | 1.95 | 3.636 | 0.99992 | 37.291 | 15.579 | 1.0605 |
+| slow | open=1.0 | 17.108 | 0 | 1.95 | 3.3485 | 0.99991 | 41.442 | 17.097 | 0.60352 |
+| fast | open=1.0 | 14.132 | 0 | 1.95 | 3.9098 | 0.99994 | 75.408 | 14.058 | 2.3146 |

@@ -12,6 +12,6 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | iovl=2u | 15.66 | 18 | 1.9471 | 1.95 | 3.0367 | 12.686 | 15.664 | 0.43812 |
-| slow | iovl=2u | 17.192 | 17 | 1.9478 | 1.95 | 3.0664 | 18.103 | 17.198 | 0.2496 |
-| fast | iovl=2u | 14.162 | 20 | 1.945 | 1.95 | 3.0283 | 29.566 | 14.182 | 1.0986 |
+| typ | iovl=2u | 15.605 | 18 | 1.9471 | 1.95 | 3.0371 | 21.766 | 15.612 | 0.42406 |
+| slow | iovl=2u | 17.108 | 17 | 1.9477 | 1.95 | 3.0704 | 27.892 | 17.111 | 0.21188 |
+| fast | iovl=2u | 14.132 | 21 | 1.945 | 1.95 | 3.03 | 38.3 | 14.154 | 1.0957 |

@@ -12,6 +12,9 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | short=1.0 | 15.66 | 47 | 0.56598 | 1.95 | 2172.5 | 221.17 | 15.723 | 2.6503 |
-| slow | short=1.0 | 17.192 | 34 | 0.56867 | 1.95 | 2205.3 | 298.71 | 17.214 | 1.1623 |
-| fast | short=1.0 | 14.162 | 61 | 0.55845 | 1.95 | 2111.2 | 754.64 | 14.299 | 2.9569 |
+| typ | short=1.0 | 15.605 | 50 | 0.5661 | 1.95 | 2186.5 | 213.21 | 15.669 | 2.6861 |
+| slow | short=1.0 | 17.108 | 35 | 0.56858 | 1.95 | 381.52 | 294.71 | 17.13 | 1.163 |
+
+Runs that printed no figure or failed:
+
+- fast: exit 1, electrode_fault fast short=1.0: the post of bench electrode_fault exited with 1: fault_post: WaveformShapeError: the period is not back within 1% of 14.13 us for three periods by the end of the run; see build/records/short_electrode_fault_fast/spec/electrode_fault/fast_short_1.0/post.log
