@@ -1,7 +1,7 @@
 Design review of the CA channel
 ===============================
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. Ten findings (R1 to R10) were folded into the plan, and a second review raised four more cases (S1 to S4). A third review was held on the first transistor cut (C1 to C6). The tables below give, for each, the failing case, its severity, the fix, the run that covers it, that run's figure and the status.
+The plan was reviewed before any circuit existed, by reading and hand calculation. Ten findings (R1 to R10) were folded into the plan, and a second review raised four more cases (S1 to S4). A third review was held on the first transistor cut (C1 to C6), a fourth on the drawn core, the model and the counter (D1 to D9), and a fifth on the plan's section 14 before it was built (E1 to E3). The tables below give, for each, the failing case, its severity, the fix, the run that covers it, that run's figure and the status.
 
 Run: ``signoff run signoff/asapulse.toml`` (SIGNOFF OPEN) and ``signoff run signoff/core.toml`` (SIGNOFF PASS) on 2026-12-23, with the core extracted from its layout and every other block on the schematic. Records are the make targets named in the table, each written under ``doc/records/`` with its own run.
 
@@ -177,7 +177,7 @@ The findings on the first transistor channel, and the runs that show each repair
      - The dummy is driven by RSTB, the complement of RST, both from one node; RST through a slow transmission gate so that RSTB leads; EN buffered; ramp_min_v measured from the start of EN's edge and held by a project row
      - channel, every corner
      - 0.49997, 0.49997, 0.49992 V at typ, slow, fast; steady releases 0.2 to 0.6 mV above V2
-     - open: a dip of up to 0.08 mV remains at the release by EN, after six recorded attempts (note on the reset switch's charge injection)
+     - open: a dip of up to 0.08 mV remains at the release by EN, after six recorded attempts (notes on the reset switch's charge injection and on the order of the reset's edges)
    * - C5
      - The comparator's comment claimed that its offset cancels
      - minor
@@ -192,3 +192,120 @@ The findings on the first transistor channel, and the runs that show each repair
      - none
      - none
      - fixed
+
+4. Review of the drawn core, the model and the counter
+-------------------------------------------------------
+
+Findings D1 to D9. Those that later work repairs are marked open, with the subject of the issue that takes them. Runs for the dead-time cancellation: ``signoff sim signoff/asapulse.toml channel`` and ``signoff sim signoff/core.toml core_tb`` at typ, slow and fast, ``signoff sim signoff/asapulse.toml comparator_mc`` (30 samples) and ``model`` at typ, all on the redrawn, extracted core, 2026-12-23, and the records named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Figure
+     - Status
+   * - D1
+     - VDDA reaches the mirror current almost in full: a 100 mV step moves a period by 8.9 to 9.3%
+     - serious
+     - none yet
+     - ``make supply``
+     - not rerun here
+     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+   * - D2
+     - The dead time (159 to 170 ns) bends the transfer: stretch row 6.4 to 7.1%, linearity at 40 nA 1.76 to 1.95%
+     - serious
+     - A lead resistor RL (rppd, 34 um, about 8.8 kohm) between the mirror and the ramp capacitor: the comparator sees the plate plus I RL, so each ramp trips RL C early. RL is bypassed while the comparator looks for the lower trip (see E1). RL C sits about 25 ns below td at typ, because td falls by some 40 ns from 100 nA to 1 uA (note on centring the lead resistor). Project rows linearity_10n_held (at most 2%), linearity_40n_cancelled (at most 1%) and dead_time_budget (within 90 ns) hold it at every corner
+     - channel and core_tb, every corner
+     - stretch row 0.18, 1.11, 1.07%; linearity_40n 0.09, 0.34, 0.24% (channel) and 0.09, 0.34, 0.25% (core_tb); remaining td 27.5, 10.8, 51.3 ns at typ, slow, fast; core_tb's td from 40 nA to 1 uA spans 7.6 to 47.3 ns at typ
+     - fixed
+   * - D3
+     - The model's agreement is measured where it was calibrated (500 nA), and the model holds WE with a resistor
+     - serious
+     - The model carries RL and its bypass with their values from a block run; its timing is taken on one ramp of the core at 1 uA into CIN; the bench compares it with the transistors at 40 nA, 500 nA and 1 uA (project rows model_agreement_40n and model_agreement_1u, at most 2%); the datasheet states what the model leaves out (loops, supply, compliance, open lead)
+     - model, typ; ``make model_pvt``
+     - agreement 0.016, 0.006 and 0.018% at 40 nA, 500 nA and 1 uA; RL 8.81 kohm, RL C 134 ns
+     - fixed
+   * - D4
+     - The model's 10 nA figure was printed under the wrong line's definition
+     - serious
+     - The datasheet prints the stretch row's figure (line from 10 nA to 1 uA) and the five-point line's deviation separately, each under its own definition; the README likewise
+     - ``make model_sweep``, ``make datasheet``
+     - model lin_10n_pct 0.447% at typ (stretch row's line)
+     - fixed
+   * - D5
+     - The pending row ``datasheet_views`` called signoff's label "on the schematic" a tool fault
+     - serious
+     - Row removed; the datasheet takes each view from the configuration's layout keys, not from signoff's notes, and labels the channel's rows "extracted core, other blocks on the schematic" while only the core is drawn; the README likewise
+     - ``make datasheet``; tests of the view rule
+     - none
+     - fixed
+   * - D6
+     - ramp_above_v2 has no tolerance against a dip of 0.08 mV
+     - minor
+     - Marked out of reach in ``signoff/asapulse.toml`` with its three records of attempts (the notes on the reset switch's charge injection, on the order of the reset's edges and on the bypass's charge); it stays in ``signoff/pending`` with its best figures
+     - channel, every corner
+     - 0.49982, 0.49987, 0.49974 V at typ, slow, fast, read on the plate after the cancellation; the dip at the release by EN grew from about 0.04 to 0.12 to 0.26 mV, not isolated
+     - out of reach
+   * - D7
+     - The open-WE record cuts the pad too; WE goes above VDDA with the lead open
+     - minor
+     - none yet
+     - ``make open``
+     - rerun on the redrawn core: WE up to 3.64, 3.35, 3.91 V at typ, slow, fast; no pulse during the fault; back within 1% 37 to 75 us after
+     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+   * - D8
+     - The counter's comment says PULSE is shorter than a clock cycle
+     - minor
+     - The datasheet's sentence gives the reset time from comparator_mc; the counter's own comment is not changed yet
+     - none
+     - none
+     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+   * - D9
+     - The README did not say how the layout fault is caught
+     - minor
+     - The README says it: the 9 um mirror unit no longer joins its string, so LVS finds an open string, not a device of another size
+     - ``signoff run signoff/core.toml``, faults
+     - none
+     - fixed
+
+5. Review of the plan's section 14
+----------------------------------
+
+Findings E1 to E3, on the plan before it was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Figure
+     - Status
+   * - E1
+     - With RL in series the reset stalls on a shorted electrode: the comparator would see V2 plus I (RL + switch + 100 ohm), 77 to 96 mV at 6 to 9 uA
+     - serious
+     - A 12 um NMOS bypass across RL, driven by BYP (the reference select, buffered), on while the comparator looks for the lower trip; it turns off just before the reset switch, and a full-size dummy on the plate, driven by BYPB, takes back its charge (note on the bypass's charge). Project rows reset_ends_1u, reset_ends_3u (at most 150 ns) and oscillator_runs_3u (3.33 to 6.67 us), every mismatch sample
+     - comparator_mc, 30 samples; ``make overload``, ``make short``, every corner
+     - reset 65 to 85 ns at 1 uA and at 3 uA, period at 3 uA 5.13 to 5.19 us over 30 samples; overload: 17 to 21 pulses during 100 us at 3 uA, back within 1% 22 to 38 us after; short: pulses at a high rate during the short (see ``doc/records/short.md``)
+     - fixed
+   * - E2
+     - A diode as large as a mirror device on GATE costs the WE loop its margin
+     - serious
+     - none yet
+     - we_loop
+     - none
+     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+   * - E3
+     - With rhigh, R C would run from 94 to 232 ns and miss the stretch row at both extreme corners
+     - serious
+     - RL is rppd (+170 ppm/K, -10 to +10%)
+     - channel at slow and fast; model block runs
+     - RL C 134 ns at typ (model block run); stretch row 1.11 and 1.07% at slow and fast
+     - fixed
+

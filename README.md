@@ -22,68 +22,77 @@ The cells are one SPICE subcircuit a file in `ip/`. The signed-off leaf cells ar
 
 ## 2. Results
 
-The datasheet, `doc/datasheet.md`, holds every figure with its view and its run; `make datasheet` writes it from the last sign-off runs and the records. The table below gives each row of the specification, and the project's own rows, with its figures. The View column says where a figure comes from. "Extracted" figures come from benches that simulate the drawn core (mirror, integrator with its reset switch, comparator and the core's local bias) from its extracted netlist, with the other blocks (bias, pstat_ota, we_ota, level_shifter) on the schematic, with the kit's hv models and their junction areas. The extracted netlist is capacitance only, and it also carries the 10 fF of `cshunt` that every node receives as the schematic's wire load, kept on the extracted nodes as a margin. "Model" figures come from the Verilog-A model with its parameters from block runs on the extracted core. The counter's rows come from its RTL (driven by a behavioural model of PULSE), its gate netlist and its routed layout. Every row's run is `signoff run signoff/asapulse.toml` of 2026-12-23 (SIGNOFF OPEN), except core_linearity_40n, whose run is `signoff run signoff/core.toml` of the same day (SIGNOFF PASS).
+The datasheet, `doc/datasheet.md`, holds every figure with its view and its run; `make datasheet` writes it from the last sign-off runs and the records. The table below gives each row of the specification, and the project's own rows, with its figures. The View column says where a figure comes from, as the configuration that ran it sets it. Only the core is drawn so far: "extracted core, other blocks on the schematic" figures come from benches that simulate the drawn core (mirror, integrator with its lead resistor and reset switch, comparator and the core's local bias) from its extracted netlist, and bias, pstat_ota, we_ota and level_shifter from their schematics, with the kit's hv models and their junction areas; signoff says so in every such run. The extracted netlist is capacitance only, and it also carries the 10 fF of `cshunt` that every node receives as the schematic's wire load, kept on the extracted nodes as a margin. "Model" figures come from the Verilog-A model with its parameters from block runs on the extracted core. The counter's rows come from its RTL (driven by a behavioural model of PULSE), its gate netlist and its routed layout. Every row's run is `signoff run signoff/asapulse.toml` of 2026-12-23 (SIGNOFF OPEN), except core_linearity_40n, whose run is `signoff run signoff/core.toml` of the same day (SIGNOFF PASS).
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| linearity_full_scale | at most 1.5% of the 1 uA value | 0.109 | 0.106 | 0.117 | extracted | met |
-| linearity_40n | at most 3% of reading | 1.81 | 1.76 | 1.95 | extracted | met |
-| core_linearity_40n (core alone) | at most 3% of reading | 1.82 | 1.76 | 1.96 | extracted | met |
-| linearity_10n (stretch) | at most 2% of reading | 6.58 | 6.40 | 7.06 | extracted | unmet, gates nothing |
-| period_1u | at least 2 us | 15.66 | 17.19 | 14.16 | extracted | met |
-| gain_typ | -10 to +10% (typ only) | -4.25 | -12.78 (not judged) | +5.87 (not judged) | extracted | met |
-| cell_voltage | at most 20 mV | 0.14 | 0.08 | 0.31 | extracted | met |
-| cell_voltage_mismatch | at most 20 mV, every sample | 0.10 to 9.04 over 30 samples | | | extracted | met |
-| ratio_40n | -5 to +5%, mean and 3 sigma | -1.56 to +1.54 | | | extracted | met |
-| ratio_1u | -5 to +5%, mean and 3 sigma | -0.45 to +0.43 | | | extracted | met |
-| pstat_phase_margin | at least 45 deg | 105.8 to 113.8 | 106.4 to 116.1 | 104.9 to 111.0 | extracted core, schematic OTAs | met |
-| we_phase_margin | at least 45 deg | 61.6 to 112.4 | 59.8 to 117.0 | 67.3 to 100.9 | extracted core, schematic OTAs | met |
-| we_phase_margin_10n (project) | at least 45 deg | 71.6 to 85.1 | 72.4 to 86.1 | 48.6 to 84.2 | extracted core, schematic OTAs | met |
-| first_period_40n | at most 2 nominal periods | 1.035 | 1.137 | 0.935 | extracted | met |
-| first_period_1u | at most 2 nominal periods | 1.045 | 1.147 | 0.945 | extracted | met |
-| power | at most 170 uW (typ only) | 79.7 | 71.7 (not judged) | 87.9 (not judged) | extracted | met |
-| model_agreement | at most 2% (typ only) | 0.037 | | | model against extracted | met |
-| model_linearity_40n (project) | at most 3% of reading (typ only) | 1.76 | | | model | met |
+| linearity_full_scale | at most 1.5% of the 1 uA value | 0.012 | 0.026 | 0.0095 | extracted core, other blocks on the schematic | met |
+| linearity_40n | at most 3% of reading | 0.094 | 0.340 | 0.236 | extracted core, other blocks on the schematic | met |
+| core_linearity_40n (core alone) | at most 3% of reading | 0.090 | 0.340 | 0.248 | extracted core, level shifter on the schematic | met |
+| linearity_10n (stretch) | at most 2% of reading | 0.180 | 1.11 | 1.07 | extracted core, other blocks on the schematic | met, gates nothing |
+| linearity_10n_held (project) | at most 2% of reading | 0.180 | 1.11 | 1.07 | extracted core, other blocks on the schematic | met |
+| linearity_40n_cancelled (project) | at most 1% of reading | 0.094 | 0.340 | 0.236 | extracted core, other blocks on the schematic | met |
+| dead_time_budget (project) | -90 to +90 ns | 27.5 | 10.8 | 51.3 | extracted core, other blocks on the schematic | met |
+| period_1u | at least 2 us | 15.61 | 17.11 | 14.13 | extracted core, other blocks on the schematic | met |
+| gain_typ | -10 to +10% (typ only) | -3.87 | -12.31 (not judged) | +6.14 (not judged) | extracted core, other blocks on the schematic | met |
+| cell_voltage | at most 20 mV | 0.14 | 0.08 | 0.31 | extracted core, other blocks on the schematic | met |
+| cell_voltage_mismatch | at most 20 mV, every sample | 0.10 to 9.04 over 30 samples | | | extracted core, other blocks on the schematic | met |
+| ratio_40n | -5 to +5%, mean and 3 sigma | -1.54 to +1.69 | | | extracted core, other blocks on the schematic | met |
+| ratio_1u | -5 to +5%, mean and 3 sigma | -0.52 to +0.56 | | | extracted core, other blocks on the schematic | met |
+| pstat_phase_margin | at least 45 deg | 105.8 to 113.8 | 106.4 to 116.1 | 104.9 to 111.0 | extracted core, OTAs on the schematic | met |
+| we_phase_margin | at least 45 deg | 61.6 to 112.4 | 59.8 to 117.0 | 67.3 to 100.9 | extracted core, OTAs on the schematic | met |
+| we_phase_margin_10n (project) | at least 45 deg | 71.6 to 85.1 | 72.4 to 86.1 | 48.6 to 84.2 | extracted core, OTAs on the schematic | met |
+| first_period_40n | at most 2 nominal periods | 1.040 | 1.141 | 0.940 | extracted core, other blocks on the schematic | met |
+| first_period_1u | at most 2 nominal periods | 1.041 | 1.141 | 0.943 | extracted core, other blocks on the schematic | met |
+| power | at most 170 uW (typ only) | 79.9 | | | extracted core, other blocks on the schematic | met |
+| model_agreement | at most 2% at 500 nA (typ only) | 0.0056 | | | model against extracted core | met |
+| model_agreement_40n, model_agreement_1u (project) | at most 2% (typ only) | 0.016, 0.018 | | | model against extracted core | met |
+| model_linearity_40n (project) | at most 3% of reading (typ only) | 0.160 | | | model | met |
+| model_dead_time (project) | -90 to +90 ns (typ only) | 21.2 | | | model | met |
 | counter_bench | 0 failures | 0 | | | RTL, behavioural PULSE | met |
 | counter_reset | 0 unknown outputs | 0 | | | RTL and gate netlist | met |
 | counter_routing | 0 violations | 0 | | | routed counter | met |
 | counter_slack_slow, counter_slack_fast | at least 0 ns, 5% derate | 0.268 (slow library), 0.115 (fast library) | | | routed counter, extracted parasitics | met |
-| counter_count_1u (project) | count within 2 cycles of the PULSE period | 0.13 | 0.15 | 0.81 | extracted core, RTL in d_cosim | met |
-| lower_trip_margin (project) | above V2, every sample | 20.9 to 41.3 mV over 30 samples | | | extracted | met |
-| lower_trip_margin_3sigma (project) | mean less 3 sigma above V2 | 13.0 mV (mean 30.2, sigma 5.7) | | | extracted | met |
-| oscillator_runs (project) | 10 to 20 us at 1 uA, every sample | 15.54 to 15.80 over 30 samples | | | extracted | met |
-| startup_settle (project) | at most 500 us | 222 | 296 | 454 | extracted | met |
-| startup_period (project) | 12 to 18 us | 15.87 | 17.28 | 14.71 | extracted | met |
-| startup_cell_voltage (project) | at most 20 mV | 6.5 | 3.9 | 10.7 | extracted | met |
-| ramp_above_v2 (project) | at least 0.5 V | 0.49997 | 0.49997 | 0.49992 | extracted | unmet, pending |
+| counter_count_1u (project) | count within 2 cycles of the PULSE period | 0.36 | 0.47 | 0.22 | extracted core, other blocks on the schematic, RTL in d_cosim | met |
+| lower_trip_margin (project) | above V2, every sample | 20.9 to 34.4 mV over 30 samples | | | extracted core, level shifter on the schematic | met |
+| lower_trip_margin_3sigma (project) | mean less 3 sigma above V2 | 16.6 mV | | | extracted core, level shifter on the schematic | met |
+| oscillator_runs (project) | 10 to 20 us at 1 uA, every sample | 15.52 to 15.67 over 30 samples | | | extracted core, level shifter on the schematic | met |
+| oscillator_runs_3u (project) | 3.33 to 6.67 us at 3 uA, every sample | 5.17 to 5.20 over 30 samples | | | extracted core, level shifter on the schematic | met |
+| reset_ends_1u, reset_ends_3u (project) | reset at most 150 ns, every sample | 64.7 to 80.2 and 64.7 to 80.8 ns over 30 samples | | | extracted core, level shifter on the schematic | met |
+| startup_settle (project) | at most 500 us | 228 | 270 | 448 | extracted core, other blocks on the schematic | met |
+| startup_period (project) | 12 to 18 us | 15.82 | 17.20 | 14.69 | extracted core, other blocks on the schematic | met |
+| startup_cell_voltage (project) | at most 20 mV | 6.6 | 3.9 | 10.9 | extracted core, other blocks on the schematic | met |
+| ramp_above_v2 (project) | at least 0.5 V | 0.49982 | 0.49987 | 0.49974 | extracted core, other blocks on the schematic | unmet, out of reach, pending |
 
-The loop rows give the range over Cdl of 400 pF, 2 nF and 10 nF and WE currents of 40 nA and 1 uA (10 nA for the project row). The mismatch rows are 30 fixed-seed samples at typ. Other figures of the channel bench at typ, slow and fast: the dead time td is 159, 170 and 159 ns, and we_ota's output at 1 uA 1.38, 0.93 and 1.87 V. The gain error's parts are in `doc/gain_error.md`, and the review findings with their runs in `doc/design_review.rst`.
+The loop rows give the range over Cdl of 400 pF, 2 nF and 10 nF and WE currents of 40 nA and 1 uA (10 nA for the project row). The mismatch rows are 30 fixed-seed samples at typ. we_ota's output at 1 uA is 1.38, 0.93 and 1.87 V at typ, slow and fast. The gain error's parts are in `doc/gain_error.md`, and the review findings with their runs in `doc/design_review.rst`.
 
-The model's parameters (mirror ratio, capacitance, both trip points, the comparator's delays, the reset time and the cell voltage's error) come from short runs of the extracted core and of the channel at DC at the same corner; the comparator's delays and the reset time are taken on one ramp of the core alone at 500 nA. The model's linearity at 40 nA (1.76%) against the transistors' (1.81%) shows how it holds away from that current. The model's planted fault, the reset switch drawn at a tenth of its width in both schematic and layout, raises the model's reset time from 70 to 272 ns and its linearity at 40 nA to 4.3%, and is caught by model_linearity_40n.
+The dead time td (the comparator's delay at V1, the reset and its release, about 160 ns on the extracted core) is cancelled by the lead resistor RL (rppd, 34 um, 8.8 kohm at typ): the comparator trips RL C early, about 134 ns at typ. What is left, td - RL C, is the intercept of T against 1/I: 27.5, 10.8 and 51.3 ns at typ, slow and fast, with RL C's corner spread (rppd's sheet and temperature coefficient, and the MIM's) as its main part. RL C sits a little below td on purpose: core_tb's dead time at each current (the period less the fitted line's 1/I part) runs 19, 47, 41, 25 and 8 ns at 40, 100, 250, 500 nA and 1 uA at typ, because the comparator's delay grows as the ramp slows, and that bend, left alone, would lift the 10 nA point above the stretch row's line. RAMP, the capacitor's plate, is where each ramp's start is read. ramp_above_v2 misses by 0.13 to 0.26 mV at the release by EN only; after six recorded attempts and a re-measure it is marked out of reach (review finding D6) and stays in `signoff/pending`.
 
-The period counter (`rtl/period_counter.sv`) is 178 cells and 3,023 um2 of cell area after the kit's stock OpenROAD flow at 32 MHz, with no routing violation. Its self-checking bench counts 10 nA, 40 nA and 1 uA over one and sixteen periods to within one clock cycle, saturates with overflow, holds its result, and restarts cleanly after EN was low. In channel_counter the transistor channel drives the counter in Icarus through d_cosim on a 32 MHz clock, and the count over one period at 1 uA (501, 550 and 454 cycles at typ, slow and fast) lies within 0.81 cycles of the PULSE period of the same run. The logic fault (saturation read one bit short) is caught by counter_bench.
+The model's parameters (mirror ratio, capacitance, RL and its bypass, both trip points, the comparator's delays, the reset time and the cell voltage's error) come from short runs of the extracted core and of the channel at DC at the same corner; the comparator's delays and the reset time are taken on one ramp of the core alone at 1 uA into CIN. The model bench then compares the model with the whole transistor channel at 40 nA, 500 nA and 1 uA: 0.016, 0.0056 and 0.018% at typ. The model leaves out the loops (WE is held at 1.95 V through 1 ohm and V_WE - V_RE is a constant), the supply (nothing depends on VDDA but EN's threshold), the mirror's compliance and an open lead. The model's planted fault, the reset switch drawn at a tenth of its width in both schematic and layout, raises the model's dead time from 21 to 175 ns (extracted core, typ) and is caught by model_dead_time; its linearity at 40 nA, 2.2%, no longer reaches model_linearity_40n's 3% now that RL C cancels the designed dead time (note on the model's reset-switch fault after the cancellation).
 
-The drawn core is 25,877 um2 (239.5 by 108.1 um), most of it the four 50 by 50 um MIM units of the 15 pF ramp capacitor. DRC with the kit's KLayout deck finds no error, LVS matches 96 devices and 9 ports, and the layout fault is caught by LVS. A picture of the layout is `doc/core_layout.png`.
+The period counter (`rtl/period_counter.sv`) is 178 cells and 3,023 um2 of cell area after the kit's stock OpenROAD flow at 32 MHz, with no routing violation. Its self-checking bench counts 10 nA, 40 nA and 1 uA over one and sixteen periods to within one clock cycle, saturates with overflow, holds its result, and restarts cleanly after EN was low. In channel_counter the transistor channel drives the counter in Icarus through d_cosim on a 32 MHz clock, and the count over one period at 1 uA (499, 547 and 452 cycles at typ, slow and fast) lies within 0.47 cycles of the PULSE period of the same run. The logic fault (saturation read one bit short) is caught by counter_bench.
+
+The drawn core is 27,403 um2 (243.7 by 112.5 um), most of it the four 50 by 50 um MIM units of the 15 pF ramp capacitor. DRC with the kit's KLayout deck finds no error and LVS matches 105 devices and 9 ports. The layout fault, one mirror unit drawn 9 um long in place of 10 um, is caught by LVS because the shortened unit no longer reaches the next unit of its series string, so the extraction finds that string open, not a device of another size. A picture of the layout is `doc/core_layout.png`.
 
 ![Core layout](doc/core_layout.png)
 
-Records made outside CI are written under `doc/records/` by their make targets, each with its run, and summarised below.
+Records made outside CI are written under `doc/records/` by their make targets, each with its run, and summarised below. The records marked "before the cancellation" ran on the core as it was before the lead resistor, and are rerun with the work on supply rejection.
 
 | Record | Result |
 |---|---|
-| WE loop on the electrical test fixture (`make we_fixture`) | the pad alone oscillates; 1 kohm in series with at least 470 pF keeps 45 degrees at every corner and current, a bare capacitor needs 2.2 nF |
-| Crossings of the ranges (`make crossings`) | pstat_loop, we_loop and core_tb at ss and ff, 3.0 V, 85 C; ff, 3.6 V, 0 C; and ss and ff with the opposite passives: every loop keeps 48 degrees or more, linearity at 40 nA stays at 2.06% of reading or less |
-| 3 uA into WE (`make overload`) | WE stays within 5 mV of 1.95 V, the oscillator runs at the higher rate, and the period is back within 1% 13 to 30 us after the overload ends |
-| WE open (`make open`) | with only the pad on WE the WE loop oscillates (up to 3.9 V on the pin at fast) and PULSE gives no pulse during the fault; the period is back within 1% 28 to 67 us after WE is reconnected |
-| WE shorted to CE (`make short`) | WE is pulled to CE (0.56 V); the pin current peaks at 2 mA only while the pads discharge through the 10 ohm short; the period is back within 1% 221, 299 and 755 us after the short is removed at typ, slow and fast |
-| Model from 10 nA to 3 uA (`make model_sweep`) | 35 points at typ; at 10 nA the model's 1/T lies 6.39% of reading below the line through 40 nA to 1 uA, against 6.58% on the transistors (model) |
-| Model across temperature and supply (`make model_pvt`) | 0, 27 and 85 C at 3.0, 3.3 and 3.6 V, typ process: the model agrees with the transistors within 0.050% at 500 nA at every point (model against extracted) |
-| Power by block (`make power_blocks`) | at 1 uA and typ: bias, pstat_ota and we_ota 13.4 uW each, the core 39.6 uW, 79.7 uW in all (extracted) |
-| Noise (`make noise`) | an estimate from `.noise`, since ngspice has no periodic noise analysis: 0.43 to 0.55% of reading rms over one period, nearly all from the two OTAs, and 0.04% over sixteen periods (extracted) |
-| Supply (`make supply`) | the period at 1 uA moves by -0.13 to -0.14% per volt of VDDA; a 100 mV step in 1 us moves one or two periods by up to 9.3%, and every period is back within 1% 12 to 20 us later (extracted) |
-| Loop gain curves (`make loop_curves`) | the curves of the datasheet's stability plot; their margins agree with the sign-off run's within 0.5 degree (extracted core, schematic OTAs) |
+| WE loop on the electrical test fixture (`make we_fixture`, before the cancellation) | the pad alone oscillates; 1 kohm in series with at least 470 pF keeps 45 degrees at every corner and current, a bare capacitor needs 2.2 nF |
+| Crossings of the ranges (`make crossings`) | CROSSINGS |
+| 3 uA into WE (`make overload`) | WE stays within 5 mV of 1.95 V, the oscillator runs at the higher rate (17 to 21 pulses in the 100 us of the overload), and the period is back within 1% 22 to 38 us after the overload ends |
+| WE open (`make open`) | with only the pad on WE the WE loop oscillates (up to 3.9 V on the pin at fast) and PULSE gives no pulse during the fault; the period is back within 1% 37 to 75 us after WE is reconnected |
+| WE shorted to CE (`make short`) | SHORT |
+| Model from 10 nA to 3 uA (`make model_sweep`) | 35 points at typ; on the stretch row's line (10 nA to 1 uA) the model's largest deviation is 0.45% of reading, against 0.18% on the transistors; the deviation of each point from the five-point line (40 nA to 1 uA) is in the record's table (model) |
+| Model across temperature and supply (`make model_pvt`) | MODELPVT |
+| Power by block (`make power_blocks`) | at 1 uA and typ: bias, pstat_ota and we_ota 13.4 uW each, the core 39.7 uW, 79.9 uW in all |
+| Noise (`make noise`, before the cancellation) | an estimate from `.noise`, since ngspice has no periodic noise analysis: 0.43 to 0.55% of reading rms over one period, nearly all from the two OTAs, and 0.04% over sixteen periods |
+| Supply (`make supply`, before the cancellation) | the period at 1 uA moves by -0.13 to -0.14% per volt of VDDA; a 100 mV step in 1 us moves one or two periods by up to 9.3%, and every period is back within 1% 12 to 20 us later |
+| Loop gain curves (`make loop_curves`, before the cancellation) | the curves of the datasheet's stability plot; their margins agree with the sign-off run's within 0.5 degree (extracted core, OTAs on the schematic) |
 
-Nothing latched in any of these runs. The figures of the electrode faults, the fixture and the crossings are on the extracted core.
+Nothing latched in any of these runs. The figures of the electrode faults, the fixture and the crossings are on the extracted core, with the other blocks on the schematic.
 
 ## 3. Use
 

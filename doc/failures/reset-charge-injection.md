@@ -1,7 +1,7 @@
 # Charge injection of the reset switch
 
 ## Failure
-When the reset switch turns off, its channel charge and its gate's overlap charge go partly into RAMP, which can leave the released ramp below V2. A ramp that starts below V2 contradicts the rule that RAMP never falls below V2 (ramp_above_v2, a project row).
+When the reset switch turns off, its channel charge and its gate's overlap charge go partly into RAMP, which can leave the released ramp below V2. A ramp that starts below V2 contradicts the rule that RAMP never falls below V2 (ramp_above_v2, a project row). This note holds the first four attempts, on the dummy's drive; the note on the order of the reset's edges holds the next two and the re-measure after the dead-time cancellation.
 
 ## Attempts
 Each attempt was judged by the lowest RAMP from the start of EN's edge to the end of the run, the EN release included.
@@ -12,17 +12,9 @@ Each attempt was judged by the lowest RAMP from the start of EN's edge to the en
 | 2 | OUTB, which rises as RST falls | 0.4984 to 0.4991 V at typ, slow and fast | the release by EN, where OUTB does not move (review finding C4) |
 | 3 | RSTB, an inverter on RST | 0.4992 V at EN, 0.49968 V in steady periods (channel, typ) | a dip of about 0.1 ns at each release, the dummy one inverter delay late |
 | 4 | RST through an always-on transmission gate, RSTB through an inverter, both from RSTI | 0.4995 V at EN, 0.4999 V at steady releases (core alone at 0.7 uA, typ) | EN's slow edge makes RSTI fall slowly, so the dummy acts while the switch still conducts |
-| 5 | as 4 with the gate's channels 2 um long, so that RSTB leads RST, and EN buffered by two inverters | 0.50012, 0.50011 and 0.50019 V at EN, 0.5003 to 0.5006 V at steady releases (core alone at 0.5 to 1 uA on the schematic, typ, slow, fast) | none below V2 |
-| 6 | as 5, on the extracted core, in the channel bench | 0.49997, 0.49997 and 0.49992 V (typ, slow, fast), at 10 nA | a dip of 0.03 to 0.08 mV within 10 ns of the release by EN; steady releases 0.2 to 0.6 mV above V2 |
-| re-measure | as 6, after the dead-time cancellation (lead resistor, its bypass and the bypass's dummy on the plate; RAMP read on the plate), redrawn core, channel bench | 0.49982, 0.49987 and 0.49974 V (typ, slow, fast), at 10 nA | a dip of 0.12 to 0.26 mV below the level before the release, 13 to 15 ns after EN's edge starts, at the release by EN only |
 
 ## Cause
 Attempts 3 and 4 showed that the order of the two edges matters more than the dummy's size. A dummy that turns on after the switch turns off lets RAMP dip for the delay between them. One that turns on while the switch still conducts takes its charge from V2 through the switch and compensates nothing. The dummy must turn on just before the switch turns off, with both edges sharp.
 
-The dip left in attempt 6 did not change when the dummy was widened from 3 to 4 um in the extracted netlist (0.035 to 0.042 mV below the level before the release at every corner), so it is not the switch's channel charge that the dummy answers. At a steady release RAMP still sits a fraction of a mV above V2, left by the discharge, and the same dip stays above V2. At the release by EN, RAMP has rested at V2, and the dip goes below it. Runs at 0.5 to 1 uA hide it, because RAMP then rests I times 380 ohm above V2.
-
 ## Fix
-Attempt 5 is kept: RST reaches the switch through an always-on transmission gate of 2 um channels, RSTB comes from an inverter on the same node RSTI, and EN reaches the NAND gates through a two-inverter buffer. Steady ramps start 0.2 to 0.6 mV above V2, which adds to the gain error and does not depend on I.
-
-## Result
-ramp_above_v2 (at least 0.5 V) is still missed at the release by EN. Before the dead-time cancellation its best figure was 0.49997 V at typ (sign-off run of 2026-12-23). After it, read on the capacitor's plate, the figures are 0.49982, 0.49987 and 0.49974 V at typ, slow and fast (`signoff sim signoff/asapulse.toml channel`, each corner, 2026-12-23). The reset switch and its dummy did not change, so the row got no new attempt (review finding D6): it is marked out of reach in `signoff/asapulse.toml`, with this note as its record, and stays in `signoff/pending` with those figures. Why the dip grew from about 0.04 to 0.12 to 0.26 mV was not isolated: the extracted coupling of RST and RSTB to the plate (0.15 and 0.21 fF) accounts for about 0.03 mV of it, and the bypass and its dummy do not switch at the release by EN. The dip is 0.26 mV at most, against a lower trip margin of 15 mV at 3 sigma (comparator_mc, redrawn core, typ), so the comparator always trips.
+Attempt 4's structure (RST and RSTB from one node RSTI) is kept; the order of the two edges is set in the note on the order of the reset's edges.
