@@ -140,14 +140,18 @@ class Context:
         """The view of a bench of a sign-off configuration, from the
         configuration's layouts (see datasheet_views); named are the blocks
         that set the figure, named when they stay on the schematic."""
+        return self.view_of(CONFIGS[config], bench, named, f"in {CONFIGS[config]}")
+
+    def view_of(self, config, bench, named, where):
+        """The view of bench in config, or 'missing' with the reason noted."""
         try:
-            got = self.views.bench(CONFIGS[config], bench, named)
+            got = self.views.bench(config, bench, named)
         except ViewError as e:
-            self.f.miss(f"the view of bench {bench} in {CONFIGS[config]} ({e})")
+            self.f.miss(f"the view of bench {bench} {where} ({e})")
             return "missing"
         if got is None:
-            self.f.miss(f"the view of bench {bench} in {CONFIGS[config]} (it names "
-                        "no deck and no cells)")
+            self.f.miss(f"the view of bench {bench} {where} (it names no deck "
+                        "and no cells)")
             return "missing"
         return got
 
@@ -179,16 +183,7 @@ class Context:
         config = self.record_config(label, bench)
         if config is None:
             return "missing"
-        try:
-            got = self.views.bench(config, bench, named)
-        except ViewError as e:
-            self.f.miss(f"the view of bench {bench} of record {label} ({e})")
-            return "missing"
-        if got is None:
-            self.f.miss(f"the view of bench {bench} of record {label} (its bench "
-                        "names no deck and no cells)")
-            return "missing"
-        return got
+        return self.view_of(config, bench, named, f"of record {label}")
 
     def record_off(self, label, bench):
         """Blocks of a record's bench that stay on their schematic."""

@@ -8,16 +8,11 @@ import pytest
 from asapulse.datasheet_views import (OTAS, Views, ViewError, bench_blocks, deck_blocks,
                                       drawn, label, layouts, load_config, parasitics,
                                       run_config)
+from datasheet_tree import put
 
 CHANNEL = ["bias", "pstat_ota", "we_ota", "core", "level_shifter"]
 
 
-def put(root, relative, text):
-    path = os.path.join(root, relative)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as f:
-        f.write(text)
-    return path
 
 
 @pytest.fixture
