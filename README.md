@@ -81,12 +81,12 @@ Records made outside CI are written under `doc/records/` by their make targets, 
 | Record | Result |
 |---|---|
 | WE loop on the electrical test fixture (`make we_fixture`, before the cancellation) | the pad alone oscillates; 1 kohm in series with at least 470 pF keeps 45 degrees at every corner and current, a bare capacitor needs 2.2 nF |
-| Crossings of the ranges (`make crossings`) | CROSSINGS |
+| Crossings of the ranges (`make crossings`) | pstat_loop, we_loop and core_tb at ss and ff, 3.0 V, 85 C; ff, 3.6 V, 0 C; and ss and ff with the opposite passives: every loop keeps 48 degrees or more, linearity at 40 nA stays at 0.37% of reading or less, and the remaining dead time lies between 12 and 58 ns |
 | 3 uA into WE (`make overload`) | WE stays within 5 mV of 1.95 V, the oscillator runs at the higher rate (17 to 21 pulses in the 100 us of the overload), and the period is back within 1% 22 to 38 us after the overload ends |
 | WE open (`make open`) | with only the pad on WE the WE loop oscillates (up to 3.9 V on the pin at fast) and PULSE gives no pulse during the fault; the period is back within 1% 37 to 75 us after WE is reconnected |
-| WE shorted to CE (`make short`) | SHORT |
+| WE shorted to CE (`make short`) | WE is pulled to CE (0.56 V); the oscillator runs at a high rate during the short (35 to 65 pulses in its 100 us), never stalled in a reset; the pin current peaks at 2 mA only while the pads discharge through the 10 ohm short; the period is back within 1% 213, 295 and 764 us after the short is removed at typ, slow and fast, as the double layer relaxes (run to 1.5 ms) |
 | Model from 10 nA to 3 uA (`make model_sweep`) | 35 points at typ; on the stretch row's line (10 nA to 1 uA) the model's largest deviation is 0.45% of reading, against 0.18% on the transistors; the deviation of each point from the five-point line (40 nA to 1 uA) is in the record's table (model) |
-| Model across temperature and supply (`make model_pvt`) | MODELPVT |
+| Model across temperature and supply (`make model_pvt`) | 0, 27 and 85 C at 3.0, 3.3 and 3.6 V, typ process: the model agrees with the transistors within 0.035% at 40 nA, 0.017% at 500 nA and 0.039% at 1 uA at every point, and its dead time lies between 12 and 37 ns (model against extracted core, other blocks on the schematic) |
 | Power by block (`make power_blocks`) | at 1 uA and typ: bias, pstat_ota and we_ota 13.4 uW each, the core 39.7 uW, 79.9 uW in all |
 | Noise (`make noise`, before the cancellation) | an estimate from `.noise`, since ngspice has no periodic noise analysis: 0.43 to 0.55% of reading rms over one period, nearly all from the two OTAs, and 0.04% over sixteen periods |
 | Supply (`make supply`, before the cancellation) | the period at 1 uA moves by -0.13 to -0.14% per volt of VDDA; a 100 mV step in 1 us moves one or two periods by up to 9.3%, and every period is back within 1% 12 to 20 us later |

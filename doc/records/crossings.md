@@ -103,10 +103,10 @@ Run: `signoff sim records/records.toml core_tb --corner ss_3v0_85c --out build/r
 
 signoff says: Not a sign-off. Schematic of level_shifter
 
-| Corner | Point | lin_40n_pct | lin_fs_pct | gain_err_pct | td_ns | period_1u_us |
-|---|---|---|---|---|---|---|
-| ss_3v0_85c | nominal | 2.0114 | 0.12317 | -13.34 | 196.88 | 17.3 |
-| ff_3v0_85c | nominal | 2.0572 | 0.12555 | 5.783 | 165.58 | 14.172 |
-| ff_3v6_0c | nominal | 1.8353 | 0.11102 | 6.7008 | 134.12 | 14.051 |
-| ss_fast_passives | nominal | 1.9828 | 0.12078 | 6.2472 | 157.56 | 14.111 |
-| ff_slow_passives | nominal | 1.7581 | 0.1052 | -13.092 | 173.12 | 17.251 |
+| Corner | Point | lin_40n_pct | lin_fs_pct | gain_err_pct | td_ns | period_1u_us | td_40n_ns | td_100n_ns | td_250n_ns | td_500n_ns | td_1u_ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_3v0_85c | nominal | 0.088954 | 0.010451 | -12.866 | 35.385 | 17.214 | 22.029 | 67.022 | 49.585 | 28.678 | 9.6128 |
+| ff_3v0_85c | nominal | 0.35383 | 0.01649 | 6.0644 | 57.77 | 14.14 | 47.245 | 81.998 | 70.958 | 52.728 | 35.918 |
+| ff_3v6_0c | nominal | 0.12812 | 0.0052026 | 6.9606 | 28.003 | 14.022 | 23.703 | 37.05 | 35.359 | 27.718 | 16.184 |
+| ss_fast_passives | nominal | 0.29275 | 0.012762 | 6.5214 | 51.457 | 14.08 | 41.9 | 73.296 | 63.873 | 47.057 | 31.161 |
+| ff_slow_passives | nominal | 0.36806 | 0.029253 | -12.624 | 11.554 | 17.167 | 1.5063 | 33.93 | 25.964 | 8.0619 | -11.695 |

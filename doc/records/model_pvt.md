@@ -12,9 +12,14 @@ Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter; runs in bui
 
 The figures of each run are in the table below.
 
-| Corner | Point |  |
-|---|---|
-
-Runs that printed no figure or failed:
-
-- typ: exit 0, model_condition typ temp=0.0 vdd=3.0: ratio=1, ratio_err_pct=0.00019062, c_pf=15.226, rl_kohm=8.7695, r_bypass_ohm=135.66, rl_c_ns=133.52, v_upper_v=1.5223, v_lower_v=0.5295, t_comp_ns=74.185, t_lower_ns=48.765, t_reset_ns=73.148, vcell_err_mv=0.08095, k_comp=23.35, k_lower=6.3985, k_reset=4.3662, channel_iwe_40n_na=40.005, channel_period_40n_us=389.21, model_period_40n_us=389.27, agreement_40n_pct=0.017031, channel_spread_40n_pct=7.913e-07, channel_iwe_500n_na=499.96, channel_period_500n_us=31.163, model_period_500n_us=31.16, agreement_pct=0.0098823, channel_spread_500n_pct=2.8972e-07, channel_iwe_1u_na=999.91, channel_period_1u_us=15.577, model_period_1u_us=15.573, agreement_1u_pct=0.025093, channel_spread_1u_pct=3.0881e-05 and 5 more; model_condition typ temp=0.0 vdd=3.3: ratio=1, ratio_err_pct=0.00016522, c_pf=15.226, rl_kohm=8.7695, r_bypass_ohm=123.95, rl_c_ns=133.53, v_upper_v=1.5221, v_lower_v=0.5301, t_comp_ns=75.222, t_lower_ns=46.82, t_reset_ns=68.82, vcell_err_mv=0.11341, k_comp=23.156, k_lower=6.1528, k_reset=4.4559, channel_iwe_40n_na=40.008, channel_period_40n_us=389.08, model_period_40n_us=389.17, agreement_40n_pct=0.020591, channel_spread_40n_pct=1.0339e-05, channel_iwe_500n_na=499.96, channel_period_500n_us=31.152, model_period_500n_us=31.153, agreement_pct=0.0030201, channel_spread_500n_pct=8.7967e-07, channel_iwe_1u_na=999.91, channel_period_1u_us=15.57, model_period_1u_us=15.568, agreement_1u_pct=0.010691, channel_spread_1u_pct=7.1665e-06 and 5 more; model_condition typ temp=0.0 vdd=3.6: ratio=1, ratio_err_pct=0.00016171, c_pf=15.226, rl_kohm=8.7695, r_bypass_ohm=115.67, rl_c_ns=133.53, v_upper_v=1.5219, v_lower_v=0.5307, t_comp_ns=75.78, t_lower_ns=45.094, t_reset_ns=65.476, vcell_err_mv=0.1836, k_comp=22.98, k_lower=6.057, k_reset=4.5378, channel_iwe_40n_na=40.016, channel_period_40n_us=388.91, model_period_40n_us=389.02, agreement_40n_pct=0.028552, channel_spread_40n_pct=9.7201e-06, channel_iwe_500n_na=499.97, channel_period_500n_us=31.14, model_period_500n_us=31.144, agreement_pct=0.01274, channel_spread_500n_pct=9.9404e-06, channel_iwe_1u_na=999.92, channel_period_1u_us=15.563, model_period_1u_us=15.562, agreement_1u_pct=0.0050069, channel_spread_1u_pct=1.4217e-05 and 5 more; model_condition typ temp=27.0 vdd=3.0: ratio=1, ratio_err_pct=0.0001908, c_pf=15.228, rl_kohm=8.8051, r_bypass_ohm=151.09, rl_c_ns=134.08, v_upper_v=1.5241, v_lower_v=0.5307, t_comp_ns=78.234, t_lower_ns=48.858, t_reset_ns=74.835, vcell_err_mv=0.088238, k_comp=22.513, k_lower=6.1841, k_reset=4.2629, channel_iwe_40n_na=40.006, channel_period_40n_us=389.93, model_period_40n_us=389.98, agreement_40n_pct=0.012781, channel_spread_40n_pct=2.5014e-06, channel_iwe_500n_na=499.96, channel_period_500n_us=31.228, model_period_500n_us=31.226, agreement_pct=0.0062962, channel_spread_500n_pct=2.1073e-06, channel_iwe_1u_na=999.91, channel_period_1u_us=15.611, model_period_1u_us=15.608, agreement_1u_pct=0.021006, channel_spread_1u_pct=5.2323e-06 and 5 more; model_condition typ temp=27.0 vdd=3.3: ratio=1, ratio_err_pct=0.00016237, c_pf=15.228, rl_kohm=8.8052, r_bypass_ohm=136.94, rl_c_ns=134.08, v_upper_v=1.5239, v_lower_v=0.5313, t_comp_ns=79.933, t_lower_ns=46.901, t_reset_ns=70.308, vcell_err_mv=0.12291, k_comp=22.416, k_lower=6.0112, k_reset=4.3302, channel_iwe_40n_na=40.01, channel_period_40n_us=389.83, model_period_40n_us=389.9, agreement_40n_pct=0.01635, channel_spread_40n_pct=1.7739e-05, channel_iwe_500n_na=499.96, channel_period_500n_us=31.22, model_period_500n_us=31.218, agreement_pct=0.0056456, channel_spread_500n_pct=1.0608e-05, channel_iwe_1u_na=999.91, channel_period_1u_us=15.605, model_period_1u_us=15.602, agreement_1u_pct=0.017847, channel_spread_1u_pct=7.3229e-06 and 5 more; model_condition typ temp=27.0 vdd=3.6: ratio=1, ratio_err_pct=0.00015189, c_pf=15.228, rl_kohm=8.8052, r_bypass_ohm=127.33, rl_c_ns=134.09, v_upper_v=1.5239, v_lower_v=0.5319, t_comp_ns=78.499, t_lower_ns=45.169, t_reset_ns=66.788, vcell_err_mv=0.19916, k_comp=22.614, k_lower=5.9648, k_reset=4.3982, channel_iwe_40n_na=40.017, channel_period_40n_us=389.69, model_period_40n_us=389.82, agreement_40n_pct=0.034328, channel_spread_40n_pct=7.2277e-06, channel_iwe_500n_na=499.97, channel_period_500n_us=31.211, model_period_500n_us=31.213, agreement_pct=0.0068761, channel_spread_500n_pct=4.4496e-06, channel_iwe_1u_na=999.92, channel_period_1u_us=15.599, model_period_1u_us=15.598, agreement_1u_pct=0.012044, channel_spread_1u_pct=1.9733e-05 and 5 more; model_condition typ temp=85.0 vdd=3.0: ratio=1, ratio_err_pct=0.00022635, c_pf=15.231, rl_kohm=8.8993, r_bypass_ohm=186.04, rl_c_ns=135.55, v_upper_v=1.5275, v_lower_v=0.5333, t_comp_ns=90.402, t_lower_ns=48.84, t_reset_ns=78.64, vcell_err_mv=0.10746, k_comp=20.886, k_lower=5.999, k_reset=4.0516, channel_iwe_40n_na=40.008, channel_period_40n_us=391.35, model_period_40n_us=391.4, agreement_40n_pct=0.010911, channel_spread_40n_pct=1.7635e-05, channel_iwe_500n_na=499.96, channel_period_500n_us=31.355, model_period_500n_us=31.35, agreement_pct=0.015639, channel_spread_500n_pct=3.264e-05, channel_iwe_1u_na=999.91, channel_period_1u_us=15.68, model_period_1u_us=15.674, agreement_1u_pct=0.038246, channel_spread_1u_pct=2.9065e-05 and 5 more; model_condition typ temp=85.0 vdd=3.3: ratio=1, ratio_err_pct=0.00018513, c_pf=15.232, rl_kohm=8.8991, r_bypass_ohm=167.66, rl_c_ns=135.55, v_upper_v=1.5273, v_lower_v=0.5339, t_comp_ns=92.673, t_lower_ns=47.015, t_reset_ns=73.648, vcell_err_mv=0.14761, k_comp=20.59, k_lower=5.7973, k_reset=4.0944, channel_iwe_40n_na=40.012, channel_period_40n_us=391.29, model_period_40n_us=391.29, agreement_40n_pct=0.0019722, channel_spread_40n_pct=5.7415e-06, channel_iwe_500n_na=499.96, channel_period_500n_us=31.349, model_period_500n_us=31.344, agreement_pct=0.016136, channel_spread_500n_pct=1.81e-05, channel_iwe_1u_na=999.91, channel_period_1u_us=15.675, model_period_1u_us=15.67, agreement_1u_pct=0.03152, channel_spread_1u_pct=5.0281e-06 and 5 more; model_condition typ temp=85.0 vdd=3.6: ratio=1, ratio_err_pct=0.00016673, c_pf=15.232, rl_kohm=8.8991, r_bypass_ohm=154.87, rl_c_ns=135.55, v_upper_v=1.5273, v_lower_v=0.5345, t_comp_ns=91.765, t_lower_ns=45.25, t_reset_ns=69.74, vcell_err_mv=0.23887, k_comp=20.693, k_lower=5.6489, k_reset=4.1369, channel_iwe_40n_na=40.022, channel_period_40n_us=391.16, model_period_40n_us=391.21, agreement_40n_pct=0.012796, channel_spread_40n_pct=2.327e-05, channel_iwe_500n_na=499.97, channel_period_500n_us=31.344, model_period_500n_us=31.34, agreement_pct=0.011889, channel_spread_500n_pct=5.3176e-07, channel_iwe_1u_na=999.92, channel_period_1u_us=15.67, model_period_1u_us=15.666, agreement_1u_pct=0.026823, channel_spread_1u_pct=3.2847e-06 and 5 more
+| Corner | Point | ratio | ratio_err_pct | c_pf | rl_kohm | r_bypass_ohm | rl_c_ns | v_upper_v | v_lower_v | t_comp_ns | t_lower_ns | t_reset_ns | vcell_err_mv | k_comp | k_lower | k_reset | channel_iwe_40n_na | channel_period_40n_us | model_period_40n_us | agreement_40n_pct | channel_spread_40n_pct | channel_iwe_500n_na | channel_period_500n_us | model_period_500n_us | agreement_pct | channel_spread_500n_pct | channel_iwe_1u_na | channel_period_1u_us | model_period_1u_us | agreement_1u_pct | channel_spread_1u_pct | lin_fs_pct | lin_40n_pct | gain_err_pct | period_1u_us | td_ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | temp=0.0 vdd=3.0 | 1 | 0.000190616 | 15.2259 | 8.76947 | 135.66 | 133.523 | 1.52229 | 0.5295 | 74.1854 | 48.7654 | 73.1481 | 0.0809505 | 23.35 | 6.3985 | 4.36624 | 40.0053 | 389.207 | 389.273 | 0.0170305 | 7.91298e-07 | 499.959 | 31.1629 | 31.1599 | 0.00988227 | 2.89716e-07 | 999.908 | 15.5767 | 15.5728 | 0.025093 | 3.08814e-05 | 0.01574 | 0.168587 | -3.67104 | 15.5714 | 14.968 |
+| typ | temp=0.0 vdd=3.3 | 1 | 0.000165222 | 15.2261 | 8.76947 | 123.953 | 133.525 | 1.52209 | 0.5301 | 75.2217 | 46.8199 | 68.8201 | 0.113413 | 23.1559 | 6.15277 | 4.45589 | 40.0085 | 389.085 | 389.165 | 0.0205906 | 1.0339e-05 | 499.962 | 31.1521 | 31.153 | 0.00302011 | 8.79667e-07 | 999.911 | 15.5699 | 15.5682 | 0.0106908 | 7.16646e-06 | 0.0177099 | 0.213067 | -3.64185 | 15.5669 | 14.6183 |
+| typ | temp=0.0 vdd=3.6 | 1 | 0.000161709 | 15.2263 | 8.76947 | 115.675 | 133.526 | 1.52189 | 0.5307 | 75.7801 | 45.0941 | 65.4759 | 0.183602 | 22.9805 | 6.05704 | 4.53785 | 40.0156 | 388.914 | 389.025 | 0.0285517 | 9.72012e-06 | 499.969 | 31.1404 | 31.1444 | 0.0127401 | 9.94036e-06 | 999.918 | 15.5632 | 15.5624 | 0.00500691 | 1.42172e-05 | 0.0209855 | 0.259909 | -3.60492 | 15.5611 | 12.3406 |
+| typ | temp=27.0 vdd=3.0 | 1 | 0.000190796 | 15.2278 | 8.80509 | 151.085 | 134.082 | 1.52409 | 0.5307 | 78.2336 | 48.8585 | 74.8353 | 0.0882376 | 22.5134 | 6.18405 | 4.2629 | 40.0061 | 389.932 | 389.982 | 0.0127812 | 2.50137e-06 | 499.959 | 31.2277 | 31.2258 | 0.00629623 | 2.10735e-06 | 999.909 | 15.611 | 15.6077 | 0.0210062 | 5.23235e-06 | 0.0116946 | 0.123113 | -3.8874 | 15.6063 | 26.518 |
+| typ | temp=27.0 vdd=3.3 | 1 | 0.000162365 | 15.2278 | 8.80522 | 136.944 | 134.084 | 1.52389 | 0.5313 | 79.9329 | 46.9006 | 70.3077 | 0.122905 | 22.4164 | 6.01117 | 4.3302 | 40.0095 | 389.834 | 389.898 | 0.0163498 | 1.77387e-05 | 499.963 | 31.2196 | 31.2178 | 0.00564558 | 1.0608e-05 | 999.912 | 15.605 | 15.6022 | 0.0178472 | 7.32295e-06 | 0.0151433 | 0.159931 | -3.85309 | 15.6009 | 21.205 |
+| typ | temp=27.0 vdd=3.6 | 1 | 0.000151889 | 15.2282 | 8.80522 | 127.327 | 134.088 | 1.52389 | 0.5319 | 78.4995 | 45.1689 | 66.7881 | 0.199163 | 22.6138 | 5.96479 | 4.3982 | 40.0173 | 389.686 | 389.82 | 0.0343276 | 7.22774e-06 | 499.97 | 31.2107 | 31.2128 | 0.00687606 | 4.44958e-06 | 999.92 | 15.5994 | 15.5975 | 0.0120444 | 1.9733e-05 | 0.0199365 | 0.232478 | -3.82219 | 15.5961 | 15.5818 |
+| typ | temp=85.0 vdd=3.0 | 1 | 0.000226345 | 15.2314 | 8.89928 | 186.045 | 135.549 | 1.5275 | 0.5333 | 90.4017 | 48.8399 | 78.6404 | 0.107464 | 20.8862 | 5.99898 | 4.05156 | 40.0083 | 391.353 | 391.396 | 0.010911 | 1.76354e-05 | 499.961 | 31.3551 | 31.3501 | 0.0156391 | 3.26402e-05 | 999.911 | 15.6803 | 15.6743 | 0.0382457 | 2.90648e-05 | 0.00462682 | 0.0121593 | -4.29954 | 15.673 | 36.3282 |
+| typ | temp=85.0 vdd=3.3 | 1 | 0.00018513 | 15.2317 | 8.89913 | 167.659 | 135.549 | 1.52729 | 0.5339 | 92.6728 | 47.0147 | 73.6485 | 0.147614 | 20.5905 | 5.79731 | 4.09435 | 40.0123 | 391.285 | 391.292 | 0.00197221 | 5.74153e-06 | 499.965 | 31.3495 | 31.3444 | 0.016136 | 1.81e-05 | 999.915 | 15.6751 | 15.6702 | 0.0315205 | 5.02806e-06 | 0.00681605 | 0.00990985 | -4.27426 | 15.6689 | 34.0831 |
+| typ | temp=85.0 vdd=3.6 | 1 | 0.000166728 | 15.2319 | 8.89913 | 154.87 | 135.551 | 1.52729 | 0.5345 | 91.7654 | 45.2499 | 69.7395 | 0.238874 | 20.6929 | 5.64894 | 4.13694 | 40.0217 | 391.157 | 391.207 | 0.012796 | 2.32696e-05 | 499.974 | 31.344 | 31.3402 | 0.0118894 | 5.31761e-07 | 999.924 | 15.6704 | 15.6662 | 0.026823 | 3.28474e-06 | 0.0107859 | 0.0750532 | -4.24949 | 15.665 | 30.8147 |
