@@ -78,7 +78,7 @@ short: core
 # -j runs one ngspice at a time. make datasheet only collects the last
 # sign-off runs and the records, and reruns nothing.
 
-.PHONY: datasheet power_blocks noise supply loop_curves
+.PHONY: datasheet power_blocks noise supply loop_curves psrr
 
 datasheet:
 	$(PYTHON) -m asapulse.datasheet
@@ -88,6 +88,8 @@ noise:        $(CORNERS:%=noise_%)
 supply:       $(CORNERS:%=supply_%)
 loop_curves:  $(CORNERS:%=loop_curves_%)
 	$(PYTHON) -m asapulse.datasheet_curves
+psrr:         $(CORNERS:%=psrr_%)
+	$(PYTHON) -m asapulse.datasheet_psrr collect
 
 # supply current of each block, oscillating at 1 uA
 power_blocks_%: core
@@ -106,6 +108,12 @@ supply_%: core
 	$(RECORD) supply --label $@ --corners $* \
 	  --title "Period against VDDA at 1 uA, $*" \
 	  --intro "The period at 1 uA with VDDA held at 3.0, 3.3 and 3.6 V at the corner's process and temperature, and across a 100 mV step of VDDA in 1 us toward 3.3 V."
+
+# WE pin and RAMP currents per volt of VDDA, small signal
+psrr_%: core
+	$(RECORD) psrr --label $@ --corners $* \
+	  --title "WE pin and RAMP currents against VDDA, $*" \
+	  --intro "Small-signal WE pin current and RAMP current (RAMP held at 1.0 V, EN high) per volt of VDDA from 10 Hz to 1 MHz, at 40 nA and 1 uA into 2 nF with both loops closed; peaks over that band, spot values, and RE's movement at 100 kHz in mV a volt."
 
 # loop gain curves of both loops at the points of their rows
 loop_curves_%: core

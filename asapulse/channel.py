@@ -198,6 +198,8 @@ def figures(points):
     }
     if np.isfinite(u.weo):
         f["we_ota_out_1u_v"] = u.weo
+    if np.isfinite(by["10n"].weo):
+        f["we_ota_out_10n_v"] = by["10n"].weo
     for lab, _ in CURRENTS:
         f[f"period_{lab}_us"] = by[lab].period * 1e6
         f[f"iwe_{lab}_na"] = by[lab].iwe * 1e9

@@ -9,6 +9,9 @@
 * low: RAMP rests at V2 and the channel has one DC solution. The deck
 * prints the margin at the lowest-margin unity crossing and that crossing's
 * frequency, and nothing when the AC run or the crossing is missing.
+* A second copy of the channel, XPS, has its potentiostat loop broken at
+* RE as in pstat_loop, so that the same AC run gives the ratio of the
+* potentiostat's lowest unity crossing to the WE loop's highest one.
 
 .include $ROOT/ip/ca_channel.sp
 .include $ROOT/benches/electrode.sp
@@ -23,6 +26,15 @@ XEL  RET RE CE 0 electrode cdl={cdl} isens={iwe-65n}   ; Rct carries the other 6
 LBRK RET INJ 1e9
 CINJ INJ SRC 1e3
 VSRC SRC 0 dc 0 ac 1
+
+* second channel, potentiostat loop broken at RE
+XPS  VDDA VDDL 0 WEP WEP INJP CEP VRE_SET VWE_SET V1 V2 IBIASP EN PULSEP ca_channel_split
+XELP WEP RETP CEP 0 electrode cdl={cdl} isens={iwe-65n}
+LBRP RETP INJP 1e9
+CINP INJP SRCP 1e3
+VSRP SRCP 0 dc 0 ac 1
+IBBP VDDA IBIASP 1u
+CPLP PULSEP 0 15f
 
 * supplies and references
 VDDA VDDA 0 {vdd}
@@ -42,6 +54,8 @@ set num_threads=1
 op
 ac dec 40 1 100Meg
 let lg = -v(ret)/v(inj)
+let lgp = -v(retp)/v(injp)
 .endc
 .include $ROOT/benches/loop_margin.inc
+.include $ROOT/benches/loop_order.inc
 .end

@@ -1,12 +1,16 @@
 * ==============================================================================
-* we_ota.sp  WE amplifier, folded cascode and gate follower
+* we_ota.sp  WE amplifier, folded cascode and VDDA-referred gate drive
 * ==============================================================================
-* INP senses WE, INN takes VWE_SET, GATE drives the mirror gates through a
-* PMOS source follower. WE above VWE_SET raises GATE. The output node carries
-* the dominant pole, Cz, with a series resistor Rz: above the 0.37 kHz zero
-* the gain is gm Rz, about 100. The WE loop drives Cdl through the mirror, so
-* it crosses at gm Rz gm_mirror/(2 pi Cdl), 0.7 to 140 kHz, and the zero must
-* sit below the lowest crossing (40 nA, 10 nF, fast corner).
+* INP senses WE, INN takes VWE_SET. WE above VWE_SET lowers OUT, which
+* lowers the current of a V-I NMOS into a PMOS diode from VDDA, and GATE,
+* the diode's gate, rises. GATE thus sits one Vsg below VDDA, set by a
+* current, so a step of VDDA does not reach the mirror's source-gate
+* voltage; OUT, the NMOS's gate, is referred to VSS with its source.
+* The output node carries the dominant pole, Cz, with a series resistor Rz:
+* above the 0.15 kHz zero the gain is gm Rz, about 100. The WE loop drives
+* Cdl through the mirror, so it crosses at gm Rz gm_vi gm_mirror/gm_diode
+* over 2 pi Cdl, 0.3 to 110 kHz, and the zero must sit below the lowest
+* crossing (10 nA, 10 nF, fast corner).
 * Junction areas are left to the kit's hv model, which derives them from w.
 
 .subckt we_ota VDDA VSS INP INN GATE VBN VBP VCN VCP
@@ -14,9 +18,9 @@
 * tail, 1 uA
 XNT   TS   VBN  VSS  VSS  sg13_hv_nmos w=4u l=8u        ; NMOS unit
 
-* input pair
-XNIL  FL   INP  TS   VSS  sg13_hv_nmos w=10u l=4u       ; 40 um2: 1.1 mV sigma per device
-XNIR  FR   INN  TS   VSS  sg13_hv_nmos w=10u l=4u
+* input pair, WE on the output side: WE up pulls OUT down
+XNIL  FL   INN  TS   VSS  sg13_hv_nmos w=10u l=4u       ; 40 um2: 1.1 mV sigma per device
+XNIR  FR   INP  TS   VSS  sg13_hv_nmos w=10u l=4u
 
 * folding sources, 1 uA each
 XPSL  FL   VBP  VDDA VDDA sg13_hv_pmos w=8u l=4u        ; PMOS unit
@@ -32,7 +36,7 @@ XNMR  BR   DL   VSS  VSS  sg13_hv_nmos w=2u l=8u
 XNCL  DL   VCN  BL   VSS  sg13_hv_nmos w=2u l=1u
 XNCR  OUT  VCN  BR   VSS  sg13_hv_nmos w=2u l=1u
 
-* dominant pole and zero: Rz 13.5 Mohm, Cz 60 pF
+* dominant pole and zero: Rz 13.5 Mohm, Cz 80 pF
 XRZ1  OUT  RZ1  VSS  rhigh w=0.5u l=92u b=9           ; 2.7 Mohm each
 XRZ2  RZ1  RZ2  VSS  rhigh w=0.5u l=92u b=9
 XRZ3  RZ2  RZ3  VSS  rhigh w=0.5u l=92u b=9
@@ -41,10 +45,14 @@ XRZ5  RZ4  NZ   VSS  rhigh w=0.5u l=92u b=9
 XCZ1  NZ   VSS  cap_cmim w=115u l=115u                 ; 20 pF each
 XCZ2  NZ   VSS  cap_cmim w=115u l=115u
 XCZ3  NZ   VSS  cap_cmim w=115u l=115u
+XCZ4  NZ   VSS  cap_cmim w=115u l=115u                 ; the fourth holds 10 nA at fast to 51 deg
 
-* follower, n-well tied to GATE (no body effect), 2 uA
-XPF   VSS  OUT  GATE GATE sg13_hv_pmos w=8u l=1u
-XPF1  GATE VBP  VDDA VDDA sg13_hv_pmos w=8u l=4u
-XPF2  GATE VBP  VDDA VDDA sg13_hv_pmos w=8u l=4u
+* gate drive, 3 I: the diode has three times the mirror's W/L, so it runs
+* at the mirror's current density and its gm tracks the mirror's from
+* 10 nA to 1 uA; GATE's pole, gm_diode over the mirror's gate capacitance,
+* stays near 1 MHz at 1 uA. The V-I NMOS is long and narrow so that OUT
+* stays at 0.5 V or more at 30 nA, ff and 85 C.
+XNV   GATE OUT  VSS  VSS  sg13_hv_nmos w=1u l=8u
+XPD   GATE GATE VDDA VDDA sg13_hv_pmos w=8u l=10u       ; one mirror unit
 
 .ends we_ota

@@ -15,7 +15,7 @@ HEADER = ("time", "ramp", "pulse", "en", "vcell", "iwe", "ivdda", "ivddl",
 
 def channel_run(inom, c=15e-12, v1=1.5, v2=0.5, d1=30e-9, w=40e-9, tau=8e-9,
                 t_en=2e-6, n_periods=4.6, vdda=3.3, vddl=1.2, vcell_err=0.0,
-                edge=1e-9, swap=False, idd=30e-6):
+                edge=1e-9, swap=False, idd=30e-6, weo=1.2):
     """Dict of columns of one run; swap exchanges V1 and V2 in the circuit."""
     if swap:
         v1, v2 = v2, v1
@@ -54,7 +54,7 @@ def channel_run(inom, c=15e-12, v1=1.5, v2=0.5, d1=30e-9, w=40e-9, tau=8e-9,
         "iwe": np.full_like(t, inom),
         "ivdda": np.full_like(t, idd + inom), "ivddl": np.full_like(t, 1e-9),
         "vdda": np.full_like(t, vdda), "vddl": np.full_like(t, vddl),
-        "weo": np.full_like(t, 1.2),
+        "weo": np.full_like(t, weo),
     }, period
 
 
@@ -66,14 +66,48 @@ def write_table(path, d, columns=HEADER):
         np.savetxt(f, data, fmt="%.10e")
 
 
-def write_channel(folder, log="ok\n", **kw):
-    """Write the six runs and a run.log into folder; return the periods."""
+def write_channel(folder, log="ok\n", weo_by=None, **kw):
+    """Write the six runs and a run.log into folder; return the periods.
+    weo_by gives the we_ota output of a run by its label (1.2 V else)."""
     from asapulse.channel import CURRENTS
     out = {}
     for label, inom in CURRENTS:
-        d, p = channel_run(inom, **kw)
+        d, p = channel_run(inom, weo=(weo_by or {}).get(label, 1.2), **kw)
         write_table(os.path.join(folder, f"ch_{label}.txt"), d)
         out[label] = p
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(log)
     return out
+
+
+def step_run(periods, t_step, delta, vdda=3.3, t_en=2e-6, w=40e-9, vddl=1.2,
+             inom=1e-6, c=15e-12, dv=1.0):
+    """A run whose ramps end after the given periods, with VDDA stepping by
+    delta at t_step over 1 us. RAMP rises at inom/c, so a longer period holds
+    at V1 until its fire time."""
+    fires = t_en + np.cumsum(periods)
+    t_stop = fires[-1] + 0.6 * periods[-1]
+    fine = [np.arange(f - 60e-9, f + w + 80e-9, 0.5e-9) for f in fires]
+    t = np.unique(np.concatenate([np.linspace(0, t_stop, 20000),
+                                  np.arange(t_en - 20e-9, t_en + 20e-9, 1e-9)] + fine))
+    ramp = np.full_like(t, 0.5)
+    pulse = np.zeros_like(t)
+    start = t_en
+    for f in fires:
+        m = (t >= start) & (t < f)
+        ramp[m] = np.minimum(0.5 + inom / c * (t[m] - start), 0.5 + dv * 0.999)
+        m = (t >= f) & (t < f + w)
+        top = min(0.5 + inom / c * (f - start), 0.5 + dv * 0.999)
+        ramp[m] = 0.5 + (top - 0.5) * np.exp(-(t[m] - f) / 8e-9)
+        pulse = np.maximum(pulse, np.clip((t - f) / 1e-9, 0, 1)
+                           * np.clip((f + w - t) / 1e-9 + 1, 0, 1))
+        start = f + w
+    m = t >= start
+    ramp[m] = 0.5 + inom / c * (t[m] - start)
+    en = np.clip((t - (t_en - 10e-9)) / 20e-9, 0, 1) * vdda
+    supply = vdda + delta * np.clip((t - t_step) / 1e-6, 0, 1)
+    n = len(t)
+    return {"time": t, "ramp": ramp, "pulse": pulse * vddl, "en": en,
+            "vcell": np.full(n, 0.65), "iwe": np.full(n, inom),
+            "ivdda": np.full(n, 30e-6), "ivddl": np.full(n, 1e-9),
+            "vdda": supply, "vddl": np.full(n, vddl)}

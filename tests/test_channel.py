@@ -32,7 +32,7 @@ def expected_line(c=15e-12, td=TD):
 
 
 def test_good_run_gives_known_figures(tmp_path):
-    per = write_channel(str(tmp_path), vcell_err=0.004)
+    per = write_channel(str(tmp_path), vcell_err=0.004, weo_by={"10n": 0.55, "1u": 1.3})
     f = channel_post.measure(str(tmp_path))
     for lab, _ in CURRENTS:
         assert f[f"period_{lab}_us"] == pytest.approx(per[lab] * 1e6, rel=1e-6)
@@ -47,7 +47,8 @@ def test_good_run_gives_known_figures(tmp_path):
     assert f["power_uw"] == pytest.approx(3.3 * 31.0 + 1.2e-3, rel=1e-6)
     assert 3.9 < f["vcell_err_mv"] <= 4.0
     assert f["ramp_min_v"] == pytest.approx(0.5, abs=1e-6)
-    assert f["we_ota_out_1u_v"] == pytest.approx(1.2, abs=1e-9)
+    assert f["we_ota_out_1u_v"] == pytest.approx(1.3, abs=1e-9)
+    assert f["we_ota_out_10n_v"] == pytest.approx(0.55, abs=1e-9)
 
 
 def test_first_period_ends_at_reset_end_not_start():

@@ -9,48 +9,14 @@ import pytest
 
 from asapulse import datasheet_supply as ds
 from asapulse.errors import TooFewPulsesError, WaveformShapeError
-from synth import channel_run, write_table
+from synth import channel_run, step_run, write_table
 
-C = 15e-12
-DV = 1.0
 I = 1e-6
 
 
 def held_run(vdda, td):
     d, period = channel_run(I, d1=td - 40e-9, n_periods=4.6, vdda=vdda)
     return d, period
-
-
-def step_run(periods, t_step, delta, vdda=3.3, t_en=2e-6, w=40e-9, vddl=1.2):
-    """A run whose ramps end after the given periods, with VDDA stepping by
-    delta at t_step over 1 us. RAMP rises at I/C, so a longer period holds
-    at V1 until its fire time."""
-    fires = t_en + np.cumsum(periods)
-    t_stop = fires[-1] + 0.6 * periods[-1]
-    fine = [np.arange(f - 60e-9, f + w + 80e-9, 0.5e-9) for f in fires]
-    t = np.unique(np.concatenate([np.linspace(0, t_stop, 20000),
-                                  np.arange(t_en - 20e-9, t_en + 20e-9, 1e-9)] + fine))
-    ramp = np.full_like(t, 0.5)
-    pulse = np.zeros_like(t)
-    start = t_en
-    for f in fires:
-        m = (t >= start) & (t < f)
-        ramp[m] = np.minimum(0.5 + I / C * (t[m] - start), 0.5 + DV * 0.999)
-        m = (t >= f) & (t < f + w)
-        top = min(0.5 + I / C * (f - start), 0.5 + DV * 0.999)
-        ramp[m] = 0.5 + (top - 0.5) * np.exp(-(t[m] - f) / 8e-9)
-        pulse = np.maximum(pulse, np.clip((t - f) / 1e-9, 0, 1)
-                           * np.clip((f + w - t) / 1e-9 + 1, 0, 1))
-        start = f + w
-    m = t >= start
-    ramp[m] = 0.5 + I / C * (t[m] - start)
-    en = np.clip((t - (t_en - 10e-9)) / 20e-9, 0, 1) * vdda
-    supply = vdda + delta * np.clip((t - t_step) / 1e-6, 0, 1)
-    n = len(t)
-    return {"time": t, "ramp": ramp, "pulse": pulse * vddl, "en": en,
-            "vcell": np.full(n, 0.65), "iwe": np.full(n, I),
-            "ivdda": np.full(n, 30e-6), "ivddl": np.full(n, 1e-9),
-            "vdda": supply, "vddl": np.full(n, vddl)}
 
 
 def tail_periods(base, final_share, excursion, tail0, tau, n_before=4, n_after=14):
