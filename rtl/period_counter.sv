@@ -32,8 +32,9 @@ module period_counter (
         else        {reset_sync_n, reset_meta} <= {reset_meta, 1'b1};
 
     // pulse toggle
-    // PULSE is shorter than a clock cycle, so it clocks a flop of its own
-    // and each of its edges crosses as one change of level.
+    // PULSE is high for the reset only, about 70 ns or two clock cycles,
+    // and is asynchronous to clk, so it clocks a flop of its own and each
+    // of its rising edges crosses as one change of level.
     always_ff @(posedge pulse or negedge rst_n)
         if (!rst_n) toggle <= 1'b0;
         else        toggle <= ~toggle;
