@@ -8,8 +8,10 @@
 * sensor current during the fault (2u makes a 3 uA overload); open = 1
 * cuts the WE pin from the electrode; short = 1 ties WE to CE through
 * 10 ohm. The switches belong to the bench and stand for the fault, not
-* for any part of the channel. The WE pad sits on the pin, so an open lead
-* leaves the pad alone on WE. It writes fault.txt for asapulse.fault_post.
+* for any part of the channel. The WE pad sits on the pin side of the cut,
+* past the current meter, so an open lead leaves the pad alone on WE and
+* its discharge into a short does not count as pin current. It writes
+* fault.txt for asapulse.fault_post.
 
 .include $ROOT/ip/ca_channel.sp
 .include $ROOT/benches/electrode.sp
@@ -21,7 +23,7 @@ XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
 VMWE WE_PIN WE_SW 0                              ; WE pin current meter
 SOPN WE_SW WE COPN 0 swopen                      ; open while COPN is high
 SSHT WE CE CSHT 0 swshort                        ; closed while CSHT is high
-CPWE WE_PIN 0 2p                                 ; WE pad, on the pin's side of the cut
+CPWE WE_SW 0 2p                                  ; WE pad, between the meter and the cut
 XEL  WE RE CE 0 electrode cdl=2n isens=935n cpwe=0
 IFLT XEL.NWE XEL.SOL pwl(0 0 100u 0 100.1u {iovl} 200u {iovl} 200.1u 0)
 

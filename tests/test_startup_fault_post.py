@@ -69,12 +69,17 @@ def test_startup_too_few_settled_periods(tmp_path):
         startup_post.measure(str(tmp_path))
 
 
-def write_fault(folder, rises, t_stop, we_dip=0.0):
+def write_fault(folder, rises, t_stop, we_dip=0.0, ripple=0.0, iwe_end=3e-6):
+    """ripple: WE's peak-to-peak swing at 1 MHz during the fault; iwe_end:
+    the pin current over the fault's last 22 us (3 uA before that)."""
     t, pulse = pulse_train(rises, t_stop)
     fault = (t >= fault_post.FAULT_ON) & (t < fault_post.FAULT_OFF)
+    end = (t >= fault_post.FAULT_OFF - 22e-6) & fault
+    we = np.where(fault, 1.95 - we_dip + 0.5 * ripple * np.sin(2e6 * np.pi * t), 1.95)
     d = {"time": t, "ramp": np.full_like(t, 0.5), "pulse": pulse,
-         "vcell": np.full_like(t, 0.65), "we": np.where(fault, 1.95 - we_dip, 1.95),
-         "ce": np.full_like(t, 0.65), "iwe": np.where(fault, 3e-6, 1e-6),
+         "vcell": np.full_like(t, 0.65), "we": we,
+         "ce": np.full_like(t, 0.65),
+         "iwe": np.where(end, iwe_end, np.where(fault, 3e-6, 1e-6)),
          "vdda": np.full_like(t, 3.3), "vddl": np.full_like(t, 1.2)}
     write_table(os.path.join(folder, "fault.txt"), d, fault_post.COLUMNS)
     with open(os.path.join(folder, "run.log"), "w") as f:
@@ -103,6 +108,17 @@ def test_fault_known_recovery(tmp_path):
     assert f["we_min_during_v"] == pytest.approx(1.65)
     assert f["iwe_max_during_ua"] == pytest.approx(3.0)
     assert f["pulses_during"] == sum(1 for r in rises if 100e-6 <= r < 200e-6)
+    assert f["iwe_end_during_na"] == pytest.approx(3000.0, rel=1e-3)
+    assert f["we_swing_end_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ripple, iwe_end", [(0.4, 0.2e-9), (0.0, 2e-6)])
+def test_fault_end_state(tmp_path, ripple, iwe_end):
+    rises, _ = fault_rises()
+    write_fault(str(tmp_path), rises, 500e-6, ripple=ripple, iwe_end=iwe_end)
+    f = fault_post.measure(str(tmp_path))
+    assert f["we_swing_end_mv"] == pytest.approx(ripple * 1e3, rel=0.02)
+    assert f["iwe_end_during_na"] == pytest.approx(iwe_end * 1e9, rel=0.02)
 
 
 def test_fault_never_recovers_refused(tmp_path):
