@@ -50,20 +50,26 @@ def collect(root=None):
     return rows
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    out = argv[0] if argv else os.path.join(ROOT, "doc", "records", "loop_curves.csv")
+def write_collected(tool, collect, header, out):
+    """Write the rows that collect() gathers under header into the CSV out;
+    a missing or garbled curve writes nothing and gives 1."""
     try:
         rows = collect()
     except MeasurementError as e:
-        print(f"datasheet_curves: {e}", file=sys.stderr)
+        print(f"{tool}: {e}", file=sys.stderr)
         return 1
     with open(out, "w", newline="") as f:
         w = csv.writer(f, lineterminator="\n")
-        w.writerow(HEADER)
+        w.writerow(header)
         w.writerows(rows)
     print(f"wrote {os.path.relpath(out, ROOT)}")
     return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    out = argv[0] if argv else os.path.join(ROOT, "doc", "records", "loop_curves.csv")
+    return write_collected("datasheet_curves", collect, HEADER, out)
 
 
 if __name__ == "__main__":

@@ -9,12 +9,12 @@ and RE's movement at 100 kHz, which the WE loop answers through Cdl.
 `python3 -m asapulse.datasheet_psrr collect` gathers the curves of
 `make psrr` into doc/records/psrr.csv for the datasheet's plot."""
 
-import csv
 import os
 import sys
 
 import numpy as np
 
+from .datasheet_curves import write_collected
 from .errors import MeasurementError, MissingFileError, OperatingPointError
 from .runlog import check_log, print_figures
 from .table import read_sweep
@@ -89,7 +89,7 @@ def measure(folder):
 
 def sweep_path(root, corner, label):
     """Where record.py's signoff sim leaves one corner's sweep."""
-    return os.path.join(root, "build", "records", f"psrr_{corner}_{corner}",
+    return os.path.join(root, "build", "records", f"psrr_{corner}_psrr_{corner}",
                         "spec", "psrr", corner, f"psrr_{label}.txt")
 
 
@@ -107,26 +107,11 @@ def collect(root=None):
     return rows
 
 
-def write_csv(out):
-    """doc/records/psrr.csv from the records' sweeps; 1 when one is missing."""
-    try:
-        rows = collect()
-    except MeasurementError as e:
-        print(f"datasheet_psrr: {e}", file=sys.stderr)
-        return 1
-    with open(out, "w", newline="") as f:
-        w = csv.writer(f, lineterminator="\n")
-        w.writerow(HEADER)
-        w.writerows(rows)
-    print(f"wrote {os.path.relpath(out, ROOT)}")
-    return 0
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["collect"]:
-        return write_csv(argv[1] if len(argv) > 1
-                         else os.path.join(ROOT, "doc", "records", "psrr.csv"))
+        out = argv[1] if len(argv) > 1 else os.path.join(ROOT, "doc", "records", "psrr.csv")
+        return write_collected("datasheet_psrr", collect, HEADER, out)
     return print_figures("datasheet_psrr", measure, argv)
 
 
