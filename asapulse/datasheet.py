@@ -450,7 +450,8 @@ def characteristics(s, c):
     other = []
     for figure, text, unit in (("td_ns", "remaining dead time td - RL C, the intercept of T "
                                 "against 1/I from 40 nA to 1 uA", "ns"),
-                               ("we_ota_out_1u_v", "we_ota output at 1 uA (follower gate)", "V"),
+                               ("we_ota_out_1u_v", "we_ota output at 1 uA (the V-I NMOS's gate)", "V"),
+                               ("we_ota_out_10n_v", "we_ota output at 10 nA", "V"),
                                ("ramp_min_v", "lowest RAMP (the capacitor's plate) after EN", "V"),
                                ("first_1u_ratio", "first period after EN at 1 uA, in nominal periods", "")):
         vals = [c.f.signoff("channel", figure, corner) for corner in c.corners]
@@ -952,11 +953,43 @@ def noise(s, c):
            "a run in which any device's noise is negative or NaN; none was.")
 
 
+def corner_record_rows(c, bench, figures):
+    """Rows [text, one value a corner, unit] of the records BENCH_CORNER,
+    for figures given as (name, text, unit, digits)."""
+    return [[text, *[fmt(c.f.recorded(f"{bench}_{corner}", bench, figure, corner), digits)
+                     for corner in c.corners], unit]
+            for figure, text, unit, digits in figures]
+
+
 def supply(s, c):
     s.section("Supply sensitivity")
-    views = {c.record_view(f"supply_{corner}", "supply") for corner in c.corners}
+    s.para("The mirror's sources sit on VDDA, so its current follows the source-gate "
+           "voltage VDDA - GATE. we_ota therefore hands its output to the mirror as "
+           "a current: its folded output, referred to VSS, sets the current of a "
+           "V-I NMOS into a PMOS diode from VDDA whose gate is GATE, and the "
+           "mirror's cascode bias is a PMOS diode from VDDA as well, with its "
+           "capacitor returned to VDDA. A step of VDDA moves GATE and the cascode "
+           "gates with it, and the mirror's current stays where the WE loop set it.")
+    ways = {"step_up_pct": ("typ", "slow"), "step_down_pct": ("typ", "fast")}
     rows = []
-    for figure, text, unit, digits in (
+    for figure, text in (("step_up_pct", "step up by 100 mV"),
+                         ("step_down_pct", "step down by 100 mV"),
+                         ("step_dev_pct", "largest of either (row supply_step)")):
+        cells = [text]
+        for corner in c.corners:
+            if corner in ways.get(figure, c.corners):
+                cells.append(fmt(c.f.signoff("supply_step", figure, corner), 3))
+            else:
+                cells.append("not run (outside 3.0 to 3.6 V)")
+        rows.append(cells)
+    s.table(f"At 1 uA into 2 nF, VDDA steps by 100 mV in 1 us during a ramp, toward "
+            f"3.3 V at slow and fast and both ways at typ. The table gives the "
+            f"deviation, in % of the last period before the step, of the period "
+            f"furthest from it among those running at the step or starting within "
+            f"100 us after it ({c.view('supply_step')}, {c.run_name()}).",
+            ["Step", *c.corners], rows)
+    views = {c.record_view(f"supply_{corner}", "supply") for corner in c.corners}
+    rows = corner_record_rows(c, "supply", (
             ("period_3v0_us", "period at 1 uA, VDDA 3.0 V", "us", 5),
             ("period_3v3_us", "period at 1 uA, VDDA 3.3 V", "us", 5),
             ("period_3v6_us", "period at 1 uA, VDDA 3.6 V", "us", 5),
@@ -966,23 +999,58 @@ def supply(s, c):
             ("step_settle_us", "step to every period within 1% of the one before", "us", 3),
             ("step_tail_pct", "remaining change at the end of the run", "%", 3),
             ("step_end_us", "end of the run after the step", "us", 3),
-            ("step_tail_tau_us", "time constant of the remaining change", "us", 3)):
-        cells = [text]
-        for corner in c.corners:
-            cells.append(fmt(c.f.recorded(f"supply_{corner}", "supply", figure, corner),
-                             digits))
-        rows.append(cells + [unit])
-    s.table(f"The period at 1 uA was taken with VDDA held at 3.0, 3.3 and 3.6 V at "
+            ("step_tail_tau_us", "time constant of the remaining change", "us", 3)))
+    s.table(f"The period at 1 uA was also taken with VDDA held at 3.0, 3.3 and 3.6 V at "
             f"each corner's process and temperature, and across a 100 mV step of "
-            f"VDDA in 1 us toward 3.3 V during a ramp, 67.5 us after EN rises "
+            f"VDDA in 1 us toward 3.3 V during a ramp, 67.5 us after EN rises, "
+            f"run on for some twenty periods "
             f"({', '.join(sorted(views))}; records `make supply`, one target a "
-            f"corner). The remaining change is taken from the period that the held "
+            f"corner). The change is taken from the mean of the periods before the "
+            f"step, the remaining change from the period that the held "
             f"runs give at the new VDDA, and its time constant is fitted from its "
             f"largest value on the side where it ends to the end of the run.",
             ["Figure", *c.corners, "Unit"], rows)
-    s.para("The mirror's gate is held by the WE loop while its source moves with "
-           "VDDA, so the mirror's current, and with it the ramp, follows the step "
-           "until the loop answers.")
+    psrr(s, c)
+
+
+def psrr(s, c):
+    views = {c.record_view(f"psrr_{corner}", "psrr") for corner in c.corners}
+    rows = corner_record_rows(c, "psrr", (
+            ("ramp_1u_10_na_v", "RAMP current at 10 Hz, 1 uA", "nA/V", 3),
+            ("ramp_1u_1k_na_v", "RAMP current at 1 kHz, 1 uA", "nA/V", 3),
+            ("ramp_1u_100k_na_v", "RAMP current at 100 kHz, 1 uA", "nA/V", 3),
+            ("ramp_1u_peak_na_v", "largest RAMP current, 1 uA", "nA/V", 3),
+            ("ramp_1u_peak_khz", "its frequency", "kHz", 3),
+            ("we_1u_peak_na_v", "largest WE pin current, 1 uA", "nA/V", 3),
+            ("ramp_40n_1k_na_v", "RAMP current at 1 kHz, 40 nA", "nA/V", 3),
+            ("ramp_40n_100k_na_v", "RAMP current at 100 kHz, 40 nA", "nA/V", 3),
+            ("ramp_40n_peak_na_v", "largest RAMP current, 40 nA", "nA/V", 3),
+            ("we_40n_peak_na_v", "largest WE pin current, 40 nA", "nA/V", 3),
+            ("re_1u_100k_mv_v", "RE's movement at 100 kHz, 1 uA", "mV/V", 3)))
+    s.table(f"Small-signal currents per volt of VDDA from 10 Hz to 1 MHz, at 40 nA "
+            f"and 1 uA into 2 nF with both loops closed: the WE pin current, and "
+            f"the RAMP current with RAMP held at 1.0 V and EN high "
+            f"({', '.join(sorted(views))}; records `make psrr`, one target a corner).",
+            ["Figure", *c.corners, "Unit"], rows)
+    path = c.f.file(os.path.join("doc", "records", "psrr.csv"))
+    curves = {}
+    if path is not None:
+        with open(path, newline="") as f:
+            for r in csv.DictReader(f):
+                curves.setdefault((r["iwe"], r["corner"]), []).append(
+                    (float(r["frequency_hz"]), float(r["we_na_v"]), float(r["ramp_na_v"])))
+        if not curves:
+            c.f.miss("curves in doc/records/psrr.csv")
+    if curves:
+        c.plots["psrr.png"] = (plots.psrr, ({k: np.array(v) for k, v in curves.items()},
+                               f"{'; '.join(sorted(views))}: records make psrr"))
+    s.image("Currents against VDDA", "plots/psrr.png")
+    s.para("Up to a few kHz the WE loop holds the mirror's current and little of "
+           "VDDA reaches the ramp. Above the WE loop's crossing the disturbance "
+           "that remains comes mostly through the potentiostat: RE, and with it "
+           "the solution and the WE, moves with VDDA by the figure in the table, "
+           "and the WE loop answers that movement by charging Cdl through the "
+           "mirror, whose copy reaches the ramp.")
 
 
 def startup(s, c):
@@ -998,22 +1066,89 @@ def startup(s, c):
             ["Figure", *c.corners, "Unit"], rows)
 
 
+FAULTS = (("overload", "iovl=2u", "3 uA into WE"),
+          ("open", "open=1.0", "WE lead open, the pad kept on the pin"),
+          ("short", "short=1.0 tstop=1.5m", "WE shorted to CE through 10 ohm"))
+VDDA_OF = {"typ": 3.3, "slow": 3.0, "fast": 3.6}
+OSCILLATING_MV = 10.0           # WE's swing at the end of an open lead, above which it oscillates
+
+
+def electrode_faults(s, c):
+    s.section("Electrode faults")
+    views = {c.record_view(label, "electrode_fault") for label, _, _ in FAULTS}
+    rows = []
+    for label, point, text in FAULTS:
+        for corner in c.corners:
+            cells = [fmt(c.f.recorded(label, "electrode_fault", name, corner, point), digits)
+                     for name, digits in (("pulses_during", 3), ("we_min_during_v", 3),
+                                          ("we_max_during_v", 3), ("iwe_max_during_ua", 3),
+                                          ("recover_us", 3), ("period_after_us", 4))]
+            rows.append([text, corner, *cells])
+    s.table(f"The channel runs at 1 uA into 2 nF from EN, the fault lasts from 100 us "
+            f"to 200 us, and the run goes on to 1 ms (1.5 ms for the short, whose "
+            f"double layer relaxes slowly). The table gives the pulses during the "
+            f"fault's 100 us (about 6.4 at 1 uA), WE's range and the largest pin "
+            f"current during it, and the time after the fault until every period "
+            f"is within 1% of the one before it ({', '.join(sorted(views))}; records "
+            f"`make overload`, `make open`, `make short`).",
+            ["Fault", "Corner", "Pulses during", "WE lowest (V)", "WE highest (V)",
+             "Pin current peak (uA)", "Back within 1% after (us)", "Period after (us)"],
+            rows)
+    opened = {name: [c.f.recorded("open", "electrode_fault", name, k, "open=1.0")
+                     for k in c.corners]
+              for name in ("we_max_during_v", "iwe_end_during_na", "we_swing_end_mv",
+                           "pulses_during")}
+    if any(v is None for values in opened.values() for v in values):
+        return
+    above = [k for k, v in zip(c.corners, opened["we_max_during_v"]) if v > VDDA_OF[k]]
+    swinging = [k for k, v in zip(c.corners, opened["we_swing_end_mv"]) if v > OSCILLATING_MV]
+    stopped = all(p == 0 for p in opened["pulses_during"])
+    s.para("An overload and a shorted electrode read as a high rate, never as a "
+           "stalled reset: the bypass of RL ends every reset on the plate's own "
+           "voltage. An open WE lead leaves only the 2 pF pad on WE, below the "
+           "least capacitance that the WE loop needs for its margin (section 8). "
+           "The mirror's current then charges the pad, WE rises to "
+           f"{span(opened['we_max_during_v'])} V, and "
+           + ("the WE loop turns the mirror off: over the fault's last 20 us the "
+              f"pin current is {span(opened['iwe_end_during_na'])} nA and WE moves by "
+              f"{span(opened['we_swing_end_mv'])} mV, so the loop rests at cut-off and "
+              "does not oscillate. " if not swinging else
+              f"the WE loop oscillates at {and_list(swinging)}, WE swinging by "
+              f"{span(opened['we_swing_end_mv'])} mV over the fault's last 20 us. ")
+           + ("The ramp stops and PULSE gives no pulse while the lead is open, at "
+              "every corner, so the counter's overflow, or a done that never comes, "
+              "is the only sign of the fault. " if stopped else
+              "PULSE keeps pulsing at some corner while the lead is open, so the "
+              "counter cannot tell the fault from a reading. ")
+           + ("WE stays below VDDA at every corner. " if not above else
+              f"WE rises above VDDA at {and_list(above)}. ")
+           + "The channel recovers once the lead is reconnected, in the time the "
+           "table gives.")
+
+
 def supply_choice(s, c):
     s.section("Why the analog path runs from 3.3 V")
-    weo = [c.f.signoff("channel", "we_ota_out_1u_v", corner) for corner in c.corners]
+    weo_1u = [c.f.signoff("channel", "we_ota_out_1u_v", corner) for corner in c.corners]
+    weo_10n = [c.f.signoff("channel", "we_ota_out_10n_v", corner) for corner in c.corners]
+    low = c.f.signoff("channel", "we_ota_out_10n_v", "fast")
+    high = c.f.signoff("channel", "we_ota_out_1u_v", "slow")
     s.table("The analog path uses thick-oxide sg13_hv devices from VDDA, because "
             "the cell bias, the mirror's compliance and the counter electrode's "
             "swing do not fit in the 1.2 V core supply together. The budget below "
-            "holds at the slow corner, 3.0 V and 0 C; the cell model puts CE about "
-            "650 mV below RE.",
+            "holds at the slow corner, 3.0 V and 0 C, where headroom is least, "
+            "except for we_ota's output, whose bottom lies at the fast corner and "
+            "10 nA; the cell model puts CE about 650 mV below RE.",
             ["Node", "Range", "Limit it must respect"],
             [["WE", "1.95 V", "mirror compliance, about 2.2 V at 1 uA"],
              ["RE", "1.30 V", "PMOS pair common mode, about 1.85 V"],
              ["CE", "0.6 to 0.7 V DC", "NMOS output stack, about 0.35 V"],
              ["RAMP", "0.5 to 1.5 V", "mirror compliance 2.2 V, comparator common mode 1.85 V"],
-             ["GATE", "1.7 to 2.3 V", "follower output, at most VDDA - 0.2 V"],
-             ["we_ota output", "0.5 V (slow, 1 uA) to 2.5 V (fast, 40 nA)",
-              "folded output range, 0.4 V to VDDA - 0.4 V"],
+             ["GATE", "one Vsg of the gate diode, at 3 I, below VDDA",
+              "none of its own: the diode runs at the mirror's current density, "
+              "so GATE is the mirror's own Vsg below VDDA"],
+             ["we_ota output, the V-I NMOS's gate",
+              f"{fmt(low)} V (fast, 10 nA) to {fmt(high)} V (slow, 1 uA)",
+              "folded output, at least 0.45 V (row we_ota_out_10n), at most VDDA - 0.4 V"],
              ["pstat_ota output current", "sinks I + 65 nA at DC",
               "class-A stage sinks 3 uA at the slow corner"]])
     s.table("From ground up, the counter-electrode side stacks as below, which "
@@ -1027,10 +1162,14 @@ def supply_choice(s, c):
     s.para("The set-points (RE at 1.30 V, WE at 1.95 V) leave 0.25 to 0.3 V of "
            "margin on either side at 3.0 V. The ramp's 1 V span from V2 at 0.5 V must also "
            "stay inside the mirror's compliance and the comparator's PMOS common "
-           "mode. The we_ota output at 1 uA measured "
-           f"{', '.join(fmt(v) + ' V' for v in weo)} at {', '.join(c.corners)} "
-           f"({c.view('channel')}, {c.run_name()}), inside its 0.4 V to VDDA - 0.4 V range. "
-           "Only the level shifter's output stage and the counter run from VDDL.")
+           "mode. The we_ota output measured "
+           f"{', '.join(fmt(v) + ' V' for v in weo_10n)} at 10 nA and "
+           f"{', '.join(fmt(v) + ' V' for v in weo_1u)} at 1 uA at {', '.join(c.corners)} "
+           f"({c.view('channel')}, {c.run_name()}). At 10 nA the V-I NMOS carries "
+           "30 nA, and its output cascode keeps its source at about 0.32 V and "
+           "needs some 0.14 V more at ff and 85 C, which the row we_ota_out_10n "
+           "holds at 0.45 V. Only the level shifter's output stage and the counter "
+           "run from VDDL.")
 
 
 def counter(s, c):
@@ -1311,6 +1450,7 @@ def build(root):
     noise(s, c)
     supply(s, c)
     startup(s, c)
+    electrode_faults(s, c)
     supply_choice(s, c)
     counter(s, c)
     model_section(s, c)

@@ -122,3 +122,26 @@ def mismatch(path, panels, source):
     np.atleast_1d(axes)[0].set_ylabel(f"samples of {len(panels[0][1])}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     _save(fig, path, source)
+
+
+def psrr(path, curves, source):
+    """WE pin and RAMP currents per volt of VDDA against frequency.
+    curves: {(iwe label, corner): array of (f Hz, WE nA/V, RAMP nA/V)}."""
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for ax, (label, title) in zip(axes, (("40n", "40 nA"), ("1u", "1 uA"))):
+        for corner in ("typ", "slow", "fast"):
+            if (label, corner) not in curves:
+                continue
+            a = curves[(label, corner)]
+            color, style = CORNER_STYLE[corner]
+            ax.loglog(a[:, 0], a[:, 2], style, color=color, lw=1.4,
+                      label=f"RAMP, {corner}")
+            ax.loglog(a[:, 0], a[:, 1], style, color=color, lw=0.6,
+                      label=f"WE pin, {corner}")
+        ax.set_title(f"{title} into 2 nF", fontsize=10)
+        ax.set_xlabel("frequency (Hz)")
+        ax.grid(True, which="both", color="0.85", lw=0.5)
+        ax.legend(fontsize=7, loc="upper left")
+    axes[0].set_ylabel("current per volt of VDDA (nA/V)")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    _save(fig, path, source)

@@ -62,7 +62,8 @@ def channel_figures(corner):
     f = {"lin_fs_pct": 0.03, "lin_40n_pct": 0.3, "lin_10n_pct": 1.2,
          "period_1u_us": 15.66, "gain_err_pct": -4.2, "vcell_err_mv": 0.2,
          "first_40n_ratio": 1.04, "first_1u_ratio": 1.05, "power_uw": 79.7,
-         "td_ns": TD[corner] * 1e9, "ramp_min_v": 0.50001, "we_ota_out_1u_v": 1.4}
+         "td_ns": TD[corner] * 1e9, "ramp_min_v": 0.50001, "we_ota_out_1u_v": 1.4,
+         "we_ota_out_10n_v": 0.6}
     for label, inom in CURRENTS:
         f[f"period_{label}_us"] = (15e-12 / inom + TD[corner]) * 1e6
         f[f"iwe_{label}_na"] = inom * 1e9
@@ -201,12 +202,19 @@ def make_tree(root, model=True):
         bench_run("startup", corner, "post.log",
                   {"settle_us": 300.0, "final_period_us": 15.8, "vcell_err_mv": 6.0})
         bench_run("channel_counter", corner, "post.log", {"count_error_cycles": 0.5})
+        step = {"typ": {"step_up_pct": -0.3, "step_down_pct": 0.29},
+                "slow": {"step_up_pct": -0.17}, "fast": {"step_down_pct": 0.36}}[corner]
+        step["step_dev_pct"] = max(abs(v) for v in step.values())
+        bench_run("supply_step", corner, "post.log", step)
         for loop, bench in (("pstat", "pstat_loop"), ("we", "we_loop")):
             for cdl in ("400p", "2n", "10n"):
                 for iwe in (("10n", "40n", "1u") if loop == "we" else ("40n", "1u")):
-                    bench_run(bench, corner, "run.log",
-                              {"pm_deg": loop_margin(loop, cdl, iwe, corner),
-                               "fc_khz": loop_crossing(loop, cdl, iwe)}, cdl=cdl, iwe=iwe)
+                    figures = {"pm_deg": loop_margin(loop, cdl, iwe, corner),
+                               "fc_khz": loop_crossing(loop, cdl, iwe)}
+                    if loop == "we":
+                        figures["pstat_fc_khz"] = loop_crossing("pstat", cdl, iwe)
+                        figures["loop_order"] = figures["pstat_fc_khz"] / figures["fc_khz"]
+                    bench_run(bench, corner, "run.log", figures, cdl=cdl, iwe=iwe)
     rng = np.random.default_rng(1)
     for k in range(1, 31):
         bench_run("mirror_mc", "typ", "post.log",
@@ -266,6 +274,14 @@ def make_tree(root, model=True):
             "dc_pct_per_v": -0.14, "step_mv": -100.0, "step_excursion_pct": 8.9,
             "step_settle_us": 12.1, "step_tail_pct": -0.107, "step_tail_tau_us": 822.0,
             "step_end_us": 294.0})])])
+        psrr = {"re_1u_100k_mv_v": 1.3, "re_40n_100k_mv_v": 1.4}
+        for label, scale in (("40n", 0.1), ("1u", 1.0)):
+            psrr.update({f"we_{label}_peak_na_v": 900.0 * scale,
+                         f"ramp_{label}_peak_na_v": 1000.0 * scale,
+                         f"ramp_{label}_peak_khz": 1000.0,
+                         f"ramp_{label}_10_na_v": 0.02, f"ramp_{label}_1k_na_v": 2.0,
+                         f"ramp_{label}_100k_na_v": 240.0 * scale})
+        record(root, f"psrr_{corner}", "psrr", [("psrr", [(corner, "nominal", psrr)])])
         sections = []
         for loop in ("pstat", "we"):
             figures = {}
@@ -283,6 +299,30 @@ def make_tree(root, model=True):
                       "2.2n": 60.0, "10n": 70.0}[cwe]
                 fixture.append((corner, f"cwe={cwe} iwe=1u rsd={rsd}", {"pm_deg": pm, "fc_khz": 10.0}))
     record(root, "we_fixture", "fixture", [("we_fixture", fixture)])
+    for label, point, during in (
+            ("overload", "iovl=2u", {"pulses_during": 18.0, "we_min_during_v": 1.947,
+                                     "we_max_during_v": 1.95, "iwe_max_during_ua": 3.04}),
+            ("open", "open=1.0", {"pulses_during": 0.0, "we_min_during_v": 1.95,
+                                  "we_max_during_v": 2.24, "iwe_max_during_ua": 1.0}),
+            ("short", "short=1.0 tstop=1.5m", {"pulses_during": 45.0, "we_min_during_v": 0.57,
+                                               "we_max_during_v": 1.95,
+                                               "iwe_max_during_ua": 10.0})):
+        rows = []
+        for corner in CORNERS:
+            figures = dict(during, period_before_us=15.6, recover_us=40.0,
+                           period_after_us=15.6, vcell_err_after_mv=1.0,
+                           iwe_end_during_na=0.2 if label == "open" else 3000.0,
+                           we_swing_end_mv=1.0)
+            rows.append((corner, point, figures))
+        record(root, label, label, [("electrode_fault", rows)])
+    with open(os.path.join(root, "doc", "records", "psrr.csv"), "w", newline="") as out:
+        w = csv.writer(out, lineterminator="\n")
+        w.writerow(("corner", "iwe", "frequency_hz", "we_na_v", "ramp_na_v"))
+        for corner in CORNERS:
+            for label in ("40n", "1u"):
+                for freq in np.logspace(1, 6, 51):
+                    w.writerow((corner, label, f"{freq:.5g}", f"{freq * 1e-3:.5g}",
+                                f"{freq * 1.1e-3:.5g}"))
     with open(os.path.join(root, "doc", "records", "loop_curves.csv"), "w", newline="") as out:
         w = csv.writer(out, lineterminator="\n")
         w.writerow(("corner", "loop", "cdl", "iwe", "frequency_hz", "gain_db", "phase_deg"))
