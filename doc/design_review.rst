@@ -37,16 +37,16 @@ The first review's findings and the runs that show them are listed below.
    * - R3
      - The WE loop crosses among the follower, mirror and OTA poles, and the loops were not ordered
      - serious
-     - Loops ordered and compensated; the order was later reversed (see S3)
+     - Loops ordered and compensated; the order was later reversed (see S3), and the follower later gave way to the VDDA-referred gate drive (see D1 and E2), whose ordering is the project row loop_order
      - pstat_loop, we_loop
-     - potentiostat 104.9 deg or more near 0.4 to 0.7 MHz; WE loop 59.8 deg or more at 40 nA and 1 uA
+     - potentiostat 103.1 deg or more near 0.5 MHz; WE loop 51.2 deg or more at 40 nA and 1 uA; the potentiostat crosses at least 5.69 times above the WE loop
      - fixed, with the loop order reversed
    * - R4
      - With its well at VDDA the follower's gate must sit near 0.5 V, below a plain NMOS-input stage's reach
      - serious
-     - Follower well tied to its source; folded-cascode we_ota
-     - channel, we_ota_out_1u_v
-     - we_ota output at 1 uA 1.38, 0.93, 1.87 V at typ, slow, fast
+     - Follower well tied to its source; folded-cascode we_ota. The follower later gave way to a V-I NMOS into a diode from VDDA (see D1), whose gate sits near 0.5 V at 10 nA and rises with the current
+     - channel, we_ota_out_1u_v and we_ota_out_10n_v
+     - we_ota output at 1 uA 1.32, 1.37, 1.28 V and at 10 nA 0.605, 0.677, 0.497 V at typ, slow, fast (row we_ota_out_10n, at least 0.45 V)
      - fixed
    * - R5
      - A 32 MHz clock in the long transients breaks the CI budget
@@ -196,7 +196,7 @@ The findings on the first transistor channel, and the runs that show each repair
 4. Review of the drawn core, the model and the counter
 -------------------------------------------------------
 
-Findings D1 to D9. Those that later work repairs are marked open, with the subject of the issue that takes them. Runs for the dead-time cancellation: ``signoff sim signoff/asapulse.toml channel`` and ``signoff sim signoff/core.toml core_tb`` at typ, slow and fast, ``signoff sim signoff/asapulse.toml comparator_mc`` (30 samples) and ``model`` at typ, all on the redrawn, extracted core, 2026-12-23, and the records named.
+Findings D1 to D9. Runs for the dead-time cancellation: ``signoff sim signoff/asapulse.toml channel`` and ``signoff sim signoff/core.toml core_tb`` at typ, slow and fast, ``signoff sim signoff/asapulse.toml comparator_mc`` (30 samples) and ``model`` at typ, all on the redrawn, extracted core, 2026-12-23, and the records named. Runs for the supply rejection (D1, D7, D8 and E2): ``signoff run signoff/asapulse.toml`` of 2026-12-23 (SIGNOFF OPEN, only ramp_above_v2 open) and the records named, all with the VDDA-referred gate drive.
 
 .. list-table::
    :header-rows: 1
@@ -211,10 +211,10 @@ Findings D1 to D9. Those that later work repairs are marked open, with the subje
    * - D1
      - VDDA reaches the mirror current almost in full: a 100 mV step moves a period by 8.9 to 9.3%
      - serious
-     - none yet
-     - ``make supply``
-     - not rerun here
-     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+     - we_ota's folded output, referred to VSS, sets the current of a V-I NMOS (1/8 um) into a PMOS diode from VDDA (one 8/10 um unit, three times the mirror's W/L, at 3 I) whose gate is GATE; the follower is gone, and the mirror's cascode bias was already a PMOS diode from VDDA with its capacitor to VDDA. Project row supply_step (at most 1%, every corner)
+     - supply_step, every corner; ``make psrr``; ``make supply``
+     - supply_step 0.319, 0.170, 0.358% at typ, slow, fast (8.71% at typ with the follower, the same bench run on the circuit before the change); RAMP current at 100 kHz and 1 uA 243, 273, 209 nA/V (3.62 uA/V at typ with the follower, same bench); period's DC slope -0.12 %/V; what remains comes through the potentiostat, whose RE moves 1.3 to 1.7 mV a volt of VDDA at 100 kHz
+     - fixed
    * - D2
      - The dead time (159 to 170 ns) bends the transfer: stretch row 6.4 to 7.1%, linearity at 40 nA 1.76 to 1.95%
      - serious
@@ -253,17 +253,17 @@ Findings D1 to D9. Those that later work repairs are marked open, with the subje
    * - D7
      - The open-WE record cuts the pad too; WE goes above VDDA with the lead open
      - minor
-     - none yet
-     - ``make open``
-     - rerun on the redrawn core: WE up to 3.64, 3.35, 3.91 V at typ, slow, fast; no pulse during the fault; back within 1% 37 to 75 us after
-     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+     - The record keeps the 2 pF pad on the pin's side of its cut (past the pin current meter); the datasheet's section on electrode faults and the README state the open lead as simulated. With the VDDA-referred gate drive WE stays below VDDA at no cost: the mirror charges the pad, WE rises, and the WE loop turns the mirror off
+     - ``make open``, every corner
+     - WE up to 2.24, 2.23, 2.28 V at typ, slow, fast (3.64, 3.35, 3.91 V with the follower); no pulse during the fault; back within 1% 23 to 59 us after
+     - fixed
    * - D8
      - The counter's comment says PULSE is shorter than a clock cycle
      - minor
-     - The datasheet's sentence gives the reset time from comparator_mc; the counter's own comment is not changed yet
+     - The counter's comment gives PULSE's width as the reset's, about 70 ns or two clock cycles, and the datasheet's sentence gives the reset time from comparator_mc
+     - none (a comment)
      - none
-     - none
-     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+     - fixed
    * - D9
      - The README did not say how the layout fault is caught
      - minor
@@ -297,10 +297,10 @@ Findings E1 to E3, on the plan before it was built.
    * - E2
      - A diode as large as a mirror device on GATE costs the WE loop its margin
      - serious
-     - none yet
-     - we_loop
-     - none
-     - open: "Supply rejection: the mirror's gate referred to VDDA, and the remaining review repairs"
+     - The diode is one 8/10 um unit at 3 I, so GATE's pole sits near 0.9 MHz at 1 uA (typ); the V-I NMOS runs at the mirror's inversion level, so the loop gain tracks the mirror from 10 nA to 1 uA; Cz grew from 60 to 80 pF for the 10 nA margin (note on the gate drive's margin). The WE loop's bench also runs the potentiostat's loop in the same AC run, and project rows hold loop_order (at least 3) and we_ota_out_10n (at least 0.45 V, the folded output's bottom)
+     - we_loop at every locked point and at 10 nA, every corner; channel; ``make we_fixture``, ``make crossings``
+     - we_phase_margin 51.2 deg at worst (slow, 400 pF, 1 uA, crossing 96 kHz); we_phase_margin_10n 51.5 deg (fast, 10 nF); loop_order 5.69 at worst (slow, 400 pF, 1 uA); we_ota output at 10 nA 0.497 V at fast; 51.2 deg at worst at the crossings; the fixture now needs 1 kohm with 1 nF, or 2.2 nF alone
+     - fixed
    * - E3
      - With rhigh, R C would run from 94 to 232 ns and miss the stretch row at both extreme corners
      - serious

@@ -9,7 +9,7 @@
 * The output node carries the dominant pole, Cz, with a series resistor Rz:
 * above the 0.15 kHz zero the gain is gm Rz, about 100. The WE loop drives
 * Cdl through the mirror, so it crosses at gm Rz gm_vi gm_mirror/gm_diode
-* over 2 pi Cdl, 0.3 to 110 kHz, and the zero must sit below the lowest
+* over 2 pi Cdl, 0.27 to 100 kHz, and the zero must sit below the lowest
 * crossing (10 nA, 10 nF, fast corner).
 * Junction areas are left to the kit's hv model, which derives them from w.
 
@@ -50,7 +50,7 @@ XCZ4  NZ   VSS  cap_cmim w=115u l=115u                 ; the fourth holds 10 nA 
 * gate drive, 3 I: the diode has three times the mirror's W/L, so it runs
 * at the mirror's current density and its gm tracks the mirror's from
 * 10 nA to 1 uA; GATE's pole, gm_diode over the mirror's gate capacitance,
-* stays near 1 MHz at 1 uA. The V-I NMOS is long and narrow so that OUT
+* is about 0.9 MHz at 1 uA and typ. The V-I NMOS is long and narrow so that OUT
 * stays at 0.5 V or more at 30 nA, ff and 85 C.
 XNV   GATE OUT  VSS  VSS  sg13_hv_nmos w=1u l=8u
 XPD   GATE GATE VDDA VDDA sg13_hv_pmos w=8u l=10u       ; one mirror unit

@@ -66,27 +66,29 @@ The table below holds every row of the specification, the project's own rows and
 
 | Characteristic | Condition | Min | Typ | Max | Limit | Status | View |
 |---|---|---|---|---|---|---|---|
-| 1/T from its least-squares line, 40 nA to 1 uA, share of the 1 uA value (linearity_full_scale) | typ, slow, fast | 0.00951 | 0.0122 | 0.0264 | at most 1.5 % | met | extracted core, other blocks on the schematic |
+| 1/T from its least-squares line, 40 nA to 1 uA, share of the 1 uA value (linearity_full_scale) | typ, slow, fast | 0.00950 | 0.0121 | 0.0264 | at most 1.5 % | met | extracted core, other blocks on the schematic |
 | 1/T from its least-squares line at 40 nA, share of reading (linearity_40n) | typ, slow, fast | 0.0941 | 0.0941 | 0.340 | at most 3 % | met | extracted core, other blocks on the schematic |
 | 1/T from its least-squares line, 10 nA to 1 uA, share of reading (linearity_10n) | typ, slow, fast | 0.180 | 0.180 | 1.11 | at most 2 % | met | extracted core, other blocks on the schematic |
 | period T at 1 uA (period_1u) | typ, slow, fast | 14.1 | 15.6 | 17.1 | at least 2 us | met | extracted core, other blocks on the schematic |
 | 1/T against I, slope error from 1/(C (V1 - V2)) (gain_typ) | typ only |  | -3.87 |  | -10 to 10 % | met | extracted core, other blocks on the schematic |
-| V_WE - V_RE from 650 mV, 40 nA to 1 uA, before trim (cell_voltage) | typ, slow, fast | 0.0840 | 0.138 | 0.310 | at most 20 mV | met | extracted core, other blocks on the schematic |
-| V_WE - V_RE from 650 mV, 40 nA to 1 uA, every mismatch sample (cell_voltage_mismatch) | typ, 30 mismatch samples (typ column: mean) | 0.101 | 2.72 | 9.04 | at most 20 mV | met | extracted core, other blocks on the schematic |
-| integrated-to-sensor current ratio from 1 at 40 nA, mean and 3 sigma (ratio_40n) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -1.54 | 0.0733 | 1.69 | -5 to 5 % | met | extracted core, other blocks on the schematic |
-| integrated-to-sensor current ratio from 1 at 1 uA, mean and 3 sigma (ratio_1u) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -0.521 | 0.0200 | 0.560 | -5 to 5 % | met | extracted core, other blocks on the schematic |
-| potentiostat loop phase margin, WE loop closed (pstat_phase_margin) | cdl 400p, 2n, 10n, iwe 40n, 1u (typ column: lowest at typ) | 105 | 106 | 116 | at least 45 deg | met | extracted core, OTAs and other blocks on the schematic |
-| WE control loop phase margin, potentiostat loop closed (we_phase_margin) | cdl 400p, 2n, 10n, iwe 40n, 1u (typ column: lowest at typ) | 59.8 | 61.6 | 117 | at least 45 deg | met | extracted core, OTAs and other blocks on the schematic |
+| V_WE - V_RE from 650 mV, 40 nA to 1 uA, before trim (cell_voltage) | typ, slow, fast | 0.0743 | 0.116 | 0.265 | at most 20 mV | met | extracted core, other blocks on the schematic |
+| V_WE - V_RE from 650 mV, 40 nA to 1 uA, every mismatch sample (cell_voltage_mismatch) | typ, 30 mismatch samples (typ column: mean) | 0.0560 | 2.52 | 8.44 | at most 20 mV | met | extracted core, other blocks on the schematic |
+| integrated-to-sensor current ratio from 1 at 40 nA, mean and 3 sigma (ratio_40n) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -1.58 | 0.0432 | 1.66 | -5 to 5 % | met | extracted core, other blocks on the schematic |
+| integrated-to-sensor current ratio from 1 at 1 uA, mean and 3 sigma (ratio_1u) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -0.474 | 0.0196 | 0.514 | -5 to 5 % | met | extracted core, other blocks on the schematic |
+| potentiostat loop phase margin, WE loop closed (pstat_phase_margin) | cdl 400p, 2n, 10n, iwe 40n, 1u (typ column: lowest at typ) | 103 | 104 | 109 | at least 45 deg | met | extracted core, OTAs and other blocks on the schematic |
+| WE control loop phase margin, potentiostat loop closed (we_phase_margin) | cdl 400p, 2n, 10n, iwe 40n, 1u (typ column: lowest at typ) | 51.2 | 53.1 | 109 | at least 45 deg | met | extracted core, OTAs and other blocks on the schematic |
 | end of the first full period after enable at 40 nA, in steady periods (first_period_40n) | typ, slow, fast | 0.940 | 1.04 | 1.14 | at most 2 | met | extracted core, other blocks on the schematic |
 | end of the first full period after enable at 1 uA, in steady periods (first_period_1u) | typ, slow, fast | 0.943 | 1.04 | 1.14 | at most 2 | met | extracted core, other blocks on the schematic |
-| analog supply power at 1 uA (power) | typ only |  | 79.9 |  | at most 170 uW | met | extracted core, other blocks on the schematic |
-| model 1/T at 500 nA against the transistors (model_agreement) | typ only |  | 0.00565 |  | at most 2 % | met | model |
+| analog supply power at 1 uA (power) | typ only |  | 82.9 |  | at most 170 uW | met | extracted core, other blocks on the schematic |
+| model 1/T at 500 nA against the transistors (model_agreement) | typ only |  | 0.00571 |  | at most 2 % | met | model |
 | self-checking counter bench failures (counter_bench) | typ only |  | 0 |  | at most 0 | met | RTL |
 | outputs unknown after reset (counter_reset) | typ only |  | 0 |  | at most 0 | met | RTL and gate level |
 | violations after detailed routing (counter_routing) | typ only |  | 0 |  | at most 0 | met | routed counter |
 | worst setup or hold slack at the slow library corner, 5% derate (counter_slack_slow) | typ only |  | 0.268 |  | at least 0 ns | met | routed counter |
 | worst setup or hold slack at the fast library corner, 5% derate (counter_slack_fast) | typ only |  | 0.115 |  | at least 0 ns | met | routed counter |
-| WE loop phase margin at 10 nA, where the stretch row reads (we_phase_margin_10n) | cdl 400p, 2n, 10n, iwe 10n (typ column: lowest at typ) | 48.6 | 71.6 | 86.1 | at least 45 deg | met | extracted core, OTAs and other blocks on the schematic |
+| WE loop phase margin at 10 nA, where the stretch row reads (we_phase_margin_10n) | cdl 400p, 2n, 10n, iwe 10n (typ column: lowest at typ) | 51.5 | 72.8 | 84.2 | at least 45 deg | met | extracted core, OTAs and other blocks on the schematic |
+| potentiostat's lowest unity crossing over the WE loop's highest, both loops from one AC run: the WE loop stays the slow one with the VDDA-referred gate drive (review finding E2) (loop_order) | cdl 400p, 2n, 10n, iwe 10n, 40n, 1u (typ column: lowest at typ) | 5.69 | 6.49 | 1956 | at least 3 | met | extracted core, OTAs and other blocks on the schematic |
+| we_ota's folded output, the V-I NMOS's gate, at 10 nA, the bottom of its range: its NMOS cascode holds 0.32 V at its source and needs 0.14 V more to stay saturated at ff and 85 C (we_ota_out_10n) | typ, slow, fast | 0.497 | 0.605 | 0.677 | at least 0.45 V | met | extracted core, other blocks on the schematic |
 | lowest RAMP after EN, every release included, against the 0.5 V V2 source (ramp_above_v2) | typ, slow, fast | 0.49974 | 0.49982 | 0.49987 | at least 0.5 V | unmet, pending | extracted core, other blocks on the schematic |
 | comparator's lower trip point above V2, every mismatch sample (lower_trip_margin) | typ, 30 mismatch samples (typ column: mean) | 20.9 | 27.2 | 34.4 | at least 0 mV | met | extracted core, other blocks on the schematic |
 | comparator's lower trip point above V2, mean less 3 sigma (lower_trip_margin_3sigma) | typ, mean and 3 sigma of 30 samples (typ column: mean) | 16.6 | 27.2 | 37.7 | at least 0 mV | met | extracted core, other blocks on the schematic |
@@ -97,14 +99,15 @@ The table below holds every row of the specification, the project's own rows and
 | dead time left after the lead resistor, the intercept of T against 1/I from 40 nA to 1 uA, within the plan's 90 ns budget ('CA channel architecture', section 6) (dead_time_budget) | typ, slow, fast | 10.8 | 27.5 | 51.3 | -90 to 90 ns | met | extracted core, other blocks on the schematic |
 | the stretch row's figure held as a gate at every corner: 1/T from its least-squares line from 10 nA to 1 uA, share of reading at each point, with the dead time cancelled (linearity_10n_held) | typ, slow, fast | 0.180 | 0.180 | 1.11 | at most 2 % | met | extracted core, other blocks on the schematic |
 | linearity at 40 nA with the dead time cancelled, share of reading: a third of the locked row's 3% (linearity_40n_cancelled) | typ, slow, fast | 0.0941 | 0.0941 | 0.340 | at most 1 % | met | extracted core, other blocks on the schematic |
-| power-up with EN high at 1 uA and 2 nF: supplies settled to period within 1% of its final value for good (startup_settle) | typ, slow, fast | 228 | 228 | 448 | at most 500 us | met | extracted core, other blocks on the schematic |
-| period at the end of the power-up run, against 15 us nominal: no loop left saturated (startup_period) | typ, slow, fast | 14.7 | 15.8 | 17.2 | 12 to 18 us | met | extracted core, other blocks on the schematic |
-| V_WE - V_RE from 650 mV over the last periods of the power-up run (startup_cell_voltage) | typ, slow, fast | 3.88 | 6.61 | 10.9 | at most 20 mV | met | extracted core, other blocks on the schematic |
+| power-up with EN high at 1 uA and 2 nF: supplies settled to period within 1% of its final value for good (startup_settle) | typ, slow, fast | 245 | 245 | 288 | at most 500 us | met | extracted core, other blocks on the schematic |
+| period at the end of the power-up run, against 15 us nominal: no loop left saturated (startup_period) | typ, slow, fast | 14.0 | 15.5 | 17.0 | 12 to 18 us | met | extracted core, other blocks on the schematic |
+| V_WE - V_RE from 650 mV over the last periods of the power-up run (startup_cell_voltage) | typ, slow, fast | 2.56 | 3.96 | 4.08 | at most 20 mV | met | extracted core, other blocks on the schematic |
 | the model's 1/T from its least-squares line at 40 nA, share of reading, from block parameters (model_linearity_40n) | typ only |  | 0.160 |  | at most 3 % | met | model |
 | the model's dead time, the intercept of its T against 1/I from 40 nA to 1 uA, from block parameters, within the plan's 90 ns budget: the lead resistor cancels most of it (model_dead_time) | typ only |  | 21.2 |  | -90 to 90 ns | met | model |
-| model 1/T at 40 nA against the transistors, timing calibrated at 1 uA (model_agreement_40n) | typ only |  | 0.0163 |  | at most 2 % | met | model |
+| model 1/T at 40 nA against the transistors, timing calibrated at 1 uA (model_agreement_40n) | typ only |  | 0.0168 |  | at most 2 % | met | model |
 | model 1/T at 1 uA against the transistors, the current of the block runs (model_agreement_1u) | typ only |  | 0.0178 |  | at most 2 % | met | model |
-| counter's result over one period at 1 uA against the PULSE period of the same run, transistor channel (counter_count_1u) | typ, slow, fast | 0.219 | 0.359 | 0.467 | at most 2 cycles | met | extracted core, other blocks on the schematic, counter RTL in d_cosim |
+| period at 1 uA and 2 nF across a 100 mV step of VDDA in 1 us toward 3.3 V (both ways at 3.3 V): largest deviation, from the last period before the step, of any period running at the step or starting within 100 us after it (supply_step) | typ, slow, fast | 0.170 | 0.319 | 0.358 | at most 1 % | met | extracted core, other blocks on the schematic |
+| counter's result over one period at 1 uA against the PULSE period of the same run, transistor channel (counter_count_1u) | typ, slow, fast | 0.221 | 0.360 | 0.468 | at most 2 cycles | met | extracted core, other blocks on the schematic, counter RTL in d_cosim |
 | 1/T from its least-squares line at 40 nA, share of reading, the core alone against its measured WE current (core_linearity_40n) | typ, slow, fast | 0.0895 | 0.0895 | 0.340 | at most 3 % | met | extracted core, other blocks on the schematic |
 
 The pending rows stand in the pending list with these reasons:
@@ -116,7 +119,8 @@ The channel bench also prints the figures below (extracted core, other blocks on
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
 | remaining dead time td - RL C, the intercept of T against 1/I from 40 nA to 1 uA | 27.5 | 10.8 | 51.3 | ns |
-| we_ota output at 1 uA (follower gate) | 1.38 | 0.932 | 1.87 | V |
+| we_ota output at 1 uA (the V-I NMOS's gate) | 1.32 | 1.37 | 1.28 | V |
+| we_ota output at 10 nA | 0.605 | 0.677 | 0.497 | V |
 | lowest RAMP (the capacitor's plate) after EN | 0.49982 | 0.49987 | 0.49974 | V |
 | first period after EN at 1 uA, in nominal periods | 1.04 | 1.14 | 0.943 |  |
 
@@ -126,8 +130,8 @@ The table below gives the measured WE pin current and the steady period at each 
 
 | Current | typ | slow | fast |
 |---|---|---|---|
-| 10 nA | 10.01 nA, 1557 us | 10.01 nA, 1710 us | 10.03 nA, 1406 us |
-| 40 nA | 40.01 nA, 389.8 us | 40.00 nA, 427.9 us | 40.03 nA, 352.4 us |
+| 10 nA | 10.01 nA, 1558 us | 10.01 nA, 1710 us | 10.03 nA, 1406 us |
+| 40 nA | 40.01 nA, 389.9 us | 40.00 nA, 427.9 us | 40.02 nA, 352.4 us |
 | 100 nA | 100.0 nA, 156.0 us | 100.00 nA, 171.2 us | 100.0 nA, 141.1 us |
 | 250 nA | 250.0 nA, 62.43 us | 250.0 nA, 68.50 us | 250.0 nA, 56.47 us |
 | 500 nA | 500.0 nA, 31.22 us | 500.0 nA, 34.24 us | 500.0 nA, 28.25 us |
@@ -135,7 +139,7 @@ The table below gives the measured WE pin current and the steady period at each 
 
 ![1/T against WE current](plots/transfer.png)
 
-The plot shows 1/T against the measured WE pin current at the three corners, and below it each point's deviation from that corner's least-squares line through the five currents from 40 nA to 1 uA, in % of reading. What RL C leaves of the dead time, td - RL C, bends the curve at the low end: the 10 nA point, outside the fitted range, lies -1.51 to 1.59% of reading from the line. The grey line is the model at typ from 10 nA to 3 uA, with its deviation from its own line through the same five currents (model, record `make model_sweep`).
+The plot shows 1/T against the measured WE pin current at the three corners, and below it each point's deviation from that corner's least-squares line through the five currents from 40 nA to 1 uA, in % of reading. What RL C leaves of the dead time, td - RL C, bends the curve at the low end: the 10 nA point, outside the fitted range, lies -1.52 to 1.59% of reading from the line. The grey line is the model at typ from 10 nA to 3 uA, with its deviation from its own line through the same five currents (model, record `make model_sweep`).
 
 ## 5. Dead time
 
@@ -191,11 +195,11 @@ Each block draws its supply through its own meter at 1 uA into WE, averaged over
 |---|---|---|---|
 | bias (IBIAS included) | 13.4 uW (4.05 uA) | 12.1 uW (4.03 uA) | 14.7 uW (4.07 uA) |
 | pstat_ota | 13.4 uW (4.06 uA) | 12.1 uW (4.04 uA) | 14.7 uW (4.09 uA) |
-| we_ota | 13.4 uW (4.06 uA) | 12.1 uW (4.04 uA) | 14.7 uW (4.08 uA) |
+| we_ota | 16.4 uW (4.96 uA) | 14.9 uW (4.95 uA) | 17.9 uW (4.98 uA) |
 | core (mirror 2I included) | 39.7 uW (12.0 uA) | 35.5 uW (11.8 uA) | 44.0 uW (12.2 uA) |
 | level_shifter (VDDL) | 0.00466 uW (0.00388 uA) | 0.00332 uW (0.00307 uA) | 0.0166 uW (0.0126 uA) |
-| total | 79.9 uW | 71.8 uW | 88.1 uW |
-| channel bench, whole channel | 79.9 uW | 71.8 uW | 88.1 uW |
+| total | 82.9 uW | 74.6 uW | 91.4 uW |
+| channel bench, whole channel | 82.9 uW | 74.6 uW | 91.4 uW |
 
 ## 8. Stability
 
@@ -203,14 +207,14 @@ The table below gives the phase margin at the lowest-margin unity crossing, and 
 
 | Loop | Corner | Phase margin (deg) | Crossing (kHz) |
 |---|---|---|---|
-| potentiostat | typ | 106 to 114 | 525 to 562 |
-| potentiostat | slow | 106 to 116 | 494 to 541 |
-| potentiostat | fast | 105 to 111 | 523 to 546 |
-| WE | typ | 61.6 to 112 | 0.490 to 110 |
-| WE | slow | 59.8 to 117 | 0.685 to 123 |
-| WE | fast | 48.6 to 101 | 0.322 to 85.7 |
+| potentiostat | typ | 104 to 108 | 535 to 566 |
+| potentiostat | slow | 104 to 109 | 511 to 547 |
+| potentiostat | fast | 103 to 107 | 526 to 548 |
+| WE | typ | 53.1 to 106 | 0.409 to 87.1 |
+| WE | slow | 51.2 to 109 | 0.560 to 96.2 |
+| WE | fast | 51.5 to 97.1 | 0.270 to 67.7 |
 
-The potentiostat is Miller compensated, not load-compensated by the cell capacitance as the specification describes it. The WE is a current-source node, and at 40 nA the WE loop's mid-band transconductance is only a few uS, so the cell capacitance cannot reach CE as a load; a potentiostat compensated by it would cross in the pin capacitance, above the WE loop. Its Miller capacitor is taken through the output-side cascode, which makes it an integrator whatever the electrode and the fast loop of the two. The WE loop is the slow one: the mirror charges Cdl, so the WE node is itself its integrator, and its crossing scales with the mirror's transconductance over Cdl. The potentiostat crosses at least 4.0 times above the WE loop at every corner and point.
+The potentiostat is Miller compensated, not load-compensated by the cell capacitance as the specification describes it. The WE is a current-source node, and at 40 nA the WE loop's mid-band transconductance is only a few uS, so the cell capacitance cannot reach CE as a load; a potentiostat compensated by it would cross in the pin capacitance, above the WE loop. Its Miller capacitor is taken through the output-side cascode, which makes it an integrator whatever the electrode and the fast loop of the two. The WE loop is the slow one: the mirror charges Cdl, so the WE node is itself its integrator, and its crossing scales with the mirror's transconductance over Cdl. The potentiostat crosses at least 5.3 times above the WE loop at every corner and point.
 
 ![Loop gains](plots/loops.png)
 
@@ -220,8 +224,8 @@ The WE loop's crossing scales with 1/C_WE, so the loop needs a least capacitance
 
 | WE load beside the pad | Least capacitance | Its worst margin (deg) |
 |---|---|---|
-| a bare capacitor from WE to ground | 2.2 nF | 50.6 |
-| 1 kohm in series with the capacitor | 470 pF | 51.2 |
+| a bare capacitor from WE to ground | 2.2 nF | 50.8 |
+| 1 kohm in series with the capacitor | 1 nF | 56.7 |
 
 For electrical test without an electrode, the channel needs a dummy cell from WE to ground beside the current source: 1 kohm in series with a capacitor of at least the value above, up to 10 nF. The electrode's own Rs and Cdl play that part in use.
 
@@ -239,39 +243,67 @@ ngspice has no periodic noise analysis, so the noise below is an estimate from `
 |---|---|---|---|---|
 | input current noise density at 1 kHz, 40 nA | 4.44 | 4.31 | 4.87 | pA/rtHz |
 | input current noise density at 1 kHz, 1 uA | 4.46 | 4.33 | 4.89 | pA/rtHz |
-| current noise that one period sees, rms, 40 nA | 174 | 181 | 170 | pA |
-| current noise that one period sees, rms, 1 uA | 5260 | 5501 | 4661 | pA |
-| the same, share of reading, 40 nA | 0.434 | 0.451 | 0.426 | % |
-| the same, share of reading, 1 uA | 0.526 | 0.550 | 0.466 | % |
-| the same over sixteen periods, share of reading, 40 nA | 0.0363 | 0.0367 | 0.0375 | % |
-| the same over sixteen periods, share of reading, 1 uA | 0.0399 | 0.0403 | 0.0394 | % |
-| comparator input noise above 1/T, rms, 40 nA | 150 | 134 | 169 | uV |
-| comparator input noise above 1/T, rms, 1 uA | 148 | 132 | 167 | uV |
-| period jitter from the comparator and kT/C, rms, 40 nA | 56.5 | 50.7 | 63.7 | ns |
-| period jitter from the comparator and kT/C, rms, 1 uA | 2.23 | 2.00 | 2.52 | ns |
-| period noise, both together, share of T, rms, 40 nA | 0.434 | 0.452 | 0.426 | % |
-| period noise, both together, share of T, rms, 1 uA | 0.526 | 0.550 | 0.466 | % |
+| current noise that one period sees, rms, 40 nA | 163 | 169 | 160 | pA |
+| current noise that one period sees, rms, 1 uA | 4828 | 5181 | 4063 | pA |
+| the same, share of reading, 40 nA | 0.408 | 0.423 | 0.400 | % |
+| the same, share of reading, 1 uA | 0.483 | 0.518 | 0.406 | % |
+| the same over sixteen periods, share of reading, 40 nA | 0.0352 | 0.0354 | 0.0366 | % |
+| the same over sixteen periods, share of reading, 1 uA | 0.0381 | 0.0389 | 0.0370 | % |
+| comparator input noise above 1/T, rms, 40 nA | 198 | 206 | 193 | uV |
+| comparator input noise above 1/T, rms, 1 uA | 183 | 185 | 184 | uV |
+| period jitter from the comparator and kT/C, rms, 40 nA | 74.7 | 77.6 | 72.8 | ns |
+| period jitter from the comparator and kT/C, rms, 1 uA | 2.75 | 2.78 | 2.77 | ns |
+| period noise, both together, share of T, rms, 40 nA | 0.409 | 0.424 | 0.401 | % |
+| period noise, both together, share of T, rms, 1 uA | 0.483 | 0.518 | 0.407 | % |
 
-Nearly all of the front end's noise comes from the two OTAs, which these runs simulate on their schematics: their input noise moves V_WE - V_RE, which drives a current through Cdl within the WE loop's bandwidth, and the mirror copies it onto the capacitor. At typ the shares of the current noise that one period sees are pstat_ota 57%, we_ota 43%, core 0.093%, bias 0.065%, electrode 0.070% at 40 nA and pstat_ota 56%, we_ota 42%, core 0.017%, bias 1.0%, electrode 0.17% at 1 uA. The comparator and kT/C add at most 0.017% of T, against at least 0.43% of reading from the front end. The kit's models can give a fully-on switch negative thermal noise, so the post script refuses a run in which any device's noise is negative or NaN; none was.
+Nearly all of the front end's noise comes from the two OTAs, which these runs simulate on their schematics: their input noise moves V_WE - V_RE, which drives a current through Cdl within the WE loop's bandwidth, and the mirror copies it onto the capacitor. At typ the shares of the current noise that one period sees are pstat_ota 57%, we_ota 43%, core 0.10%, bias 0.032%, electrode 0.064% at 40 nA and pstat_ota 57%, we_ota 42%, core 0.020%, bias 0.71%, electrode 0.17% at 1 uA. The comparator and kT/C add at most 0.021% of T, against at least 0.40% of reading from the front end. The kit's models can give a fully-on switch negative thermal noise, so the post script refuses a run in which any device's noise is negative or NaN; none was.
 
 ## 11. Supply sensitivity
 
-The period at 1 uA was taken with VDDA held at 3.0, 3.3 and 3.6 V at each corner's process and temperature, and across a 100 mV step of VDDA in 1 us toward 3.3 V during a ramp, 67.5 us after EN rises (extracted core, other blocks on the schematic; records `make supply`, one target a corner). The remaining change is taken from the period that the held runs give at the new VDDA, and its time constant is fitted from its largest value on the side where it ends to the end of the run.
+The mirror's sources sit on VDDA, so its current follows the source-gate voltage VDDA - GATE. we_ota therefore hands its output to the mirror as a current: its folded output, referred to VSS, sets the current of a V-I NMOS into a PMOS diode from VDDA whose gate is GATE, and the mirror's cascode bias is a PMOS diode from VDDA as well, with its capacitor returned to VDDA. A step of VDDA moves GATE and the cascode gates with it, and the mirror's current stays where the WE loop set it.
+
+At 1 uA into 2 nF, VDDA steps by 100 mV in 1 us during a ramp, toward 3.3 V at slow and fast and both ways at typ. The table gives the deviation, in % of the last period before the step, of the period furthest from it among those running at the step or starting within 100 us after it (extracted core, other blocks on the schematic, sign-off run of signoff/asapulse.toml, 2026-12-23).
+
+| Step | typ | slow | fast |
+|---|---|---|---|
+| step up by 100 mV | -0.319 | -0.170 | not run (outside 3.0 to 3.6 V) |
+| step down by 100 mV | 0.288 | not run (outside 3.0 to 3.6 V) | 0.358 |
+| largest of either (row supply_step) | 0.319 | 0.170 | 0.358 |
+
+The period at 1 uA was also taken with VDDA held at 3.0, 3.3 and 3.6 V at each corner's process and temperature, and across a 100 mV step of VDDA in 1 us toward 3.3 V during a ramp, 67.5 us after EN rises, run on for some twenty periods (extracted core, other blocks on the schematic; records `make supply`, one target a corner). The change is taken from the mean of the periods before the step, the remaining change from the period that the held runs give at the new VDDA, and its time constant is fitted from its largest value on the side where it ends to the end of the run.
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| period at 1 uA, VDDA 3.0 V | 15.667 | 17.192 | 14.174 | us |
-| period at 1 uA, VDDA 3.3 V | 15.660 | 17.185 | 14.168 | us |
-| period at 1 uA, VDDA 3.6 V | 15.654 | 17.178 | 14.162 | us |
-| period's slope against VDDA | -0.143 | -0.133 | -0.140 | %/V |
+| period at 1 uA, VDDA 3.0 V | 15.611 | 17.108 | 14.142 | us |
+| period at 1 uA, VDDA 3.3 V | 15.605 | 17.102 | 14.137 | us |
+| period at 1 uA, VDDA 3.6 V | 15.600 | 17.096 | 14.132 | us |
+| period's slope against VDDA | -0.123 | -0.115 | -0.119 | %/V |
 | VDDA step in 1 us | -100 | 100 | -100 | mV |
-| largest period change after the step | 8.89 | -5.19 | 9.28 | % |
-| step to every period within 1% of the one before | 12.1 | 17.4 | 19.6 | us |
-| remaining change at the end of the run | -0.107 | 0.0562 | -0.251 | % |
-| end of the run after the step | 294 | 293 | 302 | us |
-| time constant of the remaining change | 822 | 437 | 530 | us |
+| largest period change after the step | 0.277 | -0.187 | 0.453 | % |
+| step to every period within 1% of the one before | 0 | 0 | 0 | us |
+| remaining change at the end of the run | -0.0000675 | -0.00100 | -0.00139 | % |
+| end of the run after the step | 307 | 292 | 300 | us |
+| time constant of the remaining change | 582 | 897 | 1525 | us |
 
-The mirror's gate is held by the WE loop while its source moves with VDDA, so the mirror's current, and with it the ramp, follows the step until the loop answers.
+Small-signal currents per volt of VDDA from 10 Hz to 1 MHz, at 40 nA and 1 uA into 2 nF with both loops closed: the WE pin current, and the RAMP current with RAMP held at 1.0 V and EN high (extracted core, other blocks on the schematic; records `make psrr`, one target a corner).
+
+| Figure | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| RAMP current at 10 Hz, 1 uA | 0.0228 | 0.00938 | 0.0815 | nA/V |
+| RAMP current at 1 kHz, 1 uA | 2.02 | 0.960 | 6.74 | nA/V |
+| RAMP current at 100 kHz, 1 uA | 243 | 273 | 209 | nA/V |
+| largest RAMP current, 1 uA | 1066 | 1244 | 793 | nA/V |
+| its frequency | 1000 | 891 | 1000 | kHz |
+| largest WE pin current, 1 uA | 919 | 1119 | 627 | nA/V |
+| RAMP current at 1 kHz, 40 nA | 2.05 | 0.921 | 7.24 | nA/V |
+| RAMP current at 100 kHz, 40 nA | 22.9 | 26.0 | 17.4 | nA/V |
+| largest RAMP current, 40 nA | 144 | 133 | 160 | nA/V |
+| largest WE pin current, 40 nA | 73.0 | 70.3 | 77.9 | nA/V |
+| RE's movement at 100 kHz, 1 uA | 1.34 | 1.28 | 1.70 | mV/V |
+
+![Currents against VDDA](plots/psrr.png)
+
+Up to a few kHz the WE loop holds the mirror's current and little of VDDA reaches the ramp. Above the WE loop's crossing the disturbance that remains comes mostly through the potentiostat: RE, and with it the solution and the WE, moves with VDDA by the figure in the table, and the WE loop answers that movement by charging Cdl through the mirror, whose copy reaches the ramp.
 
 ## 12. Start-up
 
@@ -279,13 +311,31 @@ Supplies, set-points, thresholds and IBIAS ramp from zero over 10 us with EN tie
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| supplies settled to period within 1% for good | 228 | 270 | 448 | us |
-| period at the end of the run | 15.8 | 17.2 | 14.7 | us |
-| cell voltage error over the last periods | 6.61 | 3.88 | 10.9 | mV |
+| supplies settled to period within 1% for good | 245 | 288 | 247 | us |
+| period at the end of the run | 15.5 | 17.0 | 14.0 | us |
+| cell voltage error over the last periods | 3.96 | 4.08 | 2.56 | mV |
 
-## 13. Why the analog path runs from 3.3 V
+## 13. Electrode faults
 
-The analog path uses thick-oxide sg13_hv devices from VDDA, because the cell bias, the mirror's compliance and the counter electrode's swing do not fit in the 1.2 V core supply together. The budget below holds at the slow corner, 3.0 V and 0 C; the cell model puts CE about 650 mV below RE.
+The channel runs at 1 uA into 2 nF from EN, the fault lasts from 100 us to 200 us, and the run goes on to 1 ms (1.5 ms for the short, whose double layer relaxes slowly). The table gives the pulses during the fault's 100 us (about 6.4 at 1 uA), WE's range and the largest pin current during it, and the time after the fault until every period is within 1% of the one before it (extracted core, other blocks on the schematic; records `make overload`, `make open`, `make short`).
+
+| Fault | Corner | Pulses during | WE lowest (V) | WE highest (V) | Pin current peak (uA) | Back within 1% after (us) | Period after (us) |
+|---|---|---|---|---|---|---|---|
+| 3 uA into WE | typ | 18.0 | 1.95 | 1.95 | 3.05 | 21.8 | 15.61 |
+| 3 uA into WE | slow | 17.0 | 1.95 | 1.95 | 3.11 | 27.9 | 17.11 |
+| 3 uA into WE | fast | 21.0 | 1.94 | 1.95 | 3.03 | 38.4 | 14.15 |
+| WE lead open, the pad kept on the pin | typ | 0 | 1.95 | 2.24 | 1.000 | 51.7 | 15.60 |
+| WE lead open, the pad kept on the pin | slow | 0 | 1.95 | 2.23 | 1.000 | 23.3 | 17.11 |
+| WE lead open, the pad kept on the pin | fast | 0 | 1.95 | 2.28 | 1.000 | 59.0 | 14.10 |
+| WE shorted to CE through 10 ohm | typ | 45.0 | 0.569 | 1.95 | 2057 | 254 | 15.66 |
+| WE shorted to CE through 10 ohm | slow | 36.0 | 0.572 | 1.95 | 2072 | 280 | 17.13 |
+| WE shorted to CE through 10 ohm | fast | 53.0 | 0.562 | 1.95 | 1978 | 874 | 14.24 |
+
+An overload and a shorted electrode read as a high rate, never as a stalled reset: the bypass of RL ends every reset on the plate's own voltage. An open WE lead leaves only the 2 pF pad on WE, below the least capacitance that the WE loop needs for its margin (section 8). The mirror's current then charges the pad, WE rises to 2.23 to 2.28 V, and the WE loop turns the mirror off: over the fault's last 20 us the pin current is 0.140 to 0.210 nA and WE moves by 1.39 to 2.09 mV, so the loop rests at cut-off and does not oscillate. The ramp stops and PULSE gives no pulse while the lead is open, at every corner, so the counter's overflow, or a done that never comes, is the only sign of the fault. WE stays below VDDA at every corner. The channel recovers once the lead is reconnected, in the time the table gives.
+
+## 14. Why the analog path runs from 3.3 V
+
+The analog path uses thick-oxide sg13_hv devices from VDDA, because the cell bias, the mirror's compliance and the counter electrode's swing do not fit in the 1.2 V core supply together. The budget below holds at the slow corner, 3.0 V and 0 C, where headroom is least, except for we_ota's output, whose bottom lies at the fast corner and 10 nA; the cell model puts CE about 650 mV below RE.
 
 | Node | Range | Limit it must respect |
 |---|---|---|
@@ -293,8 +343,8 @@ The analog path uses thick-oxide sg13_hv devices from VDDA, because the cell bia
 | RE | 1.30 V | PMOS pair common mode, about 1.85 V |
 | CE | 0.6 to 0.7 V DC | NMOS output stack, about 0.35 V |
 | RAMP | 0.5 to 1.5 V | mirror compliance 2.2 V, comparator common mode 1.85 V |
-| GATE | 1.7 to 2.3 V | follower output, at most VDDA - 0.2 V |
-| we_ota output | 0.5 V (slow, 1 uA) to 2.5 V (fast, 40 nA) | folded output range, 0.4 V to VDDA - 0.4 V |
+| GATE | one Vsg of the gate diode, at 3 I, below VDDA | none of its own: the diode runs at the mirror's current density, so GATE is the mirror's own Vsg below VDDA |
+| we_ota output, the V-I NMOS's gate | 0.497 V (fast, 10 nA) to 1.37 V (slow, 1 uA) | folded output, at least 0.45 V (row we_ota_out_10n), at most VDDA - 0.4 V |
 | pstat_ota output current | sinks I + 65 nA at DC | class-A stage sinks 3 uA at the slow corner |
 
 From ground up, the counter-electrode side stacks as below, which already needs twice the core supply before any margin.
@@ -307,9 +357,9 @@ From ground up, the counter-electrode side stacks as below, which already needs 
 | mirror and its cascode above WE at 1 uA (3.0 V less 2.2 V) | 0.80 V |
 | sum, least VDDA | 2.45 V |
 
-The set-points (RE at 1.30 V, WE at 1.95 V) leave 0.25 to 0.3 V of margin on either side at 3.0 V. The ramp's 1 V span from V2 at 0.5 V must also stay inside the mirror's compliance and the comparator's PMOS common mode. The we_ota output at 1 uA measured 1.38 V, 0.932 V, 1.87 V at typ, slow, fast (extracted core, other blocks on the schematic, sign-off run of signoff/asapulse.toml, 2026-12-23), inside its 0.4 V to VDDA - 0.4 V range. Only the level shifter's output stage and the counter run from VDDL.
+The set-points (RE at 1.30 V, WE at 1.95 V) leave 0.25 to 0.3 V of margin on either side at 3.0 V. The ramp's 1 V span from V2 at 0.5 V must also stay inside the mirror's compliance and the comparator's PMOS common mode. The we_ota output measured 0.605 V, 0.677 V, 0.497 V at 10 nA and 1.32 V, 1.37 V, 1.28 V at 1 uA at typ, slow, fast (extracted core, other blocks on the schematic, sign-off run of signoff/asapulse.toml, 2026-12-23). At 10 nA the V-I NMOS carries 30 nA, and its output cascode keeps its source at about 0.32 V and needs some 0.14 V more at ff and 85 C, which the row we_ota_out_10n holds at 0.45 V. Only the level shifter's output stage and the counter run from VDDL.
 
-## 14. Period counter
+## 15. Period counter
 
 The counter counts the 32 MHz clock over one or sixteen periods and then raises done and holds count. PULSE lasts the reset, 71.8 ns at 1 uA on average over comparator_mc's 30 samples (extracted core, other blocks on the schematic, sign-off run of signoff/asapulse.toml, 2026-12-23), or 2.3 clock periods. It clocks a toggle flip-flop whose output is synchronised by two flip-flops, and each toggle edge ends a period. Counting runs from one pulse to the next (or the seventeenth), so a count never depends on when EN rose. A measurement starts with an rst_n pulse; done and count hold until the next one, and rst_n is held low whenever EN is low, so a restart after EN was low is always a fresh measurement (finding S4 of "Design review of the CA channel").
 
@@ -317,7 +367,7 @@ One count is one clock cycle, so the resolution is one cycle over the count. The
 
 | Current | Cycles a period | Resolution, 1 period | Resolution, 16 periods |
 |---|---|---|---|
-| 10 nA | 49,839 | 0.0020% | 0.00013% |
+| 10 nA | 49,850 | 0.0020% | 0.00013% |
 | 40 nA | 12,475 | 0.0080% | 0.00050% |
 | 1 uA | 499.4 | 0.20% | 0.013% |
 
@@ -337,7 +387,7 @@ The counter's figures below come from its benches and flow in the sign-off run o
 | cells | 178 | routed counter |
 | cell area, um2 | 3023 | routed counter |
 
-## 15. Model
+## 16. Model
 
 The Verilog-A model's timing is calibrated on one ramp of the core at 1 uA into CIN: the comparator's delays at both trips, the reset time and the ramp capacitance come from it. The mirror ratio, the lead resistor RL and its bypass, the trip points and the cell voltage come from block runs at 1 uA too. The model bench then runs the model and the whole channel on transistors side by side at 40 nA, 500 nA and 1 uA, each at the channel's measured WE current. Nothing is fitted at 40 nA or 500 nA, so those two test the model away from its calibration; 1 uA is the current of the block runs. The block runs and the transistor channel are simulated on the view "extracted core, other blocks on the schematic".
 
@@ -345,8 +395,8 @@ The agreement is abs(1/T of the model - 1/T of the transistors) over 1/T of the 
 
 | Current | WE current (nA) | Transistors T (us) | Model T (us) | Agreement (%) | Rows (limit, status) |
 |---|---|---|---|---|---|
-| 40 nA | 40.01 | 389.83 | 389.90 | 0.0163 | model_agreement_40n (at most 2 %, met) |
-| 500 nA | 500.0 | 31.220 | 31.218 | 0.00565 | model_agreement (at most 2 %, met) |
+| 40 nA | 40.01 | 389.86 | 389.92 | 0.0168 | model_agreement_40n (at most 2 %, met) |
+| 500 nA | 500.0 | 31.220 | 31.218 | 0.00571 | model_agreement (at most 2 %, met) |
 | 1 uA | 999.9 | 15.605 | 15.602 | 0.0178 | model_agreement_1u (at most 2 %, met) |
 
 The parameters at typ, from the block runs at 1 uA (extracted core, other blocks on the schematic, sign-off run of signoff/asapulse.toml, 2026-12-23):
@@ -363,14 +413,14 @@ The parameters at typ, from the block runs at 1 uA (extracted core, other blocks
 | comparator delay at the upper trip | 79.93 | ns |
 | comparator delay at the lower trip | 46.90 | ns |
 | reset time | 70.31 | ns |
-| cell voltage error | 0.1229 | mV |
+| cell voltage error | 0.09239 | mV |
 
 The model's own transfer figures at typ, from its five-point sweep from 40 nA to 1 uA, set beside the transistors' (model and extracted core, other blocks on the schematic, sign-off run of signoff/asapulse.toml, 2026-12-23):
 
 | Figure | Model | Transistors | Unit | Rows on the model (limit, status) |
 |---|---|---|---|---|
 | linearity at 40 nA, share of reading | 0.160 | 0.0941 | % | model_linearity_40n (at most 3 %, met) |
-| linearity, share of the 1 uA value | 0.0151 | 0.0122 | % | no row |
+| linearity, share of the 1 uA value | 0.0151 | 0.0121 | % | no row |
 | gain error | -3.85 | -3.87 | % | no row |
 | remaining dead time td - RL C | 21.2 | 27.5 | ns | model_dead_time (-90 to 90 ns, met) |
 | period at 1 uA | 15.60 | 15.61 | us | no row |
@@ -379,23 +429,23 @@ The model leaves out: the loops, since it holds WE with a 1 ohm resistor at a fi
 
 On the stretch row's definition, the largest deviation of 1/T from the least-squares line fitted from 10 nA to 1 uA (10 nA and the five fit currents), in % of each reading, the model gives 0.447% at typ (model_sweep.lin_10n_pct), against 0.180% on the transistors (channel.lin_10n_pct, judged by linearity_10n and linearity_10n_held; model, record `make model_sweep`, and extracted core, other blocks on the schematic, sign-off run of signoff/asapulse.toml, 2026-12-23).
 
-On the line through the five fit currents from 40 nA to 1 uA, the definition of the record's points and of the transfer plot, the model's 1/T lies 0.636% of reading from the line at 10.0 nA and 0.335% at 3.00 uA; the transistors' 10 nA point lies 0.253% from their own such line (model, record `make model_sweep`, points in doc/records/model_sweep.csv).
+On the line through the five fit currents from 40 nA to 1 uA, the definition of the record's points and of the transfer plot, the model's 1/T lies 0.636% of reading from the line at 10.0 nA and 0.335% at 3.00 uA; the transistors' 10 nA point lies 0.260% from their own such line (model, record `make model_sweep`, points in doc/records/model_sweep.csv).
 
 Across temperature and supply at the typical process, the model bench was run at each condition with its parameters from that condition's block runs at 1 uA (model; the agreement is against the transistors at the same condition; record `make model_pvt`).
 
 | Condition | Agreement 40 nA (%) | Agreement 500 nA (%) | Agreement 1 uA (%) | Model lin. 40 nA (%) | Model gain error (%) | Model td - RL C (ns) | RL C (ns) |
 |---|---|---|---|---|---|---|---|
-| 0.0 C, 3.0 V | 0.0170 | 0.00988 | 0.0251 | 0.169 | -3.67 | 15.0 | 133.5 |
-| 0.0 C, 3.3 V | 0.0206 | 0.00302 | 0.0107 | 0.213 | -3.64 | 14.6 | 133.5 |
-| 0.0 C, 3.6 V | 0.0286 | 0.0127 | 0.00501 | 0.260 | -3.60 | 12.3 | 133.5 |
-| 27.0 C, 3.0 V | 0.0128 | 0.00630 | 0.0210 | 0.123 | -3.89 | 26.5 | 134.1 |
-| 27.0 C, 3.3 V | 0.0163 | 0.00565 | 0.0178 | 0.160 | -3.85 | 21.2 | 134.1 |
-| 27.0 C, 3.6 V | 0.0343 | 0.00688 | 0.0120 | 0.232 | -3.82 | 15.6 | 134.1 |
-| 85.0 C, 3.0 V | 0.0109 | 0.0156 | 0.0382 | 0.0122 | -4.30 | 36.3 | 135.5 |
-| 85.0 C, 3.3 V | 0.00197 | 0.0161 | 0.0315 | 0.00991 | -4.27 | 34.1 | 135.5 |
-| 85.0 C, 3.6 V | 0.0128 | 0.0119 | 0.0268 | 0.0751 | -4.25 | 30.8 | 135.6 |
+| 0.0 C, 3.0 V | 0.0180 | 0.00888 | 0.0245 | 0.169 | -3.67 | 15.0 | 133.5 |
+| 0.0 C, 3.3 V | 0.0213 | 0.00185 | 0.0111 | 0.213 | -3.64 | 14.6 | 133.5 |
+| 0.0 C, 3.6 V | 0.0286 | 0.0133 | 0.00509 | 0.260 | -3.60 | 12.3 | 133.5 |
+| 27.0 C, 3.0 V | 0.0131 | 0.00695 | 0.0206 | 0.123 | -3.89 | 26.5 | 134.1 |
+| 27.0 C, 3.3 V | 0.0168 | 0.00571 | 0.0178 | 0.160 | -3.85 | 21.2 | 134.1 |
+| 27.0 C, 3.6 V | 0.0350 | 0.00644 | 0.0121 | 0.232 | -3.82 | 15.6 | 134.1 |
+| 85.0 C, 3.0 V | 0.00971 | 0.0154 | 0.0383 | 0.0122 | -4.30 | 36.3 | 135.5 |
+| 85.0 C, 3.3 V | 0.000842 | 0.0163 | 0.0314 | 0.00991 | -4.27 | 34.1 | 135.5 |
+| 85.0 C, 3.6 V | 0.0124 | 0.0111 | 0.0274 | 0.0751 | -4.25 | 30.8 | 135.6 |
 
-## 16. Layout
+## 17. Layout
 
 The core is drawn by a gdstk script from the kit's PCells and checked in the sign-off run of signoff/core.toml, 2026-12-23 (SIGNOFF PASS).
 
@@ -410,7 +460,7 @@ The core is drawn by a gdstk script from the kit's PCells and checked in the sig
 
 The picture is rendered from the drawn GDS by `make doc/core_layout.png`. The mirror's units are interdigitated as an ABBA array of strings with dummies at the ends, the comparator's input pair is a common-centroid row in its own well, and the four MIM units of the 15 pF capacitor sit side by side under the mirror.
 
-## 17. Runs
+## 18. Runs
 
 The datasheet was collected from the runs below.
 
@@ -426,9 +476,15 @@ The datasheet was collected from the runs below.
 | `make noise_fast` | 2026-12-23 | every run printed its figures |
 | `make noise_slow` | 2026-12-23 | every run printed its figures |
 | `make noise_typ` | 2026-12-23 | every run printed its figures |
+| `make open` | 2026-12-23 | every run printed its figures |
+| `make overload` | 2026-12-23 | every run printed its figures |
 | `make power_blocks_fast` | 2026-12-23 | every run printed its figures |
 | `make power_blocks_slow` | 2026-12-23 | every run printed its figures |
 | `make power_blocks_typ` | 2026-12-23 | every run printed its figures |
+| `make psrr_fast` | 2026-12-23 | every run printed its figures |
+| `make psrr_slow` | 2026-12-23 | every run printed its figures |
+| `make psrr_typ` | 2026-12-23 | every run printed its figures |
+| `make short` | 2026-12-23 | every run printed its figures |
 | `make supply_fast` | 2026-12-23 | every run printed its figures |
 | `make supply_slow` | 2026-12-23 | every run printed its figures |
 | `make supply_typ` | 2026-12-23 | every run printed its figures |

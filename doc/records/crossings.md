@@ -12,36 +12,36 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | pm_deg | fc_khz |
 |---|---|---|---|
-| ss_3v0_85c | cdl=400p iwe=40n | 106.09 | 419.42 |
-| ss_3v0_85c | cdl=400p iwe=1u | 114.04 | 429.5 |
-| ss_3v0_85c | cdl=2n iwe=40n | 106.28 | 419.41 |
-| ss_3v0_85c | cdl=2n iwe=1u | 111.77 | 403.06 |
-| ss_3v0_85c | cdl=10n iwe=40n | 106.31 | 419.41 |
-| ss_3v0_85c | cdl=10n iwe=1u | 111.29 | 397.82 |
-| ff_3v0_85c | cdl=400p iwe=40n | 104.9 | 532.46 |
-| ff_3v0_85c | cdl=400p iwe=1u | 110.97 | 542.75 |
-| ff_3v0_85c | cdl=2n iwe=40n | 105.11 | 535.24 |
-| ff_3v0_85c | cdl=2n iwe=1u | 110.1 | 523.16 |
-| ff_3v0_85c | cdl=10n iwe=40n | 105.16 | 535.8 |
-| ff_3v0_85c | cdl=10n iwe=1u | 109.91 | 519.41 |
-| ff_3v6_0c | cdl=400p iwe=40n | 105.19 | 672.93 |
-| ff_3v6_0c | cdl=400p iwe=1u | 112.47 | 691.33 |
-| ff_3v6_0c | cdl=2n iwe=40n | 105.47 | 676.65 |
-| ff_3v6_0c | cdl=2n iwe=1u | 111.63 | 661.59 |
-| ff_3v6_0c | cdl=10n iwe=40n | 105.53 | 677.41 |
-| ff_3v6_0c | cdl=10n iwe=1u | 111.43 | 656 |
-| ss_fast_passives | cdl=400p iwe=40n | 105.11 | 642.41 |
-| ss_fast_passives | cdl=400p iwe=1u | 111.81 | 656.2 |
-| ss_fast_passives | cdl=2n iwe=40n | 105.37 | 645.65 |
-| ss_fast_passives | cdl=2n iwe=1u | 110.91 | 629.46 |
-| ss_fast_passives | cdl=10n iwe=40n | 105.42 | 646.31 |
-| ss_fast_passives | cdl=10n iwe=1u | 110.71 | 624.56 |
-| ff_slow_passives | cdl=400p iwe=40n | 106.15 | 438.79 |
-| ff_slow_passives | cdl=400p iwe=1u | 114.99 | 448.92 |
-| ff_slow_passives | cdl=2n iwe=40n | 106.37 | 438.84 |
-| ff_slow_passives | cdl=2n iwe=1u | 112.66 | 419.73 |
-| ff_slow_passives | cdl=10n iwe=40n | 106.41 | 438.85 |
-| ff_slow_passives | cdl=10n iwe=1u | 112.18 | 414.4 |
+| ss_3v0_85c | cdl=400p iwe=40n | 104.05 | 410.55 |
+| ss_3v0_85c | cdl=400p iwe=1u | 108.5 | 433.48 |
+| ss_3v0_85c | cdl=2n iwe=40n | 104.26 | 414.1 |
+| ss_3v0_85c | cdl=2n iwe=1u | 108.43 | 418.83 |
+| ss_3v0_85c | cdl=10n iwe=40n | 104.3 | 414.81 |
+| ss_3v0_85c | cdl=10n iwe=1u | 108.4 | 416.01 |
+| ff_3v0_85c | cdl=400p iwe=40n | 103.05 | 522.09 |
+| ff_3v0_85c | cdl=400p iwe=1u | 106.42 | 544.32 |
+| ff_3v0_85c | cdl=2n iwe=40n | 103.19 | 526.75 |
+| ff_3v0_85c | cdl=2n iwe=1u | 106.68 | 536.38 |
+| ff_3v0_85c | cdl=10n iwe=40n | 103.22 | 527.68 |
+| ff_3v0_85c | cdl=10n iwe=1u | 106.72 | 534.72 |
+| ff_3v6_0c | cdl=400p iwe=40n | 103.09 | 655.68 |
+| ff_3v6_0c | cdl=400p iwe=1u | 106.66 | 691.3 |
+| ff_3v6_0c | cdl=2n iwe=40n | 103.22 | 661.65 |
+| ff_3v6_0c | cdl=2n iwe=1u | 107.1 | 681.31 |
+| ff_3v6_0c | cdl=10n iwe=40n | 103.25 | 662.84 |
+| ff_3v6_0c | cdl=10n iwe=1u | 107.17 | 679.18 |
+| ss_fast_passives | cdl=400p iwe=40n | 103.06 | 625.46 |
+| ss_fast_passives | cdl=400p iwe=1u | 106.51 | 655.79 |
+| ss_fast_passives | cdl=2n iwe=40n | 103.2 | 630.97 |
+| ss_fast_passives | cdl=2n iwe=1u | 106.85 | 646.12 |
+| ss_fast_passives | cdl=10n iwe=40n | 103.23 | 632.22 |
+| ss_fast_passives | cdl=10n iwe=1u | 106.91 | 644.08 |
+| ff_slow_passives | cdl=400p iwe=40n | 103.98 | 429.2 |
+| ff_slow_passives | cdl=400p iwe=1u | 108.92 | 456.35 |
+| ff_slow_passives | cdl=2n iwe=40n | 104.19 | 433.08 |
+| ff_slow_passives | cdl=2n iwe=1u | 108.98 | 440.64 |
+| ff_slow_passives | cdl=10n iwe=40n | 104.23 | 433.86 |
+| ff_slow_passives | cdl=10n iwe=1u | 108.97 | 437.51 |
 
 ## we_loop
 
@@ -49,53 +49,53 @@ Run: `signoff sim records/records.toml we_loop --corner ss_3v0_85c --out build/r
 
 signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
-| Corner | Point | pm_deg | fc_khz |
-|---|---|---|---|
-| ss_3v0_85c | cdl=400p iwe=40n | 70.816 | 23.56 |
-| ss_3v0_85c | cdl=400p iwe=1u | 61.371 | 94.402 |
-| ss_3v0_85c | cdl=2n iwe=40n | 86.862 | 5.2161 |
-| ss_3v0_85c | cdl=2n iwe=1u | 86.036 | 31.979 |
-| ss_3v0_85c | cdl=10n iwe=40n | 84.889 | 1.0591 |
-| ss_3v0_85c | cdl=10n iwe=1u | 107.76 | 7.7853 |
-| ss_3v0_85c | cdl=400p iwe=10n | 81.022 | 8.8792 |
-| ss_3v0_85c | cdl=2n iwe=10n | 84.944 | 1.8178 |
-| ss_3v0_85c | cdl=10n iwe=10n | 70.436 | 0.38843 |
-| ff_3v0_85c | cdl=400p iwe=40n | 80.867 | 16.611 |
-| ff_3v0_85c | cdl=400p iwe=1u | 67.325 | 85.127 |
-| ff_3v0_85c | cdl=2n iwe=40n | 85.352 | 3.4136 |
-| ff_3v0_85c | cdl=2n iwe=1u | 92.869 | 23.234 |
-| ff_3v0_85c | cdl=10n iwe=40n | 70.114 | 0.73627 |
-| ff_3v0_85c | cdl=10n iwe=1u | 100.76 | 4.8637 |
-| ff_3v0_85c | cdl=400p iwe=10n | 84.178 | 5.8133 |
-| ff_3v0_85c | cdl=2n iwe=10n | 76.397 | 1.2044 |
-| ff_3v0_85c | cdl=10n iwe=10n | 48.167 | 0.32089 |
-| ff_3v6_0c | cdl=400p iwe=40n | 72.715 | 28.322 |
-| ff_3v6_0c | cdl=400p iwe=1u | 62.871 | 114.51 |
-| ff_3v6_0c | cdl=2n iwe=40n | 87.374 | 6.1562 |
-| ff_3v6_0c | cdl=2n iwe=1u | 91.348 | 38.815 |
-| ff_3v6_0c | cdl=10n iwe=40n | 82.559 | 1.2593 |
-| ff_3v6_0c | cdl=10n iwe=1u | 112.16 | 9.2549 |
-| ff_3v6_0c | cdl=400p iwe=10n | 81.451 | 10.807 |
-| ff_3v6_0c | cdl=2n iwe=10n | 83.593 | 2.2102 |
-| ff_3v6_0c | cdl=10n iwe=10n | 65.049 | 0.49249 |
-| ss_fast_passives | cdl=400p iwe=40n | 73.878 | 26.162 |
-| ss_fast_passives | cdl=400p iwe=1u | 63.017 | 107.22 |
-| ss_fast_passives | cdl=2n iwe=40n | 87.209 | 5.6214 |
-| ss_fast_passives | cdl=2n iwe=1u | 91.093 | 35.261 |
-| ss_fast_passives | cdl=10n iwe=40n | 81.27 | 1.1549 |
-| ss_fast_passives | cdl=10n iwe=1u | 109.66 | 8.1449 |
-| ss_fast_passives | cdl=400p iwe=10n | 81.936 | 9.9633 |
-| ss_fast_passives | cdl=2n iwe=10n | 83.077 | 2.0376 |
-| ss_fast_passives | cdl=10n iwe=10n | 63.29 | 0.4601 |
-| ff_slow_passives | cdl=400p iwe=40n | 69.735 | 25.256 |
-| ff_slow_passives | cdl=400p iwe=1u | 61.473 | 100.39 |
-| ff_slow_passives | cdl=2n iwe=40n | 86.87 | 5.6567 |
-| ff_slow_passives | cdl=2n iwe=1u | 86.144 | 34.759 |
-| ff_slow_passives | cdl=10n iwe=40n | 85.78 | 1.1496 |
-| ff_slow_passives | cdl=10n iwe=1u | 109.8 | 8.7708 |
-| ff_slow_passives | cdl=400p iwe=10n | 80.546 | 9.5228 |
-| ff_slow_passives | cdl=2n iwe=10n | 85.252 | 1.9524 |
-| ff_slow_passives | cdl=10n iwe=10n | 71.885 | 0.41415 |
+| Corner | Point | pm_deg | fc_khz | pstat_fc_khz | loop_order |
+|---|---|---|---|---|---|
+| ss_3v0_85c | cdl=400p iwe=40n | 65.373 | 18.621 | 410.55 | 22.047 |
+| ss_3v0_85c | cdl=400p iwe=1u | 53.728 | 73.77 | 433.48 | 5.8761 |
+| ss_3v0_85c | cdl=2n iwe=40n | 85.284 | 4.0679 | 414.1 | 101.8 |
+| ss_3v0_85c | cdl=2n iwe=1u | 82.005 | 24.314 | 418.83 | 17.226 |
+| ss_3v0_85c | cdl=10n iwe=40n | 84.2 | 0.82505 | 414.81 | 502.77 |
+| ss_3v0_85c | cdl=10n iwe=1u | 101.96 | 5.5962 | 416.01 | 74.337 |
+| ss_3v0_85c | cdl=400p iwe=10n | 74.284 | 7.7245 | 408.4 | 52.87 |
+| ss_3v0_85c | cdl=2n iwe=10n | 84.086 | 1.5879 | 412.11 | 259.53 |
+| ss_3v0_85c | cdl=10n iwe=10n | 72.55 | 0.3344 | 412.85 | 1234.6 |
+| ff_3v0_85c | cdl=400p iwe=40n | 76.792 | 13.056 | 522.09 | 39.99 |
+| ff_3v0_85c | cdl=400p iwe=1u | 62.455 | 67.27 | 544.32 | 8.0916 |
+| ff_3v0_85c | cdl=2n iwe=40n | 84.352 | 2.6791 | 526.75 | 196.61 |
+| ff_3v0_85c | cdl=2n iwe=1u | 89.662 | 17.708 | 536.38 | 30.291 |
+| ff_3v0_85c | cdl=10n iwe=40n | 70.238 | 0.57505 | 527.68 | 917.63 |
+| ff_3v0_85c | cdl=10n iwe=1u | 96.918 | 3.6644 | 534.72 | 145.92 |
+| ff_3v0_85c | cdl=400p iwe=10n | 79.974 | 5.087 | 519.58 | 102.14 |
+| ff_3v0_85c | cdl=2n iwe=10n | 77.354 | 1.0497 | 524.21 | 499.38 |
+| ff_3v0_85c | cdl=10n iwe=10n | 51.186 | 0.26857 | 525.14 | 1955.3 |
+| ff_3v6_0c | cdl=400p iwe=40n | 67.957 | 21.338 | 655.68 | 30.729 |
+| ff_3v6_0c | cdl=400p iwe=1u | 55.032 | 92.026 | 691.3 | 7.512 |
+| ff_3v6_0c | cdl=2n iwe=40n | 85.609 | 4.5707 | 661.65 | 144.76 |
+| ff_3v6_0c | cdl=2n iwe=1u | 86.581 | 30.169 | 681.31 | 22.583 |
+| ff_3v6_0c | cdl=10n iwe=40n | 81.182 | 0.93477 | 662.84 | 709.09 |
+| ff_3v6_0c | cdl=10n iwe=1u | 105.91 | 6.8625 | 679.18 | 98.97 |
+| ff_3v6_0c | cdl=400p iwe=10n | 75.532 | 8.8901 | 653.51 | 73.51 |
+| ff_3v6_0c | cdl=2n iwe=10n | 82.745 | 1.826 | 659.37 | 361.09 |
+| ff_3v6_0c | cdl=10n iwe=10n | 66.368 | 0.40088 | 660.54 | 1647.7 |
+| ss_fast_passives | cdl=400p iwe=40n | 69.798 | 19.548 | 625.46 | 31.996 |
+| ss_fast_passives | cdl=400p iwe=1u | 56.044 | 85.518 | 655.79 | 7.6684 |
+| ss_fast_passives | cdl=2n iwe=40n | 85.615 | 4.1444 | 630.97 | 152.25 |
+| ss_fast_passives | cdl=2n iwe=1u | 86.895 | 27.045 | 646.12 | 23.891 |
+| ss_fast_passives | cdl=10n iwe=40n | 79.89 | 0.85036 | 632.22 | 743.47 |
+| ss_fast_passives | cdl=10n iwe=1u | 103.77 | 5.9874 | 644.08 | 107.57 |
+| ss_fast_passives | cdl=400p iwe=10n | 76.616 | 8.1453 | 623.57 | 76.556 |
+| ss_fast_passives | cdl=2n iwe=10n | 82.367 | 1.6681 | 629.02 | 377.09 |
+| ss_fast_passives | cdl=10n iwe=10n | 64.525 | 0.37139 | 630.11 | 1696.6 |
+| ff_slow_passives | cdl=400p iwe=40n | 63.46 | 20.128 | 429.2 | 21.324 |
+| ff_slow_passives | cdl=400p iwe=1u | 52.943 | 79.083 | 456.35 | 5.7705 |
+| ff_slow_passives | cdl=2n iwe=40n | 85.074 | 4.4531 | 433.08 | 97.254 |
+| ff_slow_passives | cdl=2n iwe=1u | 81.43 | 26.86 | 440.64 | 16.405 |
+| ff_slow_passives | cdl=10n iwe=40n | 85.036 | 0.90314 | 433.86 | 480.39 |
+| ff_slow_passives | cdl=10n iwe=1u | 103.66 | 6.3859 | 437.51 | 68.512 |
+| ff_slow_passives | cdl=400p iwe=10n | 73.191 | 8.3131 | 425.97 | 51.24 |
+| ff_slow_passives | cdl=2n iwe=10n | 84.222 | 1.7156 | 429.96 | 250.61 |
+| ff_slow_passives | cdl=10n iwe=10n | 73.946 | 0.35903 | 430.76 | 1199.8 |
 
 ## core_tb
 

@@ -12,7 +12,7 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 109.92 | 522.59 | 105.14 | 539.21 | 110.1 | 526.3 | 105.09 | 538.65 | 110.97 | 546.14 | 104.88 | 535.88 |
+| fast | nominal | 106.73 | 538.84 | 103.22 | 531.17 | 106.69 | 540.47 | 103.19 | 530.21 | 106.42 | 548.27 | 103.05 | 525.59 |
 
 ## loop_curves_we
 
@@ -22,4 +22,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | pm_10n_10n_deg | fc_10n_10n_khz | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_10n_deg | fc_2n_10n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_10n_deg | fc_400p_10n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 48.571 | 0.32186 | 100.94 | 4.9121 | 70.308 | 0.7397 | 76.539 | 1.2095 | 92.909 | 23.443 | 85.407 | 3.4325 | 84.211 | 5.8382 | 67.27 | 85.688 | 80.868 | 16.697 |
+| fast | nominal | 51.508 | 0.27021 | 97.053 | 3.6989 | 70.421 | 0.57896 | 77.478 | 1.0577 | 89.678 | 17.868 | 84.393 | 2.7003 | 79.953 | 5.1296 | 62.355 | 67.731 | 76.733 | 13.151 |

@@ -12,7 +12,7 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 113.18 | 494.34 | 106.75 | 526.36 | 113.69 | 501.31 | 106.69 | 526.38 | 116.11 | 540.65 | 106.41 | 526.47 |
+| slow | nominal | 109.29 | 523.51 | 104.25 | 516.41 | 109.27 | 527.37 | 104.21 | 515.47 | 109.08 | 546.99 | 103.99 | 510.79 |
 
 ## loop_curves_we
 
@@ -22,4 +22,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | pm_10n_10n_deg | fc_10n_10n_khz | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_10n_deg | fc_2n_10n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_10n_deg | fc_400p_10n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 81.685 | 0.68545 | 117.03 | 15.95 | 90.77 | 1.8892 | 86.059 | 3.3599 | 83.164 | 46.717 | 84.475 | 9.188 | 72.391 | 15.633 | 62.017 | 123.43 | 59.821 | 35.395 |
+| slow | nominal | 81.757 | 0.55971 | 109.12 | 10.844 | 88.913 | 1.3879 | 84.199 | 2.7535 | 76.477 | 36.438 | 82.53 | 6.7978 | 64.274 | 12.796 | 51.216 | 96.195 | 52.988 | 27.306 |

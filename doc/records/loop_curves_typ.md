@@ -12,7 +12,7 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 111.85 | 525.21 | 106.12 | 550.54 | 112.19 | 530.84 | 106.07 | 550.25 | 113.76 | 561.73 | 105.81 | 548.86 |
+| typ | nominal | 108.15 | 549.28 | 103.86 | 540.85 | 108.11 | 552.11 | 103.83 | 539.83 | 107.83 | 565.7 | 103.65 | 534.73 |
 
 ## loop_curves_we
 
@@ -22,4 +22,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | pm_10n_10n_deg | fc_10n_10n_khz | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_10n_deg | fc_2n_10n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_10n_deg | fc_400p_10n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 71.594 | 0.49002 | 112.42 | 9.9745 | 85.888 | 1.3181 | 85.115 | 2.3058 | 87.442 | 38.792 | 86.938 | 6.4818 | 79.65 | 11.205 | 61.579 | 109.81 | 68.867 | 28.665 |
+| typ | nominal | 72.975 | 0.40912 | 105.76 | 7.2178 | 84.676 | 0.99489 | 83.992 | 1.9453 | 82.541 | 30.017 | 85.157 | 4.9032 | 72.838 | 9.4088 | 53.059 | 87.125 | 63.418 | 22.117 |

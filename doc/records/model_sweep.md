@@ -14,7 +14,7 @@ The figures of each run are in the table below.
 
 | Corner | Point | ratio | ratio_err_pct | c_pf | rl_kohm | r_bypass_ohm | rl_c_ns | v_upper_v | v_lower_v | t_comp_ns | t_lower_ns | t_reset_ns | vcell_err_mv | k_comp | k_lower | k_reset | lin_fs_pct | lin_40n_pct | gain_err_pct | period_1u_us | td_ns | lin_10n_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 1 | 0.00016237 | 15.228 | 8.8052 | 136.94 | 134.08 | 1.5239 | 0.5313 | 79.933 | 46.901 | 70.308 | 0.12291 | 22.416 | 6.0112 | 4.3302 | 0.015143 | 0.15993 | -3.8531 | 15.601 | 21.205 | 0.44658 |
+| typ | nominal | 1 | 0.00016237 | 15.228 | 8.8052 | 136.94 | 134.08 | 1.5239 | 0.5313 | 79.933 | 46.901 | 70.308 | 0.092385 | 22.416 | 6.0112 | 4.3302 | 0.015143 | 0.15993 | -3.8531 | 15.601 | 21.205 | 0.44658 |
 
 The points are below and in `doc/records/model_sweep.csv`.
 

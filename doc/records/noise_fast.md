@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 1.5268 | 18.156 | 4.8712 | 170.37 | 0.42593 | 0.037501 | 168.81 | 63.667 | 0.016978 | 0.42627 | 58.217 | 41.594 | 0.098019 | 0.037334 | 0.05377 | 4.8904 | 4660.6 | 0.46606 | 0.039384 | 166.69 | 2.5152 | 0.016768 | 0.46636 | 58.217 | 40.719 | 0.021231 | 0.89438 | 0.14854 |
+| fast | nominal | 1.5188 | 18.156 | 4.871 | 160.1 | 0.40025 | 0.036621 | 193.25 | 72.787 | 0.01941 | 0.40072 | 58.222 | 41.601 | 0.10945 | 0.017272 | 0.050117 | 4.8904 | 4063.3 | 0.40633 | 0.036998 | 183.95 | 2.7726 | 0.018484 | 0.40675 | 58.388 | 40.813 | 0.026994 | 0.62588 | 0.14634 |

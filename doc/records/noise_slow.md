@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 1.5232 | 15.856 | 4.3055 | 180.58 | 0.45145 | 0.036665 | 134.38 | 50.741 | 0.013531 | 0.45165 | 55.533 | 44.208 | 0.084945 | 0.094907 | 0.079463 | 4.3253 | 5500.6 | 0.55006 | 0.040303 | 132.37 | 1.9997 | 0.013331 | 0.55022 | 55.276 | 43.295 | 0.015279 | 1.2384 | 0.17528 |
+| slow | nominal | 1.5132 | 15.856 | 4.3054 | 169.29 | 0.42322 | 0.035448 | 206.44 | 77.644 | 0.020705 | 0.42373 | 55.533 | 44.252 | 0.096187 | 0.048382 | 0.071103 | 4.3254 | 5180.9 | 0.51809 | 0.038883 | 184.97 | 2.7847 | 0.018565 | 0.51843 | 55.539 | 43.426 | 0.017025 | 0.84437 | 0.17344 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 1.5243 | 16.621 | 4.4422 | 173.63 | 0.43408 | 0.03628 | 149.75 | 56.502 | 0.015067 | 0.43434 | 56.613 | 43.158 | 0.092637 | 0.065175 | 0.070291 | 4.4622 | 5260.1 | 0.52601 | 0.039876 | 147.81 | 2.2311 | 0.014874 | 0.52622 | 56.494 | 42.279 | 0.016839 | 1.0405 | 0.16879 |
+| typ | nominal | 1.5152 | 16.621 | 4.4421 | 163.22 | 0.40804 | 0.035223 | 198.46 | 74.684 | 0.019916 | 0.40853 | 56.614 | 43.186 | 0.10409 | 0.032381 | 0.063588 | 4.4622 | 4828.4 | 0.48284 | 0.038051 | 182.82 | 2.7536 | 0.018357 | 0.48319 | 56.709 | 42.39 | 0.019569 | 0.71459 | 0.16678 |

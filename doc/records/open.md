@@ -10,8 +10,8 @@ Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/
 
 signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
-| Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | open=1.0 | 15.605 | 0 | 1.95 | 3.636 | 0.99992 | 37.291 | 15.579 | 1.0605 |
-| slow | open=1.0 | 17.108 | 0 | 1.95 | 3.3485 | 0.99991 | 41.442 | 17.097 | 0.60352 |
-| fast | open=1.0 | 14.132 | 0 | 1.95 | 3.9098 | 0.99994 | 75.408 | 14.058 | 2.3146 |
+| Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | open=1.0 | 15.605 | 0 | 1.95 | 2.2445 | 0.99991 | 0.16427 | 1.631 | 51.731 | 15.595 | 0.44023 |
+| slow | open=1.0 | 17.108 | 0 | 1.95 | 2.2278 | 0.99991 | 0.13982 | 1.3877 | 23.31 | 17.108 | 0.81212 |
+| fast | open=1.0 | 14.132 | 0 | 1.95 | 2.2828 | 0.99994 | 0.21002 | 2.0858 | 58.995 | 14.098 | 1.1342 |

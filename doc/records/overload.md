@@ -10,8 +10,8 @@ Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/
 
 signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
-| Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | iovl=2u | 15.605 | 18 | 1.9471 | 1.95 | 3.0371 | 21.766 | 15.612 | 0.42406 |
-| slow | iovl=2u | 17.108 | 17 | 1.9477 | 1.95 | 3.0704 | 27.892 | 17.111 | 0.21188 |
-| fast | iovl=2u | 14.132 | 21 | 1.945 | 1.95 | 3.03 | 38.3 | 14.154 | 1.0957 |
+| Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | iovl=2u | 15.605 | 18 | 1.9463 | 1.95 | 3.0502 | 3004.8 | 0.41068 | 21.752 | 15.611 | 0.40556 |
+| slow | iovl=2u | 17.108 | 17 | 1.9471 | 1.95 | 3.1074 | 3002.1 | 0.31847 | 27.903 | 17.11 | 0.19216 |
+| fast | iovl=2u | 14.132 | 21 | 1.9435 | 1.95 | 3.0296 | 3015.7 | 0.65544 | 38.418 | 14.149 | 1.0436 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 0.99993 | 4.0702 | 14.653 | 4.0915 | 14.729 | 4.0831 | 14.699 | 12.232 | 44.036 | 0.012593 | 0.016623 | 88.134 | 14.132 |
+| fast | nominal | 0.99992 | 4.0702 | 14.653 | 4.0915 | 14.729 | 4.9803 | 17.929 | 12.232 | 44.036 | 0.012594 | 0.016624 | 91.364 | 14.132 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 0.99991 | 4.0334 | 12.1 | 4.0375 | 12.112 | 4.0424 | 12.127 | 11.834 | 35.503 | 0.00307 | 0.0033156 | 71.846 | 17.108 |
+| slow | nominal | 0.99991 | 4.0334 | 12.1 | 4.0375 | 12.112 | 4.9535 | 14.86 | 11.834 | 35.503 | 0.00307 | 0.0033156 | 74.58 | 17.108 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 0.99991 | 4.0492 | 13.363 | 4.0598 | 13.397 | 4.0594 | 13.396 | 12.036 | 39.718 | 0.0038793 | 0.0046552 | 79.879 | 15.605 |
+| typ | nominal | 0.99991 | 4.0492 | 13.363 | 4.0598 | 13.397 | 4.9641 | 16.381 | 12.036 | 39.718 | 0.0038797 | 0.0046556 | 82.864 | 15.605 |

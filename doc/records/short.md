@@ -10,8 +10,8 @@ Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/
 
 signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
 
-| Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | recover_us | period_after_us | vcell_err_after_mv |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | short=1.0 tstop=1.5m | 15.605 | 50 | 0.5661 | 1.95 | 2186.5 | 213.21 | 15.655 | 2.6861 |
-| slow | short=1.0 tstop=1.5m | 17.108 | 35 | 0.56858 | 1.95 | 381.52 | 294.71 | 17.127 | 1.163 |
-| fast | short=1.0 tstop=1.5m | 14.132 | 65 | 0.55846 | 1.95 | 2132.4 | 764.27 | 14.22 | 2.9078 |
+| Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | short=1.0 tstop=1.5m | 15.605 | 45 | 0.56921 | 1.95 | 2056.7 | 6947.6 | 0.33028 | 254.15 | 15.656 | 3.1516 |
+| slow | short=1.0 tstop=1.5m | 17.108 | 36 | 0.57202 | 1.95 | 2072.5 | 6054.7 | 0.39904 | 280.44 | 17.128 | 1.5108 |
+| fast | short=1.0 tstop=1.5m | 14.132 | 53 | 0.56207 | 1.95 | 1977.9 | 7401.1 | 0.3758 | 873.64 | 14.239 | 3.7974 |

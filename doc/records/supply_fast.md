@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 14.174 | 14.168 | 14.162 | -0.14044 | -100 | 9.2809 | 19.585 | -0.25051 | 529.55 | 302.13 |
+| fast | nominal | 14.142 | 14.137 | 14.132 | -0.119 | -100 | 0.45297 | 0 | -0.0013918 | 1525.4 | 300 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 17.192 | 17.185 | 17.178 | -0.13254 | 100 | -5.187 | 17.381 | 0.056168 | 437.37 | 292.62 |
+| slow | nominal | 17.108 | 17.102 | 17.096 | -0.1154 | 100 | -0.18727 | 0 | -0.001003 | 896.88 | 291.65 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifte
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 15.667 | 15.66 | 15.654 | -0.14278 | -100 | 8.8943 | 12.132 | -0.10685 | 822.21 | 293.71 |
+| typ | nominal | 15.611 | 15.605 | 15.6 | -0.12335 | -100 | 0.27719 | 0 | -6.7513e-05 | 582.06 | 307.02 |
