@@ -1069,7 +1069,6 @@ def startup(s, c):
 FAULTS = (("overload", "iovl=2u", "3 uA into WE"),
           ("open", "open=1.0", "WE lead open, the pad kept on the pin"),
           ("short", "short=1.0 tstop=1.5m", "WE shorted to CE through 10 ohm"))
-VDDA_OF = {"typ": 3.3, "slow": 3.0, "fast": 3.6}
 OSCILLATING_MV = 10.0           # WE's swing at the end of an open lead, above which it oscillates
 
 
@@ -1100,7 +1099,8 @@ def electrode_faults(s, c):
                            "pulses_during")}
     if any(v is None for values in opened.values() for v in values):
         return
-    above = [k for k, v in zip(c.corners, opened["we_max_during_v"]) if v > VDDA_OF[k]]
+    vdda = {corner["name"]: corner["vdd"] for corner in c.limits["corner"]}
+    above = [k for k, v in zip(c.corners, opened["we_max_during_v"]) if v > vdda[k]]
     swinging = [k for k, v in zip(c.corners, opened["we_swing_end_mv"]) if v > OSCILLATING_MV]
     stopped = all(p == 0 for p in opened["pulses_during"])
     s.para("An overload and a shorted electrode read as a high rate, never as a "

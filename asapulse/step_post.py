@@ -13,8 +13,7 @@ import sys
 
 import numpy as np
 
-from .channel import COLUMNS
-from .channel import steady_window
+from .channel import COLUMNS, steady_window
 from .datasheet_supply import step_edges
 from .errors import MeasurementError, TooFewPulsesError, WaveformShapeError
 from .runlog import check_log, print_figures
