@@ -7,12 +7,12 @@ CORNERS := typ slow fast
 CONFIG  := signoff/asapulse.toml
 PYTHON  ?= python3
 
-.PHONY: sim corner core test signoff we_fixture crossings overload open short
+.PHONY: sim corner core layout layout_pngs test signoff we_fixture crossings overload open short
 
 # channel bench at one corner: says what it runs and how long it takes,
 # ends with a summary, and fails only on a failed simulation or on a missed
 # row that is neither a stretch row nor in signoff/pending
-sim: corner core
+sim: corner layout
 	$(PYTHON) -m asapulse.sim_run $(CORNER)
 
 corner:
@@ -23,17 +23,30 @@ corner:
 core:
 	$(PYTHON) layout/core.py
 
-# PNG of the core's layout for the docs
+# every drawn block: the core and the four blocks beside it, one gdstk
+# script each, into build/layout/BLOCK.gds
+BLOCKS := bias pstat_ota we_ota level_shifter
+layout: core
+	@for block in $(BLOCKS); do \
+	  echo "$(PYTHON) layout/$$block.py"; $(PYTHON) layout/$$block.py || exit 1; \
+	done
+
+# PNGs of the layouts for the docs
 doc/core_layout.png: core
 	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd out=$@ \
 	  -rd width=1000 -rd height=520
+BLOCK_PNGS := $(BLOCKS:%=doc/%_layout.png)
+layout_pngs: $(BLOCK_PNGS)
+$(BLOCK_PNGS): doc/%_layout.png: layout
+	klayout -zz -r layout/render.py -rd gds=build/layout/$*.gds -rd out=$@ \
+	  -rd width=640 -rd height=480
 
 # measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every sign-off configuration
-signoff: core
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -46,27 +59,27 @@ signoff: core
 RECORD := $(PYTHON) -m asapulse.record
 
 # WE loop on the electrical test fixture, swept down to the pad alone
-we_fixture: core
+we_fixture: layout
 	$(RECORD) we_fixture --title "WE loop on the electrical test fixture" \
 	  --intro "Phase margin of the WE loop with a current source into WE and a dummy cell of RSD in series with CWE beside the 2 pF pad, RE tied to CE." \
 	  --at cwe=0,10p,33p,100p,220p,470p,1n,2.2n,4.7n,10n --at rsd=1m,1k --at iwe=10n,40n,1u
 
 # shortest bench of each block at the crossings of the ranges
 CROSSINGS := ss_3v0_85c,ff_3v0_85c,ff_3v6_0c,ss_fast_passives,ff_slow_passives
-crossings: core
+crossings: layout
 	$(RECORD) pstat_loop we_loop core_tb --label crossings --corners $(CROSSINGS) \
 	  --title "Crossings of the ranges" \
 	  --intro "The shortest bench of each block at slow and fast transistors at 3.0 V and 85 C, fast at 3.6 V and 0 C, and slow and fast transistors with the opposite resistors and MIM. core_tb carries the level shifter as the comparator's load, and every bench carries the bias cell."
 
 # abnormal electrode at 1 uA: applied at 100 us, removed at 200 us
 FAULT := $(RECORD) electrode_fault --title
-overload: core
+overload: layout
 	$(FAULT) "Overload of 3 uA into WE" --label overload --at iovl=2u \
 	  --intro "The sensor current steps from 1 uA to 3 uA at 100 us and back at 200 us."
-open: core
+open: layout
 	$(FAULT) "WE open" --label open --at open=1 \
 	  --intro "The WE pin is cut from the electrode from 100 us to 200 us."
-short: core
+short: layout
 	$(FAULT) "WE shorted to CE" --label short --at short=1 --at tstop=1.5m \
 	  --intro "WE is tied to CE through 10 ohm from 100 us to 200 us; the run goes on to 1.5 ms, because the electrode's double layer relaxes slowly after the short."
 
@@ -92,31 +105,31 @@ psrr:         $(CORNERS:%=psrr_%)
 	$(PYTHON) -m asapulse.datasheet_psrr collect
 
 # supply current of each block, oscillating at 1 uA
-power_blocks_%: core
+power_blocks_%: layout
 	$(RECORD) power_blocks --label $@ --corners $* \
 	  --title "Supply current of each block at 1 uA, $*" \
 	  --intro "Mean supply current and power of each block over the steady periods at 1 uA into WE, each block on its own VDDA meter; the level shifter draws from VDDL."
 
 # front-end current noise and comparator noise, from .noise
-noise_%: core
+noise_%: layout
 	$(RECORD) noise --label $@ --corners $* \
 	  --title "Noise estimate from .noise, $*" \
 	  --intro "Small-signal noise about a DC point: the current into RAMP, held at 1.0 V with EN high, at 40 nA and 1 uA, and the comparator's input noise 1 mV below its upper trip, with EN low so that the reference stays at V1. Figures in pA, uV and ns; shares in % of the current noise that one period sees."
 
 # period at 1 uA against VDDA, held at three levels and stepped by 100 mV
-supply_%: core
+supply_%: layout
 	$(RECORD) supply --label $@ --corners $* \
 	  --title "Period against VDDA at 1 uA, $*" \
 	  --intro "The period at 1 uA with VDDA held at 3.0, 3.3 and 3.6 V at the corner's process and temperature, and across a 100 mV step of VDDA in 1 us toward 3.3 V."
 
 # WE pin and RAMP currents per volt of VDDA, small signal
-psrr_%: core
+psrr_%: layout
 	$(RECORD) psrr --label $@ --corners $* \
 	  --title "WE pin and RAMP currents against VDDA, $*" \
 	  --intro "Small-signal WE pin current and RAMP current (RAMP held at 1.0 V, EN high) per volt of VDDA from 10 Hz to 1 MHz, at 40 nA and 1 uA into 2 nF with both loops closed; peaks over that band, spot values, and RE's movement at 100 kHz in mV a volt."
 
 # loop gain curves of both loops at the points of their rows
-loop_curves_%: core
+loop_curves_%: layout
 	$(RECORD) loop_curves_pstat loop_curves_we --label $@ --corners $* \
 	  --title "Loop gain curves, $*" \
 	  --intro "Phase margin (pm, degrees) and unity crossing (fc, kHz) of each curve, by Cdl and WE current as in the figure's name."
@@ -146,7 +159,7 @@ MODEL_DIR := build/model
 
 # Verilog-A model compiled by OpenVAF, and its parameters at CORNER from that
 # corner's block runs, as a .model card
-model: corner core
+model: corner layout
 	mkdir -p $(MODEL_DIR)
 	openvaf model/asapulse_channel.va -o $(MODEL_DIR)/asapulse_channel.osdi
 	signoff sim records/model.toml model_condition --corner $(CORNER) \
@@ -155,9 +168,9 @@ model: corner core
 	  $(MODEL_DIR)/asapulse_channel_$(CORNER).mod
 
 # model from 10 nA to 3 uA, 30 log-spaced points, into doc/records
-model_sweep: corner core
+model_sweep: corner layout
 	$(PYTHON) -m asapulse.model_record sweep --corner $(CORNER)
 
 # model bench at 0, 27 and 85 C and VDDA of 3.0, 3.3 and 3.6 V, into doc/records
-model_pvt: core
+model_pvt: layout
 	$(PYTHON) -m asapulse.model_record pvt --corner typ

@@ -27,7 +27,9 @@ from .datasheet_views import OTAS, Views, ViewError, drawn, parasitics, run_conf
 from .fit import C_INT, DV_NOM, line_fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIGS = {"asapulse": "signoff/asapulse.toml", "core": "signoff/core.toml"}
+CONFIGS = {"asapulse": "signoff/asapulse.toml", "core": "signoff/core.toml",
+           "blocks": "signoff/blocks.toml"}
+BLOCKS = ("bias", "pstat_ota", "we_ota", "level_shifter")
 CURRENTS = (("10n", 10e-9), ("40n", 40e-9), ("100n", 100e-9),
             ("250n", 250e-9), ("500n", 500e-9), ("1u", 1e-6))
 FIT_LABELS = ("40n", "100n", "250n", "500n", "1u")
@@ -116,6 +118,7 @@ class Context:
         self.limits = read_toml(os.path.join(root, "signoff", "asapulse.limits.toml"))
         self.config = read_toml(os.path.join(root, "signoff", "asapulse.toml"))
         self.core_limits = read_toml(os.path.join(root, "signoff", "core.limits.toml"))
+        self.blocks = read_toml(os.path.join(root, "signoff", "blocks.toml"))
         self.corners = [c["name"] for c in self.limits["corner"]]
         self.plots = {}              # name: (function, args)
         self.views = Views(root)
@@ -125,10 +128,12 @@ class Context:
         return self.pending.get(f"asapulse:spec:{row}")
 
     def all_rows(self):
-        """Rows of the limits, the project's rows and the core's, in order."""
+        """Rows of the limits, the project's rows, the core's and the
+        drawn blocks', in order."""
         rows = [dict(r, config="asapulse") for r in self.limits.get("spec", [])]
         rows += [dict(r, config="asapulse") for r in self.config.get("spec", [])]
         rows += [dict(r, config="core") for r in self.core_limits.get("spec", [])]
+        rows += [dict(r, config="blocks") for r in self.blocks.get("spec", [])]
         return rows
 
     def rows_on(self, figure, config="asapulse"):
@@ -277,11 +282,65 @@ def views_text(c):
                      f"\"{loops}\"")
         text += (": until every block has a layout, no channel figure is on "
                  "extracted blocks alone. ")
-    text += ("The extracted nodes also carry the 10 fF of estimated wire load that "
-             "every node receives, kept as a margin. \"Model\" marks figures of the "
+    if not off:
+        text += ("ngspice's cshunt still gives every node 10 fF: it now lands only on "
+                 "extracted nodes, on top of their extracted capacitance, and is kept "
+                 "as a margin and as the floor of node capacitance that the "
+                 "comparator's regenerative stage needs to converge. The wires "
+                 "between the blocks are not drawn yet: they are the estimated "
+                 f"capacitors of `ca_channel` ({wire_loads(c)}). ")
+    else:
+        text += ("The extracted nodes also carry the 10 fF of estimated wire load that "
+                 "every node receives, kept as a margin. ")
+    text += ("\"Model\" marks figures of the "
              "Verilog-A model, and the counter's figures name their RTL or routed "
              "view.")
     return text
+
+
+# what each block's picture shows, from its layout script's floorplan
+BLOCK_PICTURES = {
+    "bias": ("one NMOS row over the VSS rail and one PMOS row under the VDDA rail, "
+             "each diode between its copies (XN1 beside the IBIAS diode, the VBN "
+             "diode between XN4 and XN5, the VBP diode between XP2 and XP3) and "
+             "shorted dummies at the ends of both rows, with the bias lines on "
+             "Metal2 tracks between the rows."),
+    "pstat_ota": ("one column of devices beside the 41 um Ahuja MIM, bottom up the "
+                  "folding sinks, the NMOS cascodes, the input pair as a "
+                  "common-centroid DABBAD row in its own well on the tail node, the "
+                  "PMOS cascodes, the PMOS mirror and the row of VBP sources; "
+                  "the sinks' and the mirror's rows have dummies at both ends, and "
+                  "OUT is the MIM's top plate, which both output drains reach "
+                  "directly."),
+    "we_ota": ("the 80 pF of Cz as sixteen 57.5 um MIM units joined on TopMetal1 "
+               "under a strip of one NMOS row and one PMOS row, with the five rhigh "
+               "units of Rz stacked at its left beside the output stage; the input "
+               "pair, the mirror and the folding sources are ABBA rows of half "
+               "units with dummies at the ends, and GATE leaves the top edge above "
+               "its diode."),
+    "level_shifter": ("the thick-oxide inverter at the left inside ThickGateOx and "
+                      "the thin-oxide inverter at the right outside it, each PMOS "
+                      "in a well of its own on VDDL, with the VSS rail at the "
+                      "bottom, VDDL above the devices and a VDDA rail at the top for "
+                      "the level above to strap."),
+}
+
+def wire_loads(c):
+    """The estimated wire capacitors between the blocks in ca_channel, in
+    words, read from the subcircuit."""
+    path = os.path.join(c.root, "ip", "ca_channel.sp")
+    loads = []
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^CW\w+\s+(\S+)\s+VSS\s+(\S+)", line)
+            if m:
+                value = m.group(2)
+                loads.append(f"{m.group(1)} {value[:-1]} {value[-1]}F"
+                             if value[-1] in "fpn" else f"{m.group(1)} {value} F")
+    if not loads:
+        c.f.miss(f"the wire loads of ca_channel in {os.path.relpath(path, c.root)}")
+        return "none found"
+    return and_list(loads)
 
 
 BLOCK_TEXT = {"core": "the core (mirror, integrator with its lead resistor, comparator "
@@ -411,9 +470,12 @@ def characteristics(s, c):
         elif "at" in row:
             at_typ = [v for w, v in got if w.startswith("typ")]
             lo_text, hi_text = (fmt(min(values), d), fmt(max(values), d)) if values else ("", "")
-            typ_text = fmt(min(at_typ), d) if at_typ else ""
+            # the typ column holds the worst point at typ: the lowest for a
+            # row with a lower bound, the highest for one with an upper bound alone
+            upper = row.get("min") is None
+            typ_text = fmt((max if upper else min)(at_typ), d) if at_typ else ""
             condition = ", ".join(f"{k} {', '.join(v)}" for k, v in row["at"].items()) \
-                + " (typ column: lowest at typ)"
+                + f" (typ column: {'highest' if upper else 'lowest'} at typ)"
         else:
             typ_text = fmt(corner_of["typ"], d) if "typ" in corner_of else ""
             if row.get("corners") == ["typ"]:
@@ -437,9 +499,10 @@ def characteristics(s, c):
         rows.append([f"{row.get('about', name)} ({name})", condition, lo_text, typ_text,
                      hi_text, limit_text(row), status, view])
     s.table(f"The table below holds every row of the specification, the project's "
-            f"own rows and the drawn core's row, each with its least, typical and "
-            f"greatest value over the corners or samples that the row names, from "
-            f"the {c.run_name('asapulse')} and the {c.run_name('core')}.",
+            f"own rows, the drawn core's row and the rows of each drawn block alone, "
+            f"each with its least, typical and greatest value over the corners or "
+            f"samples that the row names, from the {c.run_name('asapulse')}, the "
+            f"{c.run_name('core')} and the {c.run_name('blocks')}.",
             ["Characteristic", "Condition", "Min", "Typ", "Max", "Limit", "Status", "View"],
             rows)
     if notes:
@@ -1378,36 +1441,62 @@ def model_pvt(s, c):
             ["Condition", *[title for _, title, _ in MODEL_PVT]], rows)
 
 
+def drawn_rows(c, config, cells):
+    """[cell, DRC, LVS, area, wiring] of each drawn cell of a sign-off run."""
+    run = c.f.run(config)
+    if run is None:
+        return []
+    items = {}
+    for name in ("drc", "lvs"):
+        check = run.check(name)
+        if not check:
+            c.f.miss(f"check {name} in the sign-off run of {CONFIGS[config]}")
+        items[name] = {i.get("name"): i for i in check.get("items", [])}
+    figures = run.report.get("figures", {})
+    rows = []
+    for cell in cells:
+        row = [cell]
+        for name in ("drc", "lvs"):
+            item = items[name].get(cell)
+            if item is None:
+                c.f.miss(f"{name} of {cell} in the sign-off run of {CONFIGS[config]}")
+                row.append("missing")
+            else:
+                row.append(f"{item.get('status', 'missing')}: {item.get('text', '')}")
+        for key, digits in ((f"{cell}.area_um2", 4), (f"{cell}.wiring_fF", 3)):
+            if key in figures:
+                row.append(fmt(figures[key], digits))
+            else:
+                c.f.miss(f"{key} in the sign-off run of {CONFIGS[config]}")
+                row.append("missing")
+        rows.append(row)
+    return rows
+
+
 def layout(s, c):
     s.section("Layout")
-    run = c.f.run("core")
-    path = c.f.file(os.path.join("doc", "core_layout.png"))
-    if run is not None:
-        checks = []
-        for name in ("drc", "lvs"):
-            check = run.check(name)
-            if not check:
-                c.f.miss(f"check {name} in the sign-off run of signoff/core.toml")
-                continue
-            items = "; ".join(i.get("text", "") for i in check.get("items", []) if i.get("text"))
-            checks.append([name.upper(), check.get("status", "missing"), items or "no items"])
-        figures = run.report.get("figures", {})
-        for key, text, unit in (("core.area_um2", "area", "um2"),
-                                ("core.wiring_fF", "extracted wiring capacitance", "fF")):
-            if key in figures:
-                checks.append([text, "", f"{fmt(figures[key], 4)} {unit}"])
-            else:
-                c.f.miss(f"{key} in the sign-off run of signoff/core.toml")
-        s.table(f"The core is drawn by a gdstk script from the kit's PCells and "
-                f"checked in the {c.run_name('core')} (SIGNOFF {run.verdict}).",
-                ["Check or figure", "Status", "Result"], checks)
-    if path is not None:
+    header = ["Cell", "DRC", "LVS", "Area (um2)", "Extracted wiring (fF)"]
+    for config, cells, what in (
+            ("core", ["core"], "The core"),
+            ("blocks", list(BLOCKS), "Bias, pstat_ota, we_ota and level_shifter")):
+        run = c.runs[config]
+        rows = drawn_rows(c, config, cells)
+        if rows:
+            s.table(f"{what} {'is' if len(cells) == 1 else 'are'} drawn by gdstk "
+                    f"scripts from the kit's PCells and checked in the "
+                    f"{c.run_name(config)} (SIGNOFF {run.verdict}).", header, rows)
+    if c.f.file(os.path.join("doc", "core_layout.png")) is not None:
         s.image("Core layout", "core_layout.png")
         s.para("The picture is rendered from the drawn GDS by `make doc/core_layout.png`. "
                "The mirror's units are interdigitated as an ABBA array of strings with "
                "dummies at the ends, the comparator's input pair is a common-centroid "
                "row in its own well, and the four MIM units of the 15 pF capacitor "
                "sit side by side under the mirror.")
+    for block in BLOCKS:
+        if c.f.file(os.path.join("doc", f"{block}_layout.png")) is not None:
+            s.image(f"{block} layout", f"{block}_layout.png")
+            s.para(f"{block}, rendered from its drawn GDS by `make doc/{block}_layout.png`: "
+                   + BLOCK_PICTURES[block])
 
 
 def runs(s, c):
@@ -1465,11 +1554,12 @@ def write(root, out_dir, text, plot_set):
     os.makedirs(plot_dir, exist_ok=True)
     for name, (function, args) in plot_set.items():
         function(os.path.join(plot_dir, name), *args)
-    # a draft keeps the layout picture beside it, as doc/ does
-    layout = os.path.join(root, "doc", "core_layout.png")
-    if os.path.abspath(out_dir) != os.path.abspath(os.path.join(root, "doc")) \
-            and os.path.isfile(layout):
-        shutil.copyfile(layout, os.path.join(out_dir, "core_layout.png"))
+    # a draft keeps the layout pictures beside it, as doc/ does
+    for picture in ["core_layout.png"] + [f"{block}_layout.png" for block in BLOCKS]:
+        layout = os.path.join(root, "doc", picture)
+        if os.path.abspath(out_dir) != os.path.abspath(os.path.join(root, "doc")) \
+                and os.path.isfile(layout):
+            shutil.copyfile(layout, os.path.join(out_dir, picture))
     with open(os.path.join(out_dir, "datasheet.md"), "w") as f:
         f.write(text)
 

@@ -75,14 +75,18 @@ foreach lab 40n 1u
   destroy all
 end
 
-* comparator: upper trip at 1 uA, then 1 mV below it with EN low. Either
+* comparator: upper trip at 1 uA, found by a DC sweep of the held RAMP up
+* from 1.0 V, the level of the front end's operating points, which
+* converge there with OUT low (from 0.45 V, below V2, the sweep's first
+* point needed the transient fallback at slow once the OTAs were drawn);
+* then 1 mV below the trip with EN low. Either
 * OUT is a DC solution there with EN high, and the operating point found
 * OUT high at the slow corner; with EN low the reference stays at V1
 * whatever OUT does, so X is biased as on the ramp. The reset switch then
 * ties the held RAMP to V2, which only the reference buffer's 100 ohm sees.
 alterparam isens = 935n
 reset
-dc vramp 0.45 1.6 0.5m
+dc vramp 1.0 1.6 0.5m
 meas dc upper_trip_v find v(xdut.xch.xcore.ramp) when v(xdut.xch.out)=v(half) rise=1
 let vhold = upper_trip_v - 1m
 alterparam vhold = $&vhold

@@ -3,7 +3,7 @@ Design review of the CA channel
 
 The plan was reviewed before any circuit existed, by reading and hand calculation. Ten findings (R1 to R10) were folded into the plan, and a second review raised four more cases (S1 to S4). A third review was held on the first transistor cut (C1 to C6), a fourth on the drawn core, the model and the counter (D1 to D9), and a fifth on the plan's section 14 before it was built (E1 to E3). The tables below give, for each, the failing case, its severity, the fix, the run that covers it, that run's figure and the status.
 
-Run: ``signoff run signoff/asapulse.toml`` (SIGNOFF OPEN) and ``signoff run signoff/core.toml`` (SIGNOFF PASS) on 2026-12-23, with the core extracted from its layout and every other block on the schematic. Records are the make targets named in the table, each written under ``doc/records/`` with its own run.
+Run: ``signoff run signoff/asapulse.toml`` (SIGNOFF OPEN) and ``signoff run signoff/core.toml`` (SIGNOFF PASS) on 2026-12-23, with the core extracted from its layout and every other block on the schematic. Once every block was drawn, ``signoff run`` of ``signoff/asapulse.toml`` (SIGNOFF OPEN, only ramp_above_v2 open), ``signoff/core.toml`` and ``signoff/blocks.toml`` (both SIGNOFF PASS) on 2026-12-24, with every block extracted, gave the figures of R2, R3 and E2, and the records rerun on that day those of C3 and E2; the figures of the other findings are from the runs that their sections name. Records are the make targets named in the table, each written under ``doc/records/`` with its own run.
 
 1. First review
 ---------------
@@ -32,14 +32,14 @@ The first review's findings and the runs that show them are listed below.
      - serious
      - Folded cascode with a class-A NMOS output stage that sinks 3 uA at the slow corner
      - channel, every corner; ``make overload``
-     - vcell_err_mv 0.14, 0.08, 0.31 at typ, slow, fast; at 3 uA into WE WE stays within 5 mV of 1.95 V and the period returns within 1% 13 to 30 us after the overload ends
+     - vcell_err_mv 0.12, 0.08, 0.27 at typ, slow, fast (every block extracted); at 3 uA into WE WE stays within 7.1 mV of 1.95 V and the period returns within 1% 22 to 38 us after the overload ends
      - fixed
    * - R3
      - The WE loop crosses among the follower, mirror and OTA poles, and the loops were not ordered
      - serious
      - Loops ordered and compensated; the order was later reversed (see S3), and the follower later gave way to the VDDA-referred gate drive (see D1 and E2), whose ordering is the project row loop_order
      - pstat_loop, we_loop
-     - potentiostat 103.1 deg or more near 0.5 MHz; WE loop 51.2 deg or more at 40 nA and 1 uA; the potentiostat crosses at least 5.69 times above the WE loop
+     - potentiostat 102.9 deg or more near 0.5 MHz; WE loop 49.8 deg or more at 40 nA and 1 uA; the potentiostat crosses at least 5.77 times above the WE loop (every block extracted)
      - fixed, with the loop order reversed
    * - R4
      - With its well at VDDA the follower's gate must sit near 0.5 V, below a plain NMOS-input stage's reach
@@ -169,7 +169,7 @@ The findings on the first transistor channel, and the runs that show each repair
      - serious
      - Not compensated for: from 10 nA into 10 nF to 1 uA into 2 pF the crossing moves by about 2e5, which needs a zero below 10 Hz. The smallest stable WE capacitance and the test fixture are recorded
      - ``make we_fixture``, every corner
-     - a bare capacitor needs 2.2 nF; 1 kohm in series with 470 pF keeps 51.2 deg or more at every corner and current (46.6 deg at fast with 220 pF)
+     - a bare capacitor needs 2.2 nF (50.1 deg or more); 1 kohm in series with 1 nF keeps 55.7 deg or more at every corner and current, and 470 pF keeps only 42.3 deg (every block extracted)
      - recorded and stated in the datasheet, section 7
    * - C4
      - RAMP went below V2 at the release by EN, whose edge the dummy on OUTB did not see
@@ -299,7 +299,7 @@ Findings E1 to E3, on the plan before it was built.
      - serious
      - The diode is one 8/10 um unit at 3 I, so GATE's pole sits near 0.9 MHz at 1 uA (typ); the V-I NMOS runs at the mirror's inversion level, so the loop gain tracks the mirror from 10 nA to 1 uA; Cz grew from 60 to 80 pF for the 10 nA margin (note on the gate drive's margin). The WE loop's bench also runs the potentiostat's loop in the same AC run, and project rows hold loop_order (at least 3) and we_ota_out_10n (at least 0.45 V, the folded output's bottom)
      - we_loop at every locked point and at 10 nA, every corner; channel; ``make we_fixture``, ``make crossings``
-     - we_phase_margin 51.2 deg at worst (slow, 400 pF, 1 uA, crossing 96 kHz); we_phase_margin_10n 51.5 deg (fast, 10 nF); loop_order 5.69 at worst (slow, 400 pF, 1 uA); we_ota output at 10 nA 0.497 V at fast; 51.2 deg at worst at the crossings; the fixture now needs 1 kohm with 1 nF, or 2.2 nF alone
+     - we_phase_margin 49.8 deg at worst with every block extracted (slow, 400 pF, 1 uA, crossing 94 kHz; 51.2 deg with the OTAs on the schematic); we_phase_margin_10n 51.6 deg (fast, 10 nF); loop_order 5.77 at worst (slow, 400 pF, 1 uA); we_ota output at 10 nA 0.497 V at fast; 51.2 deg at worst at the crossings; the fixture now needs 1 kohm with 1 nF, or 2.2 nF alone
      - fixed
    * - E3
      - With rhigh, R C would run from 94 to 232 ns and miss the stretch row at both extreme corners

@@ -36,16 +36,19 @@ XNMR  BR   DL   VSS  VSS  sg13_hv_nmos w=2u l=8u
 XNCL  DL   VCN  BL   VSS  sg13_hv_nmos w=2u l=1u
 XNCR  OUT  VCN  BR   VSS  sg13_hv_nmos w=2u l=1u
 
-* dominant pole and zero: Rz 13.5 Mohm, Cz 80 pF
+* dominant pole and zero: Rz 13.5 Mohm, Cz 80 pF; the rhigh model carries its
+* body capacitance to the substrate
 XRZ1  OUT  RZ1  VSS  rhigh w=0.5u l=92u b=9           ; 2.7 Mohm each
 XRZ2  RZ1  RZ2  VSS  rhigh w=0.5u l=92u b=9
 XRZ3  RZ2  RZ3  VSS  rhigh w=0.5u l=92u b=9
 XRZ4  RZ3  RZ4  VSS  rhigh w=0.5u l=92u b=9
 XRZ5  RZ4  NZ   VSS  rhigh w=0.5u l=92u b=9
-XCZ1  NZ   VSS  cap_cmim w=115u l=115u                 ; 20 pF each
-XCZ2  NZ   VSS  cap_cmim w=115u l=115u
-XCZ3  NZ   VSS  cap_cmim w=115u l=115u
-XCZ4  NZ   VSS  cap_cmim w=115u l=115u                 ; the fourth holds 10 nA at fast to 51 deg
+* each 20 pF is four 57.5 um units: one MIM may not exceed 5,625 um2 (the
+* kit's MIM.g), and the drawn units are these, so the perimeter matches too
+XCZ1  NZ   VSS  cap_cmim w=57.5u l=57.5u m=4            ; 20 pF each
+XCZ2  NZ   VSS  cap_cmim w=57.5u l=57.5u m=4
+XCZ3  NZ   VSS  cap_cmim w=57.5u l=57.5u m=4
+XCZ4  NZ   VSS  cap_cmim w=57.5u l=57.5u m=4            ; the fourth holds 10 nA at fast to 51 deg
 
 * gate drive, 3 I: the diode has three times the mirror's W/L, so it runs
 * at the mirror's current density and its gm tracks the mirror's from

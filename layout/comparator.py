@@ -13,7 +13,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import METAL, PSD, TGO, label, rect, write_part  # noqa: E402
-from rows import (TAP, mos, ntap, ptap, rail, riser, stub, track,  # noqa: E402
+from rows import (TAP, draw_tracks, mos, ntap, ptap, rail, riser, stub,  # noqa: E402
                   supply_ports, via1, via2, well)
 
 # Pitches, um
@@ -228,17 +228,7 @@ def draw(lib):
         pins[(half, key)].append(sx)
 
     # Tracks, checked for overlap on a shared index
-    spans = {}
-    for (half, key), xs in sorted(pins.items()):
-        x0, x1 = min(xs), max(xs)
-        if x1 - x0 < 0.3:                   # Metal2 minimum area
-            x0, x1 = (x0 + x1) / 2 - 0.15, (x0 + x1) / 2 + 0.15
-        index = (N_TRACKS if half == "N" else P_TRACKS)[key]
-        for other, (o0, o1) in spans.get((half, index), {}).items():
-            if x0 < o1 + 0.6 and o0 < x1 + 0.6:
-                raise ValueError(f"{half} track {index}: {key} overlaps {other}")
-        spans.setdefault((half, index), {})[key] = (x0, x1)
-        track(cell, 2, x0, x1, y_of(half, key))
+    draw_tracks(cell, pins, {"N": N_TRACKS, "P": P_TRACKS}, y_of)
 
     # Rails and taps
     rail(cell, 0, width, 0, RAIL)

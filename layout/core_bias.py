@@ -12,8 +12,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import METAL, PSD, TGO, label, rect, write_part  # noqa: E402
-from rows import (TAP, mos, ntap, ptap, rail, riser, stub, supply_ports, track,  # noqa: E402
-                  via1, via2, well)
+from rows import (TAP, join_halves, mos, ntap, ptap, rail, riser, stub,  # noqa: E402
+                  supply_ports, track, via1, via2, well)
 
 # Pitches, um
 TRACK = 0.5            # Metal2 tracks in the channel
@@ -99,11 +99,7 @@ def draw(lib):
     # Joins between halves (N key, P key, x) and ports at the bottom
     links = [("NCL", "NCL", x0 + 3.0), ("VCASP", "VCASP", x0 + 7.9)]
     ports = [("P", "IBCORE", x0 + 2.0), ("N", "NCL", x0 + 3.0), ("N", "VCASP", x0 + 7.9)]
-    for nkey, pkey, lx in links:
-        riser(cell, lx, track_y("N", nkey), track_y("P", pkey))
-        for half, key in (("N", nkey), ("P", pkey)):
-            via2(cell, lx, track_y(half, key))
-            pins[(half, key)].append(lx)
+    join_halves(cell, links, track_y, pins)
     access = {}
     for half, key, px in ports:
         ty = track_y(half, key)

@@ -55,10 +55,11 @@ def _fmt(v):
 
 def device(kind, **size):
     """A kit PCell as a gdstk cell, drawn by KLayout once per size and kept
-    in build/layout/pcells. kind is the PCell (pmosHV, nmosHV, cmim); size
-    holds w and l in um, and ng where it is not 1."""
+    in build/layout/pcells. kind is the PCell (pmosHV, nmosHV, pmos, nmos,
+    cmim, rppd, rhigh); size holds w and l in um, ng where it is not 1, and
+    b for a resistor's bends."""
     params = {k: (_fmt(v) if k in ("w", "l") else str(v)) for k, v in size.items()}
-    if kind in ("pmosHV", "nmosHV"):
+    if kind in ("pmosHV", "nmosHV", "pmos", "nmos"):
         params.setdefault("ng", "1")
     tag = "_".join(f"{k}{size[k]:g}".replace(".", "p") for k in sorted(size))
     name = f"{kind}_{tag}"
@@ -72,15 +73,18 @@ def device(kind, **size):
         # The kit's PCell library writes its preprocessed modules under fixed
         # names in the temporary folder and deletes them, so two builds at
         # once (a fault's copy beside the tree) break each other. Each call
-        # gets a temporary folder of its own.
+        # gets a temporary folder of its own, and writes under a name of its
+        # own process before the rename, so that two builds drawing the same
+        # size never share a half-written file.
+        partial = f"{path}.{os.getpid()}.tmp"
         with tempfile.TemporaryDirectory(prefix="pcell_") as scratch:
             env["TMPDIR"] = scratch
             subprocess.run(
                 ["klayout", "-zz", "-r", os.path.join(ROOT, "layout", "pcell.py"),
                  "-rd", f"device={kind}", "-rd", f"params={json.dumps(params)}",
-                 "-rd", f"name={name}", "-rd", f"out={path}.tmp"],
+                 "-rd", f"name={name}", "-rd", f"out={partial}"],
                 check=True, env=env, stdout=subprocess.DEVNULL)
-        os.replace(path + ".tmp", path)
+        os.replace(partial, path)
     cell = gdstk.read_gds(path).cells[0]
     # The PCell's own text names the device, not a net, and its pin shapes
     # carry no net: ports are labelled in the top cell alone

@@ -100,3 +100,31 @@ def supply_ports(cell, width, height, rail_width, access):
 
 def well(cell, x0, y0, x1, y1):
     rect(cell, NWELL, x0, y0, x1, y1)
+
+
+def draw_tracks(cell, pins, indices, y_of):
+    """Draw each Metal2 track over the landings in pins ({(half, net):
+    [x, ...]}), one track a net from its leftmost to its rightmost landing,
+    at y_of(half, net). indices ({half: {net: index}}) names the tracks
+    that nets share; two nets on one index may not come within 0.6 um."""
+    spans = {}
+    for (half, key), xs in sorted(pins.items()):
+        x0, x1 = min(xs), max(xs)
+        if x1 - x0 < 0.3:                   # Metal2 minimum area
+            x0, x1 = (x0 + x1) / 2 - 0.15, (x0 + x1) / 2 + 0.15
+        index = indices[half][key]
+        for other, (o0, o1) in spans.get((half, index), {}).items():
+            if x0 < o1 + 0.6 and o0 < x1 + 0.6:
+                raise ValueError(f"{half} track {index}: {key} overlaps {other}")
+        spans.setdefault((half, index), {})[key] = (x0, x1)
+        track(cell, 2, x0, x1, y_of(half, key))
+
+
+def join_halves(cell, links, y_of, pins):
+    """Metal3 risers between a net's track in the NMOS half and its track
+    in the PMOS half: links holds (NMOS net, PMOS net, x)."""
+    for nkey, pkey, lx in links:
+        riser(cell, lx, y_of("N", nkey), y_of("P", pkey))
+        for half, key in (("N", nkey), ("P", pkey)):
+            via2(cell, lx, y_of(half, key))
+            pins[(half, key)].append(lx)

@@ -27,7 +27,8 @@ CORNERS = ("typ", "slow", "fast")
 SCHEMATIC_NOTE = ("bias, pstat_ota, we_ota, level_shifter: simulated from the "
                   "SPICE netlist, with no layout extracted")
 COPIED = ("signoff/asapulse.limits.toml", "signoff/asapulse.toml",
-          "signoff/core.limits.toml", "signoff/core.toml", "records/records.toml",
+          "signoff/core.limits.toml", "signoff/core.toml", "signoff/blocks.toml",
+          "records/records.toml",
           "records/model.toml", "ip/*.sp", "benches/*.sp", "benches/*.inc")
 PENDING = ("asapulse:spec:counter_bench       the counter is not built yet\n"
            "asapulse:spec:counter_reset       the counter is not built yet\n"
@@ -188,6 +189,8 @@ def make_tree(root, model=True):
     copy_project(root)
     put(root, "signoff/pending", PENDING + ("" if model else MODEL_PENDING))
     put(root, "doc/core_layout.png", "not a picture, but a file\n")
+    for block in ("bias", "pstat_ota", "we_ota", "level_shifter"):
+        put(root, f"doc/{block}_layout.png", "not a picture, but a file\n")
     run = os.path.join("build", "signoff", "asapulse")
     benches = {}          # bench: {(corner, ((parameter, value), ...)): figures}
 
@@ -249,9 +252,14 @@ def make_tree(root, model=True):
                             core_benches, ""))
     put(root, f"{core}/report.json", json.dumps({
         "verdict": "PASS", "figures": {"core.area_um2": 25877.0, "core.wiring_fF": 407.7},
-        "checks": {"drc": {"status": "pass", "items": [{"text": "0 errors"}]},
-                   "lvs": {"status": "pass", "items": [{"text": "96 devices match"}]},
+        "checks": {"drc": {"status": "pass", "items": [
+                       {"name": "core", "status": "pass", "text": "no violation"}]},
+                   "lvs": {"status": "pass", "items": [
+                       {"name": "core", "status": "pass", "text": "96 devices match"}]},
                    "spec": {"status": "pass", "notes": []}}}))
+
+    # the drawn blocks' sign-off run
+    blocks_run(root)
 
     # records
     for corner in CORNERS:
@@ -336,6 +344,50 @@ def make_tree(root, model=True):
     return root
 
 
+def blocks_run(root):
+    """The sign-off run of signoff/blocks.toml: each block's bench at every
+    corner and at the points of its rows, and DRC and LVS of each block."""
+    folder = os.path.join("build", "signoff", "blocks")
+    benches = {}
+
+    def bench_run(bench, corner, figures, **point):
+        name = "_".join([corner] + [f"{k}_{v}" for k, v in point.items()])
+        put(root, f"{folder}/spec/{bench}/{name}/run.log", printed(figures))
+        benches.setdefault(bench, {})[(corner, tuple(sorted(point.items())))] = figures
+
+    for corner in CORNERS:
+        bench_run("bias_tb", corner, {"nunit_err_pct": 2.4, "punit_err_pct": 1.7,
+                                      "ibcore_err_pct": 0.7})
+        for cdl in ("400p", "2n", "10n"):
+            for iwe in ("40n", "1u"):
+                bench_run("pstat_ota_tb", corner, {"pm_deg": 104.0, "dc_err_mv": 0.002},
+                          cdl=cdl, iwe=iwe)
+            for iwe in ("10n", "40n", "1u"):
+                bench_run("we_ota_tb", corner, {"pm_deg": loop_margin("we", cdl, iwe, corner),
+                                                "dc_err_mv": 0.02}, cdl=cdl, iwe=iwe)
+        bench_run("pstat_ota_tb", corner, {"pm_deg": 104.0, "dc_err_mv": 0.002})
+        bench_run("we_ota_tb", corner, {"pm_deg": 60.0, "dc_err_mv": 0.02})
+        bench_run("level_shifter_tb", corner, {"delay_ns": 1.5, "static_na": 0.1})
+        bench_run("level_shifter_tb", corner, {"delay_ns": 1.6, "static_na": 0.1},
+                  vddl="1.08")
+    write_values(os.path.join(root, folder, "spec", "values.csv"),
+                 row_values(root, ("signoff/blocks.toml",), benches, ""))
+    cells = ("bias", "pstat_ota", "we_ota", "level_shifter")
+    areas = {"bias": 900.0, "pstat_ota": 4100.0, "we_ota": 62000.0, "level_shifter": 120.0}
+    figures = {}
+    for cell in cells:
+        figures[f"{cell}.area_um2"] = areas[cell]
+        figures[f"{cell}.wiring_fF"] = areas[cell] / 50
+    put(root, f"{folder}/report.json", json.dumps({
+        "verdict": "PASS", "figures": figures,
+        "checks": {"drc": {"status": "pass", "items": [
+                       {"name": c, "status": "pass", "text": "no violation"} for c in cells]},
+                   "lvs": {"status": "pass", "items": [
+                       {"name": c, "status": "pass", "text": "12 devices and 9 ports match"}
+                       for c in cells]},
+                   "spec": {"status": "pass", "notes": []}}}))
+
+
 def row_values(root, configs, benches, pending):
     """spec/values.csv rows of every row of the configurations that the
     pending list does not hold, from the figures that the benches printed;
@@ -404,16 +456,40 @@ def remove_figure(root, relative, name):
         f.writelines(lines)
 
 
+def draw_core_only(root):
+    """Give the core alone a layout in the tree's signoff/asapulse.toml (one
+    [[cell]] entry) and list it alone in signoff/core.toml: the project as
+    it stood before the blocks were drawn."""
+    path = os.path.join(root, "signoff", "asapulse.toml")
+    with open(path) as f:
+        text = f.read()
+    default = 'layout    = "build/layout/{cell}.gds"\n'
+    assert default in text
+    text = text.replace(default, "", 1)
+    text += '\n[[cell]]\nname   = "core"\nlayout = "build/layout/core.gds"\n'
+    with open(path, "w") as f:
+        f.write(text)
+    path = os.path.join(root, "signoff", "core.toml")
+    with open(path) as f:
+        text = f.read()
+    listed = 'cells     = ["core", "level_shifter"]'
+    assert listed in text
+    with open(path, "w") as f:
+        f.write(text.replace(listed, 'cells     = ["core"]'))
+
+
 def draw_every_block(root, how="cells"):
-    """Give every block of the channel a layout in the tree's
-    signoff/asapulse.toml: one [[cell]] entry each, or ("library") the
-    [library] default."""
+    """From the core alone, give every block of the channel a layout in the
+    tree's signoff/asapulse.toml: one [[cell]] entry each, or ("library")
+    the [library] default."""
+    draw_core_only(root)
     path = os.path.join(root, "signoff", "asapulse.toml")
     with open(path) as f:
         text = f.read()
     if how == "library":
         text = text.replace('schematic = "ip/{cell}.sp"\n',
                             'schematic = "ip/{cell}.sp"\nlayout    = "build/layout/{cell}.gds"\n', 1)
+        text = text.replace('\n[[cell]]\nname   = "core"\nlayout = "build/layout/core.gds"\n', "")
     else:
         for cell in ("bias", "level_shifter"):
             text += f'\n[[cell]]\nname   = "{cell}"\nlayout = "build/layout/{cell}.gds"\n'

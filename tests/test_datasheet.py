@@ -10,8 +10,8 @@ import pytest
 from asapulse import datasheet
 from asapulse.datasheet_sources import (parse_point, printed_figures, read_pending,
                                         read_record, read_toml, subckt_ports)
-from datasheet_tree import (MODEL_PENDING, draw_every_block, make_tree, put,
-                            remove_figure)
+from datasheet_tree import (MODEL_PENDING, draw_core_only, draw_every_block,
+                            make_tree, put, remove_figure)
 
 CORE_VIEW = "extracted core, other blocks on the schematic"
 LOOP_VIEW = "extracted core, OTAs and other blocks on the schematic"
@@ -72,6 +72,29 @@ def test_complete_tree_writes_the_datasheet(tree, capsys):
 
 def test_figures_carry_their_view_and_run(tree):
     text = sheet(tree)
+    assert row_line(text, "linearity_40n").endswith("| met | extracted |")
+    assert row_line(text, "we_phase_margin").endswith("| met | extracted |")
+    assert row_line(text, "core_linearity_40n").endswith("| met | extracted |")
+    assert row_line(text, "pstat_ota_phase_margin").endswith("| met | extracted |")
+    assert row_line(text, "level_shifter_delay").endswith("| met | extracted |")
+    assert row_line(text, "model_agreement").endswith("| met | model |")
+    assert "(extracted; records `make noise`" in text
+    assert "sign-off run of signoff/blocks.toml, 2026-" in text
+
+
+def test_layout_section_lists_every_drawn_cell(tree):
+    layout = section(sheet(tree), "Layout")
+    for cell, area in (("core", "25,877"), ("bias", "900"), ("we_ota", "62,000"),
+                       ("level_shifter", "120")):
+        line = next(ln for ln in layout.splitlines() if ln.startswith(f"| {cell} |"))
+        assert "pass: no violation" in line and area in line, line
+    for block in ("bias", "pstat_ota", "we_ota", "level_shifter"):
+        assert f"]({block}_layout.png)" in layout
+
+
+def test_figures_carry_their_view_with_the_core_drawn_alone(tree):
+    draw_core_only(tree)
+    text = sheet(tree)
     assert row_line(text, "linearity_40n").endswith(f"| met | {CORE_VIEW} |")
     assert row_line(text, "we_phase_margin").endswith(f"| met | {LOOP_VIEW} |")
     assert row_line(text, "model_agreement").endswith("| met | model |")
@@ -86,6 +109,7 @@ def test_figures_carry_their_view_and_run(tree):
 # ------------------------------------------------------------------------------
 
 def test_view_with_the_core_drawn_alone(tree):
+    draw_core_only(tree)
     text = sheet(tree)
     head = text.split("## 1. Pins")[0]
     assert "The core (mirror, integrator with its lead resistor, comparator and its " \
@@ -114,11 +138,15 @@ def test_view_with_every_block_drawn(tree, how):
     assert "(extracted; records `make noise`" in text
     assert "(extracted; records `make power_blocks`" in text
     assert "which these runs simulate on their schematics" not in text
-    # signoff/core.toml still runs the level shifter from its schematic
+    # signoff/core.toml, as draw_core_only left it, runs the level shifter
+    # from its schematic
     assert row_line(text, "core_linearity_40n").endswith(f"| met | {CORE_VIEW} |")
+    # the wires between the blocks, read from ca_channel
+    assert "capacitors of `ca_channel` (GATE 100 fF, OUT 20 fF" in head
 
 
 def test_view_with_nothing_drawn(tree):
+    draw_core_only(tree)
     path = os.path.join(tree, "signoff", "asapulse.toml")
     put(tree, path, read(tree, path).replace('layout = "build/layout/core.gds"', 'layout = ""'))
     text = sheet(tree)
@@ -129,6 +157,7 @@ def test_view_with_nothing_drawn(tree):
 def test_view_takes_nothing_from_the_run_notes(tree):
     """signoff's notes calling the core schematic change no view (review
     finding D5): the configuration alone decides."""
+    draw_core_only(tree)
     path = os.path.join(tree, "build", "signoff", "asapulse", "report.json")
     report = json.loads(read(tree, path))
     report["checks"]["spec"]["notes"] = [

@@ -6,107 +6,107 @@ The shortest bench of each block at slow and fast transistors at 3.0 V and 85 C,
 
 ## pstat_loop
 
-Run: `signoff sim records/records.toml pstat_loop --corner ss_3v0_85c --out build/records/crossings_pstat_loop_ss_3v0_85c; signoff sim records/records.toml pstat_loop --corner ff_3v0_85c --out build/records/crossings_pstat_loop_ff_3v0_85c; signoff sim records/records.toml pstat_loop --corner ff_3v6_0c --out build/records/crossings_pstat_loop_ff_3v6_0c; signoff sim records/records.toml pstat_loop --corner ss_fast_passives --out build/records/crossings_pstat_loop_ss_fast_passives; signoff sim records/records.toml pstat_loop --corner ff_slow_passives --out build/records/crossings_pstat_loop_ff_slow_passives` on 2026-12-23.
+Run: `signoff sim records/records.toml pstat_loop --corner ss_3v0_85c --out build/records/crossings_pstat_loop_ss_3v0_85c; signoff sim records/records.toml pstat_loop --corner ff_3v0_85c --out build/records/crossings_pstat_loop_ff_3v0_85c; signoff sim records/records.toml pstat_loop --corner ff_3v6_0c --out build/records/crossings_pstat_loop_ff_3v6_0c; signoff sim records/records.toml pstat_loop --corner ss_fast_passives --out build/records/crossings_pstat_loop_ss_fast_passives; signoff sim records/records.toml pstat_loop --corner ff_slow_passives --out build/records/crossings_pstat_loop_ff_slow_passives` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_deg | fc_khz |
 |---|---|---|---|
-| ss_3v0_85c | cdl=400p iwe=40n | 104.05 | 410.55 |
-| ss_3v0_85c | cdl=400p iwe=1u | 108.5 | 433.48 |
-| ss_3v0_85c | cdl=2n iwe=40n | 104.26 | 414.1 |
-| ss_3v0_85c | cdl=2n iwe=1u | 108.43 | 418.83 |
-| ss_3v0_85c | cdl=10n iwe=40n | 104.3 | 414.81 |
-| ss_3v0_85c | cdl=10n iwe=1u | 108.4 | 416.01 |
-| ff_3v0_85c | cdl=400p iwe=40n | 103.05 | 522.09 |
-| ff_3v0_85c | cdl=400p iwe=1u | 106.42 | 544.32 |
-| ff_3v0_85c | cdl=2n iwe=40n | 103.19 | 526.75 |
-| ff_3v0_85c | cdl=2n iwe=1u | 106.68 | 536.38 |
-| ff_3v0_85c | cdl=10n iwe=40n | 103.22 | 527.68 |
-| ff_3v0_85c | cdl=10n iwe=1u | 106.72 | 534.72 |
-| ff_3v6_0c | cdl=400p iwe=40n | 103.09 | 655.68 |
-| ff_3v6_0c | cdl=400p iwe=1u | 106.66 | 691.3 |
-| ff_3v6_0c | cdl=2n iwe=40n | 103.22 | 661.65 |
-| ff_3v6_0c | cdl=2n iwe=1u | 107.1 | 681.31 |
-| ff_3v6_0c | cdl=10n iwe=40n | 103.25 | 662.84 |
-| ff_3v6_0c | cdl=10n iwe=1u | 107.17 | 679.18 |
-| ss_fast_passives | cdl=400p iwe=40n | 103.06 | 625.46 |
-| ss_fast_passives | cdl=400p iwe=1u | 106.51 | 655.79 |
-| ss_fast_passives | cdl=2n iwe=40n | 103.2 | 630.97 |
-| ss_fast_passives | cdl=2n iwe=1u | 106.85 | 646.12 |
-| ss_fast_passives | cdl=10n iwe=40n | 103.23 | 632.22 |
-| ss_fast_passives | cdl=10n iwe=1u | 106.91 | 644.08 |
-| ff_slow_passives | cdl=400p iwe=40n | 103.98 | 429.2 |
-| ff_slow_passives | cdl=400p iwe=1u | 108.92 | 456.35 |
-| ff_slow_passives | cdl=2n iwe=40n | 104.19 | 433.08 |
-| ff_slow_passives | cdl=2n iwe=1u | 108.98 | 440.64 |
-| ff_slow_passives | cdl=10n iwe=40n | 104.23 | 433.86 |
-| ff_slow_passives | cdl=10n iwe=1u | 108.97 | 437.51 |
+| ss_3v0_85c | cdl=400p iwe=40n | 103.79 | 407.44 |
+| ss_3v0_85c | cdl=400p iwe=1u | 107.99 | 431.27 |
+| ss_3v0_85c | cdl=2n iwe=40n | 103.99 | 411.01 |
+| ss_3v0_85c | cdl=2n iwe=1u | 108.04 | 417.92 |
+| ss_3v0_85c | cdl=10n iwe=40n | 104.04 | 411.73 |
+| ss_3v0_85c | cdl=10n iwe=1u | 108.04 | 415.31 |
+| ff_3v0_85c | cdl=400p iwe=40n | 102.88 | 518.72 |
+| ff_3v0_85c | cdl=400p iwe=1u | 106.06 | 542.01 |
+| ff_3v0_85c | cdl=2n iwe=40n | 103.01 | 523.38 |
+| ff_3v0_85c | cdl=2n iwe=1u | 106.37 | 534.95 |
+| ff_3v0_85c | cdl=10n iwe=40n | 103.04 | 524.31 |
+| ff_3v0_85c | cdl=10n iwe=1u | 106.43 | 533.48 |
+| ff_3v6_0c | cdl=400p iwe=40n | 102.95 | 651.01 |
+| ff_3v6_0c | cdl=400p iwe=1u | 106.26 | 687.69 |
+| ff_3v6_0c | cdl=2n iwe=40n | 103.08 | 656.96 |
+| ff_3v6_0c | cdl=2n iwe=1u | 106.73 | 679.07 |
+| ff_3v6_0c | cdl=10n iwe=40n | 103.11 | 658.16 |
+| ff_3v6_0c | cdl=10n iwe=1u | 106.82 | 677.23 |
+| ss_fast_passives | cdl=400p iwe=40n | 102.89 | 621.13 |
+| ss_fast_passives | cdl=400p iwe=1u | 106.09 | 652.6 |
+| ss_fast_passives | cdl=2n iwe=40n | 103.03 | 626.63 |
+| ss_fast_passives | cdl=2n iwe=1u | 106.48 | 644.18 |
+| ss_fast_passives | cdl=10n iwe=40n | 103.05 | 627.74 |
+| ss_fast_passives | cdl=10n iwe=1u | 106.55 | 642.4 |
+| ff_slow_passives | cdl=400p iwe=40n | 103.75 | 425.81 |
+| ff_slow_passives | cdl=400p iwe=1u | 108.4 | 453.97 |
+| ff_slow_passives | cdl=2n iwe=40n | 103.95 | 429.72 |
+| ff_slow_passives | cdl=2n iwe=1u | 108.58 | 439.73 |
+| ff_slow_passives | cdl=10n iwe=40n | 103.99 | 430.5 |
+| ff_slow_passives | cdl=10n iwe=1u | 108.59 | 436.86 |
 
 ## we_loop
 
-Run: `signoff sim records/records.toml we_loop --corner ss_3v0_85c --out build/records/crossings_we_loop_ss_3v0_85c; signoff sim records/records.toml we_loop --corner ff_3v0_85c --out build/records/crossings_we_loop_ff_3v0_85c; signoff sim records/records.toml we_loop --corner ff_3v6_0c --out build/records/crossings_we_loop_ff_3v6_0c; signoff sim records/records.toml we_loop --corner ss_fast_passives --out build/records/crossings_we_loop_ss_fast_passives; signoff sim records/records.toml we_loop --corner ff_slow_passives --out build/records/crossings_we_loop_ff_slow_passives` on 2026-12-23.
+Run: `signoff sim records/records.toml we_loop --corner ss_3v0_85c --out build/records/crossings_we_loop_ss_3v0_85c; signoff sim records/records.toml we_loop --corner ff_3v0_85c --out build/records/crossings_we_loop_ff_3v0_85c; signoff sim records/records.toml we_loop --corner ff_3v6_0c --out build/records/crossings_we_loop_ff_3v6_0c; signoff sim records/records.toml we_loop --corner ss_fast_passives --out build/records/crossings_we_loop_ss_fast_passives; signoff sim records/records.toml we_loop --corner ff_slow_passives --out build/records/crossings_we_loop_ff_slow_passives` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_deg | fc_khz | pstat_fc_khz | loop_order |
 |---|---|---|---|---|---|
-| ss_3v0_85c | cdl=400p iwe=40n | 65.373 | 18.621 | 410.55 | 22.047 |
-| ss_3v0_85c | cdl=400p iwe=1u | 53.728 | 73.77 | 433.48 | 5.8761 |
-| ss_3v0_85c | cdl=2n iwe=40n | 85.284 | 4.0679 | 414.1 | 101.8 |
-| ss_3v0_85c | cdl=2n iwe=1u | 82.005 | 24.314 | 418.83 | 17.226 |
-| ss_3v0_85c | cdl=10n iwe=40n | 84.2 | 0.82505 | 414.81 | 502.77 |
-| ss_3v0_85c | cdl=10n iwe=1u | 101.96 | 5.5962 | 416.01 | 74.337 |
-| ss_3v0_85c | cdl=400p iwe=10n | 74.284 | 7.7245 | 408.4 | 52.87 |
-| ss_3v0_85c | cdl=2n iwe=10n | 84.086 | 1.5879 | 412.11 | 259.53 |
-| ss_3v0_85c | cdl=10n iwe=10n | 72.55 | 0.3344 | 412.85 | 1234.6 |
-| ff_3v0_85c | cdl=400p iwe=40n | 76.792 | 13.056 | 522.09 | 39.99 |
-| ff_3v0_85c | cdl=400p iwe=1u | 62.455 | 67.27 | 544.32 | 8.0916 |
-| ff_3v0_85c | cdl=2n iwe=40n | 84.352 | 2.6791 | 526.75 | 196.61 |
-| ff_3v0_85c | cdl=2n iwe=1u | 89.662 | 17.708 | 536.38 | 30.291 |
-| ff_3v0_85c | cdl=10n iwe=40n | 70.238 | 0.57505 | 527.68 | 917.63 |
-| ff_3v0_85c | cdl=10n iwe=1u | 96.918 | 3.6644 | 534.72 | 145.92 |
-| ff_3v0_85c | cdl=400p iwe=10n | 79.974 | 5.087 | 519.58 | 102.14 |
-| ff_3v0_85c | cdl=2n iwe=10n | 77.354 | 1.0497 | 524.21 | 499.38 |
-| ff_3v0_85c | cdl=10n iwe=10n | 51.186 | 0.26857 | 525.14 | 1955.3 |
-| ff_3v6_0c | cdl=400p iwe=40n | 67.957 | 21.338 | 655.68 | 30.729 |
-| ff_3v6_0c | cdl=400p iwe=1u | 55.032 | 92.026 | 691.3 | 7.512 |
-| ff_3v6_0c | cdl=2n iwe=40n | 85.609 | 4.5707 | 661.65 | 144.76 |
-| ff_3v6_0c | cdl=2n iwe=1u | 86.581 | 30.169 | 681.31 | 22.583 |
-| ff_3v6_0c | cdl=10n iwe=40n | 81.182 | 0.93477 | 662.84 | 709.09 |
-| ff_3v6_0c | cdl=10n iwe=1u | 105.91 | 6.8625 | 679.18 | 98.97 |
-| ff_3v6_0c | cdl=400p iwe=10n | 75.532 | 8.8901 | 653.51 | 73.51 |
-| ff_3v6_0c | cdl=2n iwe=10n | 82.745 | 1.826 | 659.37 | 361.09 |
-| ff_3v6_0c | cdl=10n iwe=10n | 66.368 | 0.40088 | 660.54 | 1647.7 |
-| ss_fast_passives | cdl=400p iwe=40n | 69.798 | 19.548 | 625.46 | 31.996 |
-| ss_fast_passives | cdl=400p iwe=1u | 56.044 | 85.518 | 655.79 | 7.6684 |
-| ss_fast_passives | cdl=2n iwe=40n | 85.615 | 4.1444 | 630.97 | 152.25 |
-| ss_fast_passives | cdl=2n iwe=1u | 86.895 | 27.045 | 646.12 | 23.891 |
-| ss_fast_passives | cdl=10n iwe=40n | 79.89 | 0.85036 | 632.22 | 743.47 |
-| ss_fast_passives | cdl=10n iwe=1u | 103.77 | 5.9874 | 644.08 | 107.57 |
-| ss_fast_passives | cdl=400p iwe=10n | 76.616 | 8.1453 | 623.57 | 76.556 |
-| ss_fast_passives | cdl=2n iwe=10n | 82.367 | 1.6681 | 629.02 | 377.09 |
-| ss_fast_passives | cdl=10n iwe=10n | 64.525 | 0.37139 | 630.11 | 1696.6 |
-| ff_slow_passives | cdl=400p iwe=40n | 63.46 | 20.128 | 429.2 | 21.324 |
-| ff_slow_passives | cdl=400p iwe=1u | 52.943 | 79.083 | 456.35 | 5.7705 |
-| ff_slow_passives | cdl=2n iwe=40n | 85.074 | 4.4531 | 433.08 | 97.254 |
-| ff_slow_passives | cdl=2n iwe=1u | 81.43 | 26.86 | 440.64 | 16.405 |
-| ff_slow_passives | cdl=10n iwe=40n | 85.036 | 0.90314 | 433.86 | 480.39 |
-| ff_slow_passives | cdl=10n iwe=1u | 103.66 | 6.3859 | 437.51 | 68.512 |
-| ff_slow_passives | cdl=400p iwe=10n | 73.191 | 8.3131 | 425.97 | 51.24 |
-| ff_slow_passives | cdl=2n iwe=10n | 84.222 | 1.7156 | 429.96 | 250.61 |
-| ff_slow_passives | cdl=10n iwe=10n | 73.946 | 0.35903 | 430.76 | 1199.8 |
+| ss_3v0_85c | cdl=400p iwe=40n | 64.765 | 18.479 | 407.44 | 22.049 |
+| ss_3v0_85c | cdl=400p iwe=1u | 52.538 | 72.545 | 431.27 | 5.945 |
+| ss_3v0_85c | cdl=2n iwe=40n | 85.107 | 4.0485 | 411.01 | 101.52 |
+| ss_3v0_85c | cdl=2n iwe=1u | 81.168 | 24.073 | 417.92 | 17.36 |
+| ss_3v0_85c | cdl=10n iwe=40n | 84.156 | 0.82143 | 411.73 | 501.23 |
+| ss_3v0_85c | cdl=10n iwe=1u | 101.65 | 5.5695 | 415.31 | 74.569 |
+| ss_3v0_85c | cdl=400p iwe=10n | 73.968 | 7.6806 | 405.04 | 52.736 |
+| ss_3v0_85c | cdl=2n iwe=10n | 84.014 | 1.5802 | 408.74 | 258.66 |
+| ss_3v0_85c | cdl=10n iwe=10n | 72.542 | 0.33289 | 409.48 | 1230.1 |
+| ff_3v0_85c | cdl=400p iwe=40n | 76.462 | 12.991 | 518.72 | 39.928 |
+| ff_3v0_85c | cdl=400p iwe=1u | 61.45 | 66.423 | 542.01 | 8.16 |
+| ff_3v0_85c | cdl=2n iwe=40n | 84.28 | 2.6674 | 523.38 | 196.21 |
+| ff_3v0_85c | cdl=2n iwe=1u | 89.184 | 17.616 | 534.95 | 30.368 |
+| ff_3v0_85c | cdl=10n iwe=40n | 70.24 | 0.57258 | 524.31 | 915.7 |
+| ff_3v0_85c | cdl=10n iwe=1u | 96.779 | 3.6498 | 533.48 | 146.17 |
+| ff_3v0_85c | cdl=400p iwe=10n | 79.836 | 5.0599 | 515.85 | 101.95 |
+| ff_3v0_85c | cdl=2n iwe=10n | 77.338 | 1.0447 | 520.46 | 498.2 |
+| ff_3v0_85c | cdl=10n iwe=10n | 51.24 | 0.26718 | 521.39 | 1951.5 |
+| ff_3v6_0c | cdl=400p iwe=40n | 67.423 | 21.193 | 651.01 | 30.718 |
+| ff_3v6_0c | cdl=400p iwe=1u | 53.876 | 90.577 | 687.69 | 7.5923 |
+| ff_3v6_0c | cdl=2n iwe=40n | 85.464 | 4.552 | 656.96 | 144.33 |
+| ff_3v6_0c | cdl=2n iwe=1u | 85.771 | 29.889 | 679.07 | 22.72 |
+| ff_3v6_0c | cdl=10n iwe=40n | 81.16 | 0.93125 | 658.16 | 706.74 |
+| ff_3v6_0c | cdl=10n iwe=1u | 105.62 | 6.8311 | 677.23 | 99.14 |
+| ff_3v6_0c | cdl=400p iwe=10n | 75.255 | 8.8505 | 648.53 | 73.276 |
+| ff_3v6_0c | cdl=2n iwe=10n | 82.692 | 1.8185 | 654.36 | 359.84 |
+| ff_3v6_0c | cdl=10n iwe=10n | 66.39 | 0.39911 | 655.53 | 1642.5 |
+| ss_fast_passives | cdl=400p iwe=40n | 69.277 | 19.427 | 621.13 | 31.972 |
+| ss_fast_passives | cdl=400p iwe=1u | 54.894 | 84.136 | 652.6 | 7.7565 |
+| ss_fast_passives | cdl=2n iwe=40n | 85.481 | 4.1279 | 626.63 | 151.8 |
+| ss_fast_passives | cdl=2n iwe=1u | 86.133 | 26.814 | 644.18 | 24.024 |
+| ss_fast_passives | cdl=10n iwe=40n | 79.869 | 0.84686 | 627.74 | 741.25 |
+| ss_fast_passives | cdl=10n iwe=1u | 103.51 | 5.9592 | 642.4 | 107.8 |
+| ss_fast_passives | cdl=400p iwe=10n | 76.357 | 8.1078 | 618.97 | 76.342 |
+| ss_fast_passives | cdl=2n iwe=10n | 82.317 | 1.6616 | 624.39 | 375.77 |
+| ss_fast_passives | cdl=10n iwe=10n | 64.546 | 0.36991 | 625.48 | 1690.9 |
+| ff_slow_passives | cdl=400p iwe=40n | 62.849 | 19.955 | 425.81 | 21.338 |
+| ff_slow_passives | cdl=400p iwe=1u | 51.744 | 77.801 | 453.97 | 5.835 |
+| ff_slow_passives | cdl=2n iwe=40n | 84.883 | 4.4332 | 429.72 | 96.932 |
+| ff_slow_passives | cdl=2n iwe=1u | 80.55 | 26.574 | 439.73 | 16.547 |
+| ff_slow_passives | cdl=10n iwe=40n | 84.989 | 0.899 | 430.5 | 478.87 |
+| ff_slow_passives | cdl=10n iwe=1u | 103.31 | 6.3519 | 436.86 | 68.776 |
+| ff_slow_passives | cdl=400p iwe=10n | 72.874 | 8.2588 | 422.23 | 51.124 |
+| ff_slow_passives | cdl=2n iwe=10n | 84.15 | 1.7053 | 426.2 | 249.93 |
+| ff_slow_passives | cdl=10n iwe=10n | 73.939 | 0.35689 | 427 | 1196.4 |
 
 ## core_tb
 
-Run: `signoff sim records/records.toml core_tb --corner ss_3v0_85c --out build/records/crossings_core_tb_ss_3v0_85c; signoff sim records/records.toml core_tb --corner ff_3v0_85c --out build/records/crossings_core_tb_ff_3v0_85c; signoff sim records/records.toml core_tb --corner ff_3v6_0c --out build/records/crossings_core_tb_ff_3v6_0c; signoff sim records/records.toml core_tb --corner ss_fast_passives --out build/records/crossings_core_tb_ss_fast_passives; signoff sim records/records.toml core_tb --corner ff_slow_passives --out build/records/crossings_core_tb_ff_slow_passives` on 2026-12-23.
+Run: `signoff sim records/records.toml core_tb --corner ss_3v0_85c --out build/records/crossings_core_tb_ss_3v0_85c; signoff sim records/records.toml core_tb --corner ff_3v0_85c --out build/records/crossings_core_tb_ff_3v0_85c; signoff sim records/records.toml core_tb --corner ff_3v6_0c --out build/records/crossings_core_tb_ff_3v6_0c; signoff sim records/records.toml core_tb --corner ss_fast_passives --out build/records/crossings_core_tb_ss_fast_passives; signoff sim records/records.toml core_tb --corner ff_slow_passives --out build/records/crossings_core_tb_ff_slow_passives` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | lin_40n_pct | lin_fs_pct | gain_err_pct | td_ns | period_1u_us | td_40n_ns | td_100n_ns | td_250n_ns | td_500n_ns | td_1u_ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_3v0_85c | nominal | 0.088954 | 0.010451 | -12.866 | 35.385 | 17.214 | 22.029 | 67.022 | 49.585 | 28.678 | 9.6128 |
-| ff_3v0_85c | nominal | 0.35383 | 0.01649 | 6.0644 | 57.77 | 14.14 | 47.245 | 81.998 | 70.958 | 52.728 | 35.918 |
-| ff_3v6_0c | nominal | 0.12812 | 0.0052026 | 6.9606 | 28.003 | 14.022 | 23.703 | 37.05 | 35.359 | 27.718 | 16.184 |
-| ss_fast_passives | nominal | 0.29275 | 0.012762 | 6.5214 | 51.457 | 14.08 | 41.9 | 73.296 | 63.873 | 47.057 | 31.161 |
-| ff_slow_passives | nominal | 0.36806 | 0.029253 | -12.624 | 11.554 | 17.167 | 1.5063 | 33.93 | 25.964 | 8.0619 | -11.695 |
+| ss_3v0_85c | nominal | 0.088931 | 0.010445 | -12.866 | 35.392 | 17.214 | 22.026 | 67.057 | 49.586 | 28.675 | 9.6143 |
+| ff_3v0_85c | nominal | 0.35381 | 0.016483 | 6.0644 | 57.767 | 14.14 | 47.25 | 81.975 | 70.96 | 52.734 | 35.917 |
+| ff_3v6_0c | nominal | 0.12799 | 0.0051964 | 6.9606 | 27.996 | 14.022 | 23.698 | 37.034 | 35.359 | 27.711 | 16.177 |
+| ss_fast_passives | nominal | 0.29279 | 0.012769 | 6.5214 | 51.462 | 14.08 | 41.904 | 73.301 | 63.885 | 47.059 | 31.164 |
+| ff_slow_passives | nominal | 0.36806 | 0.029251 | -12.624 | 11.556 | 17.167 | 1.5036 | 33.949 | 25.963 | 8.0605 | -11.695 |

@@ -6,20 +6,20 @@ Phase margin (pm, degrees) and unity crossing (fc, kHz) of each curve, by Cdl an
 
 ## loop_curves_pstat
 
-Run: `signoff sim records/records.toml loop_curves_pstat --corner fast --out build/records/loop_curves_fast_loop_curves_pstat_fast` on 2026-12-23.
+Run: `signoff sim records/records.toml loop_curves_pstat --corner fast --out build/records/loop_curves_fast_loop_curves_pstat_fast` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 106.73 | 538.84 | 103.22 | 531.17 | 106.69 | 540.47 | 103.19 | 530.21 | 106.42 | 548.27 | 103.05 | 525.59 |
+| fast | nominal | 106.44 | 537.55 | 103.04 | 527.76 | 106.38 | 539.01 | 103.01 | 526.83 | 106.07 | 545.94 | 102.88 | 522.2 |
 
 ## loop_curves_we
 
-Run: `signoff sim records/records.toml loop_curves_we --corner fast --out build/records/loop_curves_fast_loop_curves_we_fast` on 2026-12-23.
+Run: `signoff sim records/records.toml loop_curves_we --corner fast --out build/records/loop_curves_fast_loop_curves_we_fast` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_10n_10n_deg | fc_10n_10n_khz | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_10n_deg | fc_2n_10n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_10n_deg | fc_400p_10n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 51.508 | 0.27021 | 97.053 | 3.6989 | 70.421 | 0.57896 | 77.478 | 1.0577 | 89.678 | 17.868 | 84.393 | 2.7003 | 79.953 | 5.1296 | 62.355 | 67.731 | 76.733 | 13.151 |
+| fast | nominal | 51.563 | 0.26887 | 96.914 | 3.6849 | 70.424 | 0.57662 | 77.463 | 1.0528 | 89.196 | 17.77 | 84.321 | 2.6891 | 79.813 | 5.1036 | 61.346 | 66.84 | 76.398 | 13.089 |

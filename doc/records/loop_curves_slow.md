@@ -6,20 +6,20 @@ Phase margin (pm, degrees) and unity crossing (fc, kHz) of each curve, by Cdl an
 
 ## loop_curves_pstat
 
-Run: `signoff sim records/records.toml loop_curves_pstat --corner slow --out build/records/loop_curves_slow_loop_curves_pstat_slow` on 2026-12-23.
+Run: `signoff sim records/records.toml loop_curves_pstat --corner slow --out build/records/loop_curves_slow_loop_curves_pstat_slow` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 109.29 | 523.51 | 104.25 | 516.41 | 109.27 | 527.37 | 104.21 | 515.47 | 109.08 | 546.99 | 103.99 | 510.79 |
+| slow | nominal | 108.83 | 522.64 | 104.02 | 512.09 | 108.79 | 526.12 | 103.98 | 511.15 | 108.48 | 543.62 | 103.77 | 506.45 |
 
 ## loop_curves_we
 
-Run: `signoff sim records/records.toml loop_curves_we --corner slow --out build/records/loop_curves_slow_loop_curves_we_slow` on 2026-12-23.
+Run: `signoff sim records/records.toml loop_curves_we --corner slow --out build/records/loop_curves_slow_loop_curves_we_slow` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_10n_10n_deg | fc_10n_10n_khz | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_10n_deg | fc_2n_10n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_10n_deg | fc_400p_10n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 81.757 | 0.55971 | 109.12 | 10.844 | 88.913 | 1.3879 | 84.199 | 2.7535 | 76.477 | 36.438 | 82.53 | 6.7978 | 64.274 | 12.796 | 51.216 | 96.195 | 52.988 | 27.306 |
+| slow | nominal | 81.728 | 0.55725 | 108.47 | 10.75 | 88.828 | 1.3818 | 84.058 | 2.7404 | 75.379 | 35.903 | 82.203 | 6.7607 | 63.761 | 12.702 | 49.808 | 94.23 | 52.253 | 26.999 |

@@ -6,20 +6,20 @@ Phase margin (pm, degrees) and unity crossing (fc, kHz) of each curve, by Cdl an
 
 ## loop_curves_pstat
 
-Run: `signoff sim records/records.toml loop_curves_pstat --corner typ --out build/records/loop_curves_typ_loop_curves_pstat_typ` on 2026-12-23.
+Run: `signoff sim records/records.toml loop_curves_pstat --corner typ --out build/records/loop_curves_typ_loop_curves_pstat_typ` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 108.15 | 549.28 | 103.86 | 540.85 | 108.11 | 552.11 | 103.83 | 539.83 | 107.83 | 565.7 | 103.65 | 534.73 |
+| typ | nominal | 107.77 | 548.08 | 103.65 | 536.53 | 107.71 | 550.61 | 103.62 | 535.5 | 107.34 | 562.47 | 103.44 | 530.45 |
 
 ## loop_curves_we
 
-Run: `signoff sim records/records.toml loop_curves_we --corner typ --out build/records/loop_curves_typ_loop_curves_we_typ` on 2026-12-23.
+Run: `signoff sim records/records.toml loop_curves_we --corner typ --out build/records/loop_curves_typ_loop_curves_we_typ` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | pm_10n_10n_deg | fc_10n_10n_khz | pm_10n_1u_deg | fc_10n_1u_khz | pm_10n_40n_deg | fc_10n_40n_khz | pm_2n_10n_deg | fc_2n_10n_khz | pm_2n_1u_deg | fc_2n_1u_khz | pm_2n_40n_deg | fc_2n_40n_khz | pm_400p_10n_deg | fc_400p_10n_khz | pm_400p_1u_deg | fc_400p_1u_khz | pm_400p_40n_deg | fc_400p_40n_khz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 72.975 | 0.40912 | 105.76 | 7.2178 | 84.676 | 0.99489 | 83.992 | 1.9453 | 82.541 | 30.017 | 85.157 | 4.9032 | 72.838 | 9.4088 | 53.059 | 87.125 | 63.418 | 22.117 |
+| typ | nominal | 72.973 | 0.40732 | 105.39 | 7.179 | 84.633 | 0.99091 | 83.914 | 1.9367 | 81.64 | 29.7 | 84.965 | 4.8816 | 72.488 | 9.3604 | 51.841 | 85.646 | 62.79 | 21.944 |

@@ -6,10 +6,10 @@ Small-signal noise about a DC point: the current into RAMP, held at 1.0 V with E
 
 ## noise
 
-Run: `signoff sim records/records.toml noise --corner fast --out build/records/noise_fast_noise_fast` on 2026-12-23.
+Run: `signoff sim records/records.toml noise --corner fast --out build/records/noise_fast_noise_fast` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 1.5188 | 18.156 | 4.871 | 160.1 | 0.40025 | 0.036621 | 193.25 | 72.787 | 0.01941 | 0.40072 | 58.222 | 41.601 | 0.10945 | 0.017272 | 0.050117 | 4.8904 | 4063.3 | 0.40633 | 0.036998 | 183.95 | 2.7726 | 0.018484 | 0.40675 | 58.388 | 40.813 | 0.026994 | 0.62588 | 0.14634 |
+| fast | nominal | 1.5188 | 18.156 | 4.8808 | 160.25 | 0.40064 | 0.036684 | 192.34 | 72.446 | 0.019319 | 0.4011 | 57.797 | 42.027 | 0.10921 | 0.017005 | 0.049866 | 4.9002 | 4063.7 | 0.40637 | 0.037044 | 183.03 | 2.7589 | 0.018393 | 0.40678 | 58.088 | 41.124 | 0.026996 | 0.61508 | 0.14598 |

@@ -6,10 +6,10 @@ Small-signal noise about a DC point: the current into RAMP, held at 1.0 V with E
 
 ## noise
 
-Run: `signoff sim records/records.toml noise --corner slow --out build/records/noise_slow_noise_slow` on 2026-12-23.
+Run: `signoff sim records/records.toml noise --corner slow --out build/records/noise_slow_noise_slow` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 1.5132 | 15.856 | 4.3054 | 169.29 | 0.42322 | 0.035448 | 206.44 | 77.644 | 0.020705 | 0.42373 | 55.533 | 44.252 | 0.096187 | 0.048382 | 0.071103 | 4.3254 | 5180.9 | 0.51809 | 0.038883 | 184.97 | 2.7847 | 0.018565 | 0.51843 | 55.539 | 43.426 | 0.017025 | 0.84437 | 0.17344 |
+| slow | nominal | 1.5132 | 15.856 | 4.3165 | 169.57 | 0.42391 | 0.035528 | 204.23 | 76.817 | 0.020485 | 0.42441 | 55.022 | 44.764 | 0.095877 | 0.047172 | 0.070637 | 4.3364 | 5197.1 | 0.5197 | 0.038987 | 182.54 | 2.7485 | 0.018323 | 0.52003 | 55.16 | 43.829 | 0.01695 | 0.82161 | 0.17296 |

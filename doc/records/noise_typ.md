@@ -6,10 +6,10 @@ Small-signal noise about a DC point: the current into RAMP, held at 1.0 V with E
 
 ## noise
 
-Run: `signoff sim records/records.toml noise --corner typ --out build/records/noise_typ_noise_typ` on 2026-12-23.
+Run: `signoff sim records/records.toml noise --corner typ --out build/records/noise_typ_noise_typ` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 1.5152 | 16.621 | 4.4421 | 163.22 | 0.40804 | 0.035223 | 198.46 | 74.684 | 0.019916 | 0.40853 | 56.614 | 43.186 | 0.10409 | 0.032381 | 0.063588 | 4.4622 | 4828.4 | 0.48284 | 0.038051 | 182.82 | 2.7536 | 0.018357 | 0.48319 | 56.709 | 42.39 | 0.019569 | 0.71459 | 0.16678 |
+| typ | nominal | 1.5152 | 16.621 | 4.4528 | 163.46 | 0.40865 | 0.035297 | 196.91 | 74.103 | 0.019761 | 0.40912 | 56.127 | 43.675 | 0.10378 | 0.031686 | 0.063201 | 4.4729 | 4837.9 | 0.48379 | 0.03813 | 181.18 | 2.7291 | 0.018194 | 0.48413 | 56.353 | 42.763 | 0.019514 | 0.69805 | 0.16633 |

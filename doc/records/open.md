@@ -6,12 +6,12 @@ The WE pin is cut from the electrode from 100 us to 200 us.
 
 ## electrode_fault
 
-Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/open_electrode_fault_typ --at open=1; signoff sim records/records.toml electrode_fault --corner slow --out build/records/open_electrode_fault_slow --at open=1; signoff sim records/records.toml electrode_fault --corner fast --out build/records/open_electrode_fault_fast --at open=1` on 2026-12-23.
+Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/open_electrode_fault_typ --at open=1; signoff sim records/records.toml electrode_fault --corner slow --out build/records/open_electrode_fault_slow --at open=1; signoff sim records/records.toml electrode_fault --corner fast --out build/records/open_electrode_fault_fast --at open=1` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | open=1.0 | 15.605 | 0 | 1.95 | 2.2445 | 0.99991 | 0.16427 | 1.631 | 51.731 | 15.595 | 0.44023 |
-| slow | open=1.0 | 17.108 | 0 | 1.95 | 2.2278 | 0.99991 | 0.13982 | 1.3877 | 23.31 | 17.108 | 0.81212 |
-| fast | open=1.0 | 14.132 | 0 | 1.95 | 2.2828 | 0.99994 | 0.21002 | 2.0858 | 58.995 | 14.098 | 1.1342 |
+| typ | open=1.0 | 15.605 | 0 | 1.95 | 2.2551 | 0.99991 | 0.17342 | 1.7219 | 51.727 | 15.595 | 0.44441 |
+| slow | open=1.0 | 17.108 | 0 | 1.95 | 2.2374 | 0.99991 | 0.14827 | 1.4717 | 40.534 | 17.106 | 0.27863 |
+| fast | open=1.0 | 14.132 | 0 | 1.95 | 2.2902 | 0.99994 | 0.21012 | 2.0867 | 58.991 | 14.098 | 1.1387 |

@@ -6,12 +6,12 @@ The sensor current steps from 1 uA to 3 uA at 100 us and back at 200 us.
 
 ## electrode_fault
 
-Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/overload_electrode_fault_typ --at iovl=2u; signoff sim records/records.toml electrode_fault --corner slow --out build/records/overload_electrode_fault_slow --at iovl=2u; signoff sim records/records.toml electrode_fault --corner fast --out build/records/overload_electrode_fault_fast --at iovl=2u` on 2026-12-23.
+Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/overload_electrode_fault_typ --at iovl=2u; signoff sim records/records.toml electrode_fault --corner slow --out build/records/overload_electrode_fault_slow --at iovl=2u; signoff sim records/records.toml electrode_fault --corner fast --out build/records/overload_electrode_fault_fast --at iovl=2u` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | iovl=2u | 15.605 | 18 | 1.9463 | 1.95 | 3.0502 | 3004.8 | 0.41068 | 21.752 | 15.611 | 0.40556 |
-| slow | iovl=2u | 17.108 | 17 | 1.9471 | 1.95 | 3.1074 | 3002.1 | 0.31847 | 27.903 | 17.11 | 0.19216 |
-| fast | iovl=2u | 14.132 | 21 | 1.9435 | 1.95 | 3.0296 | 3015.7 | 0.65544 | 38.418 | 14.149 | 1.0436 |
+| typ | iovl=2u | 15.605 | 18 | 1.9459 | 1.95 | 3.0568 | 3004.8 | 1.181 | 21.735 | 15.612 | 0.40918 |
+| slow | iovl=2u | 17.108 | 17 | 1.9468 | 1.95 | 3.1166 | 3002.1 | 0.84424 | 27.905 | 17.11 | 0.18995 |
+| fast | iovl=2u | 14.132 | 21 | 1.9429 | 1.95 | 3.0298 | 3015.7 | 1.838 | 38.416 | 14.149 | 1.0404 |

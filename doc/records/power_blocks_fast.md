@@ -6,10 +6,10 @@ Mean supply current and power of each block over the steady periods at 1 uA into
 
 ## power_blocks
 
-Run: `signoff sim records/records.toml power_blocks --corner fast --out build/records/power_blocks_fast_power_blocks_fast` on 2026-12-23.
+Run: `signoff sim records/records.toml power_blocks --corner fast --out build/records/power_blocks_fast_power_blocks_fast` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 0.99992 | 4.0702 | 14.653 | 4.0915 | 14.729 | 4.9803 | 17.929 | 12.232 | 44.036 | 0.012594 | 0.016624 | 91.364 | 14.132 |
+| fast | nominal | 0.99992 | 4.0702 | 14.653 | 4.0915 | 14.729 | 4.9948 | 17.981 | 12.232 | 44.034 | 0.012322 | 0.016265 | 91.414 | 14.132 |

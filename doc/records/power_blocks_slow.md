@@ -6,10 +6,10 @@ Mean supply current and power of each block over the steady periods at 1 uA into
 
 ## power_blocks
 
-Run: `signoff sim records/records.toml power_blocks --corner slow --out build/records/power_blocks_slow_power_blocks_slow` on 2026-12-23.
+Run: `signoff sim records/records.toml power_blocks --corner slow --out build/records/power_blocks_slow_power_blocks_slow` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 0.99991 | 4.0334 | 12.1 | 4.0375 | 12.112 | 4.9535 | 14.86 | 11.834 | 35.503 | 0.00307 | 0.0033156 | 74.58 | 17.108 |
+| slow | nominal | 0.99991 | 4.0334 | 12.1 | 4.0375 | 12.112 | 4.9746 | 14.924 | 11.834 | 35.502 | 0.0029281 | 0.0031623 | 74.642 | 17.108 |

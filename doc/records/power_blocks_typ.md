@@ -6,10 +6,10 @@ Mean supply current and power of each block over the steady periods at 1 uA into
 
 ## power_blocks
 
-Run: `signoff sim records/records.toml power_blocks --corner typ --out build/records/power_blocks_typ_power_blocks_typ` on 2026-12-23.
+Run: `signoff sim records/records.toml power_blocks --corner typ --out build/records/power_blocks_typ_power_blocks_typ` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 0.99991 | 4.0492 | 13.363 | 4.0598 | 13.397 | 4.9641 | 16.381 | 12.036 | 39.718 | 0.0038797 | 0.0046556 | 82.864 | 15.605 |
+| typ | nominal | 0.99991 | 4.0492 | 13.363 | 4.0598 | 13.397 | 4.9837 | 16.446 | 12.036 | 39.717 | 0.0037002 | 0.0044402 | 82.927 | 15.605 |

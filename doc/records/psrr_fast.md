@@ -6,10 +6,10 @@ Small-signal WE pin current and RAMP current (RAMP held at 1.0 V, EN high) per v
 
 ## psrr
 
-Run: `signoff sim records/records.toml psrr --corner fast --out build/records/psrr_fast_psrr_fast` on 2026-12-23.
+Run: `signoff sim records/records.toml psrr --corner fast --out build/records/psrr_fast_psrr_fast` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | we_40n_peak_na_v | ramp_40n_peak_na_v | ramp_40n_peak_khz | ramp_40n_10_na_v | ramp_40n_1k_na_v | ramp_40n_100k_na_v | re_40n_100k_mv_v | we_1u_peak_na_v | ramp_1u_peak_na_v | ramp_1u_peak_khz | ramp_1u_10_na_v | ramp_1u_1k_na_v | ramp_1u_100k_na_v | re_1u_100k_mv_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 77.905 | 159.69 | 1000 | 0.085554 | 7.2365 | 17.379 | 1.7618 | 627.3 | 793.28 | 1000 | 0.081538 | 6.7379 | 209.35 | 1.6976 |
+| fast | nominal | 83.498 | 159.36 | 1000 | 0.085239 | 7.2168 | 27.268 | 2.3847 | 846.98 | 993.04 | 891.25 | 0.08136 | 6.7308 | 293.27 | 2.2988 |

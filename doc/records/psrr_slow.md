@@ -6,10 +6,10 @@ Small-signal WE pin current and RAMP current (RAMP held at 1.0 V, EN high) per v
 
 ## psrr
 
-Run: `signoff sim records/records.toml psrr --corner slow --out build/records/psrr_slow_psrr_slow` on 2026-12-23.
+Run: `signoff sim records/records.toml psrr --corner slow --out build/records/psrr_slow_psrr_slow` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | we_40n_peak_na_v | ramp_40n_peak_na_v | ramp_40n_peak_khz | ramp_40n_10_na_v | ramp_40n_1k_na_v | ramp_40n_100k_na_v | re_40n_100k_mv_v | we_1u_peak_na_v | ramp_1u_peak_na_v | ramp_1u_peak_khz | ramp_1u_10_na_v | ramp_1u_1k_na_v | ramp_1u_100k_na_v | re_1u_100k_mv_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 70.344 | 132.65 | 1000 | 0.0098575 | 0.92083 | 26.011 | 1.3499 | 1118.6 | 1244.2 | 891.25 | 0.009377 | 0.96037 | 273.25 | 1.2769 |
+| slow | nominal | 81.058 | 132.27 | 1000 | 0.0098928 | 0.94002 | 41.52 | 1.9299 | 1475.8 | 1588.7 | 794.33 | 0.0094263 | 0.97793 | 401.06 | 1.824 |

@@ -6,10 +6,10 @@ Small-signal WE pin current and RAMP current (RAMP held at 1.0 V, EN high) per v
 
 ## psrr
 
-Run: `signoff sim records/records.toml psrr --corner typ --out build/records/psrr_typ_psrr_typ` on 2026-12-23.
+Run: `signoff sim records/records.toml psrr --corner typ --out build/records/psrr_typ_psrr_typ` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | we_40n_peak_na_v | ramp_40n_peak_na_v | ramp_40n_peak_khz | ramp_40n_10_na_v | ramp_40n_1k_na_v | ramp_40n_100k_na_v | re_40n_100k_mv_v | we_1u_peak_na_v | ramp_1u_peak_na_v | ramp_1u_peak_khz | ramp_1u_10_na_v | ramp_1u_1k_na_v | ramp_1u_100k_na_v | re_1u_100k_mv_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 72.963 | 144.07 | 1000 | 0.023431 | 2.0465 | 22.928 | 1.3999 | 919.38 | 1066.2 | 1000 | 0.022792 | 2.015 | 243.14 | 1.3357 |
+| typ | nominal | 80.747 | 143.73 | 1000 | 0.023447 | 2.0586 | 35.895 | 1.9737 | 1222.1 | 1352.7 | 891.25 | 0.022809 | 2.0257 | 354.42 | 1.8815 |

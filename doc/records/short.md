@@ -6,12 +6,12 @@ WE is tied to CE through 10 ohm from 100 us to 200 us; the run goes on to 1.5 ms
 
 ## electrode_fault
 
-Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/short_electrode_fault_typ --at short=1 --at tstop=1.5m; signoff sim records/records.toml electrode_fault --corner slow --out build/records/short_electrode_fault_slow --at short=1 --at tstop=1.5m; signoff sim records/records.toml electrode_fault --corner fast --out build/records/short_electrode_fault_fast --at short=1 --at tstop=1.5m` on 2026-12-23.
+Run: `signoff sim records/records.toml electrode_fault --corner typ --out build/records/short_electrode_fault_typ --at short=1 --at tstop=1.5m; signoff sim records/records.toml electrode_fault --corner slow --out build/records/short_electrode_fault_slow --at short=1 --at tstop=1.5m; signoff sim records/records.toml electrode_fault --corner fast --out build/records/short_electrode_fault_fast --at short=1 --at tstop=1.5m` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | short=1.0 tstop=1.5m | 15.605 | 45 | 0.56921 | 1.95 | 2056.7 | 6947.6 | 0.33028 | 254.15 | 15.656 | 3.1516 |
-| slow | short=1.0 tstop=1.5m | 17.108 | 36 | 0.57202 | 1.95 | 2072.5 | 6054.7 | 0.39904 | 280.44 | 17.128 | 1.5108 |
-| fast | short=1.0 tstop=1.5m | 14.132 | 53 | 0.56207 | 1.95 | 1977.9 | 7401.1 | 0.3758 | 873.64 | 14.239 | 3.7974 |
+| typ | short=1.0 tstop=1.5m | 15.605 | 45 | 0.57461 | 1.95 | 534.48 | 6947.6 | 1.0904 | 254.24 | 15.655 | 3.1466 |
+| slow | short=1.0 tstop=1.5m | 17.108 | 36 | 0.57796 | 1.95 | 3519 | 6054.7 | 1.2553 | 280.52 | 17.127 | 1.5083 |
+| fast | short=1.0 tstop=1.5m | 14.132 | 53 | 0.56653 | 1.95 | 3440.2 | 7401.4 | 1.4866 | 873.75 | 14.239 | 3.8075 |

@@ -6,10 +6,10 @@ The period at 1 uA with VDDA held at 3.0, 3.3 and 3.6 V at the corner's process 
 
 ## supply
 
-Run: `signoff sim records/records.toml supply --corner fast --out build/records/supply_fast_supply_fast` on 2026-12-23.
+Run: `signoff sim records/records.toml supply --corner fast --out build/records/supply_fast_supply_fast` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 14.142 | 14.137 | 14.132 | -0.119 | -100 | 0.45297 | 0 | -0.0013918 | 1525.4 | 300 |
+| fast | nominal | 14.142 | 14.137 | 14.132 | -0.11887 | -100 | 0.4414 | 0 | -0.0014371 | 2283.8 | 300 |

@@ -6,10 +6,10 @@ The period at 1 uA with VDDA held at 3.0, 3.3 and 3.6 V at the corner's process 
 
 ## supply
 
-Run: `signoff sim records/records.toml supply --corner slow --out build/records/supply_slow_supply_slow` on 2026-12-23.
+Run: `signoff sim records/records.toml supply --corner slow --out build/records/supply_slow_supply_slow` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 17.108 | 17.102 | 17.096 | -0.1154 | 100 | -0.18727 | 0 | -0.001003 | 896.88 | 291.65 |
+| slow | nominal | 17.108 | 17.102 | 17.096 | -0.11545 | 100 | -0.22187 | 0 | -0.0010222 | 660.62 | 291.65 |

@@ -6,10 +6,10 @@ The period at 1 uA with VDDA held at 3.0, 3.3 and 3.6 V at the corner's process 
 
 ## supply
 
-Run: `signoff sim records/records.toml supply --corner typ --out build/records/supply_typ_supply_typ` on 2026-12-23.
+Run: `signoff sim records/records.toml supply --corner typ --out build/records/supply_typ_supply_typ` on 2026-12-24.
 
-signoff says: Not a sign-off. Schematic of bias, pstat_ota, we_ota, level_shifter
+signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 15.611 | 15.605 | 15.6 | -0.12335 | -100 | 0.27719 | 0 | -6.7513e-05 | 582.06 | 307.02 |
+| typ | nominal | 15.611 | 15.605 | 15.6 | -0.12331 | -100 | 0.35664 | 0 | -5.8694e-05 | 369.59 | 307.02 |
