@@ -121,7 +121,7 @@ The table below holds every row of the specification, the project's own rows, th
 
 The pending rows stand in the pending list with these reasons:
 
-- ramp_above_v2: out of reach (review finding D6): 0.49982, 0.49987 and 0.49974 V at typ, slow and fast on the extracted core with the dead-time cancellation (signoff sim of the channel bench, 2026-12-23): RAMP, read on the capacitor's plate, dips 0.13 to 0.26 mV below V2 within a few ns of the release by EN, while steady releases start above V2; its records are the notes on the charge injection of the reset switch, on the order of the reset's edges and on the bypass's charge
+- ramp_above_v2: out of reach (review finding D6): 0.49982, 0.49987 and 0.49974 V at typ, slow and fast with the dead-time cancellation, the same on the extracted core alone (signoff sim of the channel bench, 2026-12-23) and with every block extracted (signoff run, 2026-12-24): RAMP, read on the capacitor's plate, dips 0.13 to 0.26 mV below V2 within a few ns of the release by EN, while steady releases start above V2; its records are the notes on the charge injection of the reset switch, on the order of the reset's edges and on the bypass's charge
 
 The channel bench also prints the figures below (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
 
