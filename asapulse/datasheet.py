@@ -12,6 +12,7 @@ from what signoff wrote about the run."""
 
 import argparse
 import csv
+import glob
 import math
 import os
 import re
@@ -29,7 +30,6 @@ from .fit import C_INT, DV_NOM, line_fit
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIGS = {"asapulse": "signoff/asapulse.toml", "core": "signoff/core.toml",
            "blocks": "signoff/blocks.toml"}
-BLOCKS = ("bias", "pstat_ota", "we_ota", "level_shifter")
 CURRENTS = (("10n", 10e-9), ("40n", 40e-9), ("100n", 100e-9),
             ("250n", 250e-9), ("500n", 500e-9), ("1u", 1e-6))
 FIT_LABELS = ("40n", "100n", "250n", "500n", "1u")
@@ -1476,15 +1476,17 @@ def drawn_rows(c, config, cells):
 def layout(s, c):
     s.section("Layout")
     header = ["Cell", "DRC", "LVS", "Area (um2)", "Extracted wiring (fF)"]
-    for config, cells, what in (
-            ("core", ["core"], "The core"),
-            ("blocks", list(BLOCKS), "Bias, pstat_ota, we_ota and level_shifter")):
+    blocks = c.blocks.get("library", {}).get("cells", [])
+    if not blocks:
+        c.f.miss(f"the cells of {CONFIGS['blocks']}")
+    named = and_list(blocks)
+    for config, cells, what in (("core", ["core"], "The core is"),
+                                ("blocks", blocks, named[:1].upper() + named[1:] + " are")):
         run = c.runs[config]
         rows = drawn_rows(c, config, cells)
         if rows:
-            s.table(f"{what} {'is' if len(cells) == 1 else 'are'} drawn by gdstk "
-                    f"scripts from the kit's PCells and checked in the "
-                    f"{c.run_name(config)} (SIGNOFF {run.verdict}).", header, rows)
+            s.table(f"{what} drawn by gdstk scripts from the kit's PCells and checked "
+                    f"in the {c.run_name(config)} (SIGNOFF {run.verdict}).", header, rows)
     if c.f.file(os.path.join("doc", "core_layout.png")) is not None:
         s.image("Core layout", "core_layout.png")
         s.para("The picture is rendered from the drawn GDS by `make doc/core_layout.png`. "
@@ -1492,8 +1494,10 @@ def layout(s, c):
                "dummies at the ends, the comparator's input pair is a common-centroid "
                "row in its own well, and the four MIM units of the 15 pF capacitor "
                "sit side by side under the mirror.")
-    for block in BLOCKS:
-        if c.f.file(os.path.join("doc", f"{block}_layout.png")) is not None:
+    for block in blocks:
+        if block not in BLOCK_PICTURES:
+            c.f.miss(f"the words on {block}'s layout picture (BLOCK_PICTURES)")
+        elif c.f.file(os.path.join("doc", f"{block}_layout.png")) is not None:
             s.image(f"{block} layout", f"{block}_layout.png")
             s.para(f"{block}, rendered from its drawn GDS by `make doc/{block}_layout.png`: "
                    + BLOCK_PICTURES[block])
@@ -1555,11 +1559,9 @@ def write(root, out_dir, text, plot_set):
     for name, (function, args) in plot_set.items():
         function(os.path.join(plot_dir, name), *args)
     # a draft keeps the layout pictures beside it, as doc/ does
-    for picture in ["core_layout.png"] + [f"{block}_layout.png" for block in BLOCKS]:
-        layout = os.path.join(root, "doc", picture)
-        if os.path.abspath(out_dir) != os.path.abspath(os.path.join(root, "doc")) \
-                and os.path.isfile(layout):
-            shutil.copyfile(layout, os.path.join(out_dir, picture))
+    if os.path.abspath(out_dir) != os.path.abspath(os.path.join(root, "doc")):
+        for layout in glob.glob(os.path.join(root, "doc", "*_layout.png")):
+            shutil.copyfile(layout, os.path.join(out_dir, os.path.basename(layout)))
     with open(os.path.join(out_dir, "datasheet.md"), "w") as f:
         f.write(text)
 

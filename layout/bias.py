@@ -10,16 +10,15 @@
 # Gates of one net are one poly bridge across their gaps, contacted in a gap.
 # The cascode XN5C stands over XN5 in the channel, source on XN5's drain.
 
-import math
 import os
 import sys
 
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (GATPOLY, METAL, NWELL, PSD, TGO, contacts, device,  # noqa: E402
-                  label, place, rect, snap, write_part)
-from rows import TAP, ntap, ptap, rail, stub, track, supply_ports, via1  # noqa: E402
+from draw import (GATPOLY, METAL, NWELL, PSD, TGO, contacts,  # noqa: E402
+                  label, rect, snap, write_part)
+from rows import TAP, ntap, ptap, rail, stub, track, supply_ports, turned, via1  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Pitches, um
@@ -69,15 +68,6 @@ def layout_row(x0, units, gaps):
     return xs
 
 
-def unit(lib, cell, kind, w, l, x, y):
-    """A PCell turned by 90 degrees: active from x, y to x + w, y + l + 0.68,
-    poly from y + 0.34 to y + 0.34 + l."""
-    dev = device(kind, w=w, l=l)
-    if dev not in lib.cells:
-        lib.add(dev)
-    place(cell, dev, x + w, y, rotation=math.pi / 2)
-
-
 def poly(cell, xa, xb, y, l):
     """A gate poly piece beside or between actives."""
     rect(cell, GATPOLY, xa, y + 0.34, xb, y + 0.34 + l)
@@ -119,7 +109,7 @@ def draw(lib):
     n = layout_row(N_X0, N_ROW, N_GAPS)
     n_strip = Y_N + N_H - 0.23                     # drain strips, lower edge
     for name, (x, w) in n.items():
-        unit(lib, cell, "nmosHV", w, N_L, x, Y_N)
+        turned(lib, cell, "nmosHV", w, N_L, x, Y_N)
         if name.startswith("D"):
             dummy(cell, x, w, Y_N, N_L, -1 if name == "DN0" else 1, RAIL - 0.3)
         else:
@@ -156,7 +146,7 @@ def draw(lib):
 
     # Cascode XN5C over XN5, its source on XN5's drain
     xc = n["XN5"][0] + 1
-    unit(lib, cell, "nmosHV", 2, 1, xc, Y_C)
+    turned(lib, cell, "nmosHV", 2, 1, xc, Y_C)
     rect(cell, METAL[1], xc, n_strip, xc + 2, Y_C + 0.23)
     land("IBCORE", xc + 1, Y_C + 1.68 - 0.23)
     gc = xc + 2 + 0.4
@@ -169,7 +159,7 @@ def draw(lib):
     p = layout_row(P_X0, P_ROW, P_GAPS)
     p_strip = Y_P + 0.23                           # drain strips, upper edge
     for name, (x, w) in p.items():
-        unit(lib, cell, "pmosHV", w, P_L, x, Y_P)
+        turned(lib, cell, "pmosHV", w, P_L, x, Y_P)
         if name.startswith("D"):
             dummy(cell, x, w, Y_P, P_L, -1 if name == "DP0" else 1, Y_TOP + 0.3)
         else:

@@ -13,7 +13,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import METAL, PSD, TGO, label, rect, write_part  # noqa: E402
-from rows import (TAP, draw_tracks, mos, ntap, ptap, rail, riser, stub,  # noqa: E402
+from rows import (TAP, draw_tracks, join_halves, mos, ntap, ptap, rail, riser, stub,  # noqa: E402
                   supply_ports, via1, via2, well)
 
 # Pitches, um
@@ -196,11 +196,7 @@ def draw(lib):
     def y_of(half, key):
         return n_track(key) if half == "N" else p_track(key)
 
-    for nkey, pkey, lx in links:
-        riser(cell, lx, n_track(nkey), p_track(pkey))
-        for half, key in (("N", nkey), ("P", pkey)):
-            via2(cell, lx, y_of(half, key))
-            pins[(half, key)].append(lx)
+    join_halves(cell, links, y_of, pins)
 
     access = {}
     for half, key, px, side in ports:

@@ -18,7 +18,7 @@ import comparator  # noqa: E402
 import core_bias  # noqa: E402
 import integrator  # noqa: E402
 import mirror  # noqa: E402
-from draw import METAL, ROOT, label, rect, via, wire  # noqa: E402
+from draw import METAL, ROOT, label, rect, stack, wire  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Floorplan, um
@@ -29,6 +29,7 @@ GAP = 2.0                     # mirror to comparator
 TRACK = 1.0                   # Metal4 track pitch in a channel
 TRACK_WIDTH = 0.3
 STRAP = 2.0                   # supply strap width
+STACK_PAD = 0.4               # metal pad on each level of a via stack
 
 X_MIRROR = integrator.WIDTH / 2 - 22.72     # mirror output over integrator CIN
 Y_PARTS = integrator.HEIGHT + CHANNEL
@@ -41,20 +42,13 @@ def moved(ports, dx, dy):
     return {net: [(lv, x + dx, y + dy) for lv, x, y in pts] for net, pts in ports.items()}
 
 
-def stack(cell, lower, upper, x, y):
-    """Via stack that also covers its smallest metal pads."""
-    via(cell, lower, upper, x, y)
-    for level in range(lower, upper + 1):
-        rect(cell, METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def connect(cell, a, b, y_track):
     """Net from landing a to landing b over a Metal4 track at y_track:
     each landing's own metal runs vertically to the track, then a stack
     climbs to Metal4."""
     for lv, x, y in (a, b):
         wire(cell, lv, [(x, y), (x, y_track)], width=0.29)
-        stack(cell, lv, 4, x, y_track)
+        stack(cell, lv, 4, x, y_track, size=STACK_PAD)
     wire(cell, 4, [(a[1], y_track), (b[1], y_track)], width=TRACK_WIDTH)
 
 
@@ -63,7 +57,7 @@ def rail_to_strap(cell, landing, x_strap):
     _, x, y = landing
     rect(cell, METAL[2], x, y - 0.75, x_strap, y + 0.75)
     rect(cell, METAL[1], x, y - 0.75, x_strap, y + 0.75)
-    stack(cell, 2, 4, x_strap, y)
+    stack(cell, 2, 4, x_strap, y, size=STACK_PAD)
 
 
 def draw(lib):
@@ -108,7 +102,7 @@ def draw(lib):
     _, xv, yv = mir["VCASP"][0]
     x_gap = X_MIRROR + mirror.WIDTH + GAP / 2 - 0.4
     wire(core, 2, [(xv, yv), (x_gap, yv)], width=0.29)
-    stack(core, 2, 3, x_gap, yv)
+    stack(core, 2, 3, x_gap, yv, size=STACK_PAD)
     connect(core, (3, x_gap, yv), bias["VCASP"][0], y1 + 2 * TRACK)
 
     # supplies
@@ -121,8 +115,8 @@ def draw(lib):
         rail_to_strap(core, landing, x_vdda)
     _, xm, ym = mir["VDDA"][-1]
     _, xb, yb = bias["VDDA"][0]
-    stack(core, 2, 4, xm, ym)
-    stack(core, 2, 4, xb, yb)
+    stack(core, 2, 4, xm, ym, size=STACK_PAD)
+    stack(core, 2, 4, xb, yb, size=STACK_PAD)
     wire(core, 4, [(xm, ym), (xb, ym), (xb, yb)], width=1.0)
 
     # ports of the core, and RAMP and CIN for the benches' probes

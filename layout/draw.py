@@ -165,6 +165,23 @@ def place(cell, child, x, y, rotation=0, x_reflection=False):
     return ref
 
 
+def put(lib, cell, kind, x, y, rotation=0, **size):
+    """Place a kit PCell (device's kind and size) with its origin at x, y,
+    adding it to lib the first time."""
+    dev = device(kind, **size)
+    if dev not in lib.cells:
+        lib.add(dev)
+    return place(cell, dev, x, y, rotation=rotation)
+
+
+def stack(cell, lower, upper, x, y, size=0.45):
+    """Stacked vias from metal lower up to metal upper, with a square pad
+    on every level big enough for the minimum area rule."""
+    via(cell, lower, upper, x, y)
+    for level in range(lower, upper + 1):
+        rect(cell, METAL[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def write_part(module_draw, name):
     """Draw one part alone into build/layout/NAME.gds, for its own checks."""
     lib = gdstk.Library(name)

@@ -17,7 +17,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (ACTIV, CONT, GATPOLY, METAL, PSD, TGO, contacts,  # noqa: E402
-                  device, label, place, rect, snap, via, wire, write_part)
+                  device, label, place, rect, snap, stack, via, wire, write_part)
 
 # Lead resistor XRL: must equal l of XRL in ip/integrator.sp (30 to 50 um);
 # the far head and its drop onto the plates follow it
@@ -84,13 +84,6 @@ def mos(cell, w, y, gate_side):
 def pad(cell, level, x, y, size=0.45):
     """A square metal pad big enough for the minimum area rule."""
     rect(cell, METAL[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(cell, lower, upper, x, y):
-    """Stacked vias with area-safe pads on every level."""
-    via(cell, lower, upper, x, y)
-    for level in range(lower, upper + 1):
-        pad(cell, level, x, y)
 
 
 def access(cell, net, x):

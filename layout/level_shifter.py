@@ -15,8 +15,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (CONT, GATPOLY, METAL, NWELL, TGO, device,  # noqa: E402
-                  label, place, rect, snap, write_part)
+from draw import (CONT, GATPOLY, METAL, NWELL, TGO,  # noqa: E402
+                  label, put, rect, snap, write_part)
 from rows import TAP, ntap, ptap, rail, stub, via1  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -43,14 +43,6 @@ X_L = X_H + 1.86 + NW_HV + NW_APART + NW_LV   # lv column active, left edge
 WIDTH = X_L + 0.81 + NW_LV + 0.3
 
 
-def add(lib, cell, kind, x, y, **size):
-    """Place a kit PCell with its active's lower left at x, y."""
-    dev = device(kind, **size)
-    if dev not in lib.cells:
-        lib.add(dev)
-    place(cell, dev, x, y)
-
-
 def draw(lib):
     cell = gdstk.Cell("level_shifter")
     lib.add(cell)
@@ -59,9 +51,9 @@ def draw(lib):
     # XP1 4/0.4 as two 2 um fingers around its drain (strips at 0.15, 0.93,
     # 1.71 from its left edge); XN1 0.6/0.45 shifted so that its drain strip
     # (l + 0.53 from its left edge) lies under XP1's drain strip.
-    add(lib, cell, "pmosHV", X_H, Y_P, w=4, l=0.4, ng=2)
+    put(lib, cell, "pmosHV", X_H, Y_P, w=4, l=0.4, ng=2)
     xn1 = X_H + 0.93 - (0.45 + 0.53)
-    add(lib, cell, "nmosHV", xn1, Y_N, w=0.6, l=0.45)
+    put(lib, cell, "nmosHV", xn1, Y_N, w=0.6, l=0.45)
     # IN: XP1's fingers joined by a poly bar under them, a poly neck down
     # to XN1's gate, and a pad to the left with the contact
     rect(cell, GATPOLY, X_H + 0.34, Y_P - 0.48, X_H + 1.52, Y_P - 0.18)
@@ -79,8 +71,8 @@ def draw(lib):
     stub(cell, X_H + 0.93, Y_N, Y_P + P_W)
 
     # Thin-oxide inverter -----------------------------------------------------
-    add(lib, cell, "pmos", X_L, Y_P, w=2, l=0.13)
-    add(lib, cell, "nmos", X_L, Y_N, w=1, l=0.13)
+    put(lib, cell, "pmos", X_L, Y_P, w=2, l=0.13)
+    put(lib, cell, "nmos", X_L, Y_N, w=1, l=0.13)
     # NB: one 0.13 um poly from XN2 up to XP2, a pad to the left with the
     # contact (a 0.13 um gate holds none), reached by the NB line
     rect(cell, GATPOLY, X_L + 0.34, Y_N + 1.18, X_L + 0.47, Y_P - 0.18)

@@ -12,7 +12,6 @@
 # climb to it, and it leaves at the right edge. Metal1 joins devices,
 # Metal2 runs across, Metal3 runs up.
 
-import math
 import os
 import sys
 
@@ -20,9 +19,9 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (GATPOLY, METAL, PSD, TGO, contacts, device,  # noqa: E402
-                  label, place, rect, via, wire, write_part)
+                  label, place, rect, stack, wire, write_part)
 from rows import (TAP, mos, ntap, ptap, rail, riser, stub, supply_ports,  # noqa: E402
-                  track, via1, via2, well)
+                  track, turned, via1, via2, well)
 
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
@@ -81,10 +80,7 @@ def rmos(lib, cell, kind, w, l, x, y):
     """A MOS turned so that its width runs along x, active lower left at
     x, y: gate poly across, source and drain strips along its lower and
     upper edges."""
-    dev = device(kind, w=w, l=l)
-    if dev not in lib.cells:
-        lib.add(dev)
-    place(cell, dev, x + w, y, rotation=math.pi / 2)
+    turned(lib, cell, kind, w, l, x, y)
     return {"x0": x, "x1": x + w, "y0": y, "y1": y + l + 0.68,
             "bot": (y + 0.07, y + 0.23), "top": (y + l + 0.45, y + l + 0.61),
             "g0": y + 0.34, "g1": y + 0.34 + l, "gy": y + 0.34 + l / 2}
@@ -111,13 +107,6 @@ def dummy(cell, d, side, y0, y1):
     contacts(cell, gx - 0.08, d["g0"] + 0.15, gx + 0.08, d["g1"] - 0.15)
     xa, xb = sorted((edge + side * 0.48, d["x1"] if side < 0 else d["x0"]))
     rect(cell, METAL[1], xa, y0, xb, y1)
-
-
-def stack(cell, lower, upper, x, y, size=0.45):
-    """Stacked vias with pads that hold the metals' minimum area."""
-    via(cell, lower, upper, x, y)
-    for level in range(lower, upper + 1):
-        rect(cell, METAL[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def top_via(cell, x, y):

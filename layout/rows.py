@@ -6,8 +6,10 @@
 # 0.34 + l. Each device gets a gate contact on the side facing its
 # routing channel; terminals reach Metal2 tracks through Metal1 stubs.
 
+import math
+
 from draw import (ACTIV, CONT, GATPOLY, METAL, NWELL, PSD, VIA, VIA_SIZE,
-                  contacts, device, label, place, rect, wire)
+                  contacts, label, put, rect, wire)
 
 TRACK_WIDTH = 0.29     # Metal2 track and Metal3 riser, holds a via's end caps
 STUB = 0.16            # Metal1 stub, the PCell's strip width
@@ -17,10 +19,7 @@ TAP = 1.0              # tap height; an ntap narrower than 1 um breaks NBL.a
 def mos(lib, cell, kind, w, l, x, y, head):
     """Place a MOS with its active's lower left at x, y and draw its gate
     contact above the active (head = 1) or below it (head = -1)."""
-    dev = device(kind, w=w, l=l)
-    if dev not in lib.cells:
-        lib.add(dev)
-    place(cell, dev, x, y)
+    put(lib, cell, kind, x, y, w=w, l=l)
     gx = x + 0.34 + l / 2
     edge = y + w if head > 0 else y
     rect(cell, GATPOLY, x + 0.34, edge, x + 0.34 + l, edge + head * 0.41)
@@ -30,6 +29,13 @@ def mos(lib, cell, kind, w, l, x, y, head):
     return {"x": x, "y": y, "w": w, "l": l, "head": head,
             "left": x + 0.15, "gate": gx, "right": x + l + 0.53,
             "gate_y": gy, "near": edge, "far": y if head > 0 else y + w}
+
+
+def turned(lib, cell, kind, w, l, x, y):
+    """A MOS turned by 90 degrees so that its width runs along x: active
+    from x, y to x + w, y + l + 0.68, gate poly from y + 0.34 to
+    y + 0.34 + l."""
+    put(lib, cell, kind, x + w, y, rotation=math.pi / 2, w=w, l=l)
 
 
 def via1(cell, x, y):
