@@ -65,11 +65,13 @@ we_fixture: layout
 	  --at cwe=0,10p,33p,100p,220p,470p,1n,2.2n,4.7n,10n --at rsd=1m,1k --at iwe=10n,40n,1u
 
 # shortest bench of each block at the crossings of the ranges
-CROSSINGS := ss_3v0_85c,ff_3v0_85c,ff_3v6_0c,ss_fast_passives,ff_slow_passives
+# (slow, ss at 3.0 V and 0 C with wcs passives, is a crossing of the
+# dead-time cancellation too, and is run here beside the others)
+CROSSINGS := ss_3v0_85c,ff_3v0_85c,ff_3v6_0c,ss_3v0_85c_bcs,ff_3v6_0c_wcs,slow,ss_fast_passives,ff_slow_passives
 crossings: layout
 	$(RECORD) pstat_loop we_loop core_tb --label crossings --corners $(CROSSINGS) \
 	  --title "Crossings of the ranges" \
-	  --intro "The shortest bench of each block at slow and fast transistors at 3.0 V and 85 C, fast at 3.6 V and 0 C, and slow and fast transistors with the opposite resistors and MIM. core_tb carries the level shifter as the comparator's load, and every bench carries the bias cell."
+	  --intro "The shortest bench of each block at slow and fast transistors at 3.0 V and 85 C, fast at 3.6 V and 0 C, slow transistors hot with fast passives and fast transistors cold with slow passives (the crossings of the dead-time cancellation, with slow), and slow and fast transistors with the opposite resistors and MIM at 0 C and 85 C. core_tb carries the level shifter as the comparator's load and runs 10 nA to 1 uA: lin_10n_pct is the stretch row's figure (line from 10 nA to 1 uA, share of each reading), td_40n_ns to td_1u_ns the remaining dead time at each current of the five-point line, and every bench carries the bias cell."
 
 # abnormal electrode at 1 uA: applied at 100 us, removed at 200 us
 FAULT := $(RECORD) electrode_fault --title

@@ -106,23 +106,49 @@ class Sheet:
 # Context
 # ------------------------------------------------------------------------------
 
+def config_corners(root, config):
+    """Corner names of a configuration and of the files it includes."""
+    names, todo = [], [config]
+    while todo:
+        path = os.path.join(root, todo.pop())
+        if not os.path.isfile(path):
+            continue
+        t = read_toml(path)
+        names += [k["name"] for k in t.get("corner", [])]
+        inc = t.get("include", [])
+        todo += [inc] if isinstance(inc, str) else list(inc)
+    return names
+
+
 class Context:
     """The sources, the figures and the views of one datasheet."""
 
     def __init__(self, root):
         self.root = root
-        self.runs = {name: SignoffRun(os.path.join(root, "build", "signoff", name), config)
+        self.runs = {name: SignoffRun(os.path.join(root, "build", "signoff", name), config,
+                                      config_corners(root, config))
                      for name, config in CONFIGS.items()}
         self.pending = read_pending(os.path.join(root, "signoff", "pending"))
         self.f = Figures(root, self.runs, self.pending)
         self.limits = read_toml(os.path.join(root, "signoff", "asapulse.limits.toml"))
         self.config = read_toml(os.path.join(root, "signoff", "asapulse.toml"))
         self.core_limits = read_toml(os.path.join(root, "signoff", "core.limits.toml"))
+        self.core_config = read_toml(os.path.join(root, "signoff", "core.toml"))
         self.blocks = read_toml(os.path.join(root, "signoff", "blocks.toml"))
         self.corners = [c["name"] for c in self.limits["corner"]]
         self.plots = {}              # name: (function, args)
         self.views = Views(root)
         self.low_10n = {}            # corner: channel's 10 nA point from its 40 nA to 1 uA line, %
+
+    def core_crossings(self):
+        """The corners that signoff/core.toml adds to the locked ones, as
+        (name, 'ss, 3.0 V, 85 C, bcs passives')."""
+        out = []
+        for k in self.core_config.get("corner", []):
+            passives = k.get("res", "typ")
+            out.append((k["name"], f"{k['process']}, {k['vdd']:.1f} V, {k['temp']} C, "
+                                   f"{passives} passives"))
+        return out
 
     def pending_reason(self, row):
         return self.pending.get(f"asapulse:spec:{row}")
@@ -133,6 +159,7 @@ class Context:
         rows = [dict(r, config="asapulse") for r in self.limits.get("spec", [])]
         rows += [dict(r, config="asapulse") for r in self.config.get("spec", [])]
         rows += [dict(r, config="core") for r in self.core_limits.get("spec", [])]
+        rows += [dict(r, config="core") for r in self.core_config.get("spec", [])]
         rows += [dict(r, config="blocks") for r in self.blocks.get("spec", [])]
         return rows
 
@@ -434,10 +461,17 @@ def limit_text(row):
 
 
 def digits_for(row, values, digits=3):
-    """More figures where a value lies within 1% of its bound."""
-    for bound in (row.get("min"), row.get("max")):
+    """More figures where a value lies within 1% of its bound, and as many
+    as it takes (up to 9) for a value that misses its bound not to print
+    as the bound itself."""
+    lo, hi = row.get("min"), row.get("max")
+    for bound in (lo, hi):
         if bound and any(abs(v - bound) < 0.01 * abs(bound) for v in values):
-            return 5
+            digits = 5
+    missed = [(v, lo) for v in values if lo is not None and v < lo] + \
+             [(v, hi) for v in values if hi is not None and v > hi]
+    while digits < 9 and any(fmt(v, digits) == fmt(b, digits) for v, b in missed):
+        digits += 1
     return digits
 
 
@@ -485,6 +519,8 @@ def characteristics(s, c):
                 lo_text = fmt(min(values), d) if values else ""
                 hi_text = fmt(max(values), d) if values else ""
                 condition = "typ, slow, fast"
+                if row["config"] == "core" and c.core_crossings():
+                    condition += " and " + "; ".join(t for _, t in c.core_crossings())
         if reason:
             notes.append(f"{name}: {reason}")
         if not values:
@@ -658,7 +694,7 @@ def dead_time(s, c):
             "1/T = I / (C dV + I td). Section 6 of \"CA channel architecture\" "
             "budgets td at 90 ns. The channel cancels the dead time rather than only "
             "shortening it (section 14.2 of the same document): a lead resistor RL "
-            "(rppd) sits between CIN, the mirror's output and the comparator's "
+            "(rppd and rsil in series) sits between CIN, the mirror's output and the comparator's "
             "input, and RAMP, the plate of the "
             "15 pF capacitor where the reset switch is. The comparator sees the "
             "plate's voltage plus I RL, so every ramp trips RL C early, "
@@ -710,6 +746,28 @@ def dead_time(s, c):
             f"part of the line fitted to T against 1/I from 40 nA to 1 uA, in ns "
             f"({core_view}, {c.run_name('core')}).",
             ["Current", *c.corners], rows)
+
+    crossings = c.core_crossings()
+    names = [*c.corners, *[n for n, _ in crossings]]
+    vals = {corner: c.f.signoff("core_tb", "lin_10n_pct", corner, config="core")
+            for corner in names}
+    tds = {corner: c.f.signoff("core_tb", "td_ns", corner, config="core") for corner in names}
+    rows = [["1/T from its line from 10 nA to 1 uA, share of reading, %",
+             *[fmt(v) for v in vals.values()], judged(c, "core_tb.lin_10n_pct", vals, "core")],
+            ["remaining dead time, intercept from 40 nA to 1 uA, ns",
+             *[fmt(v) for v in tds.values()], "no row"]]
+    s.table(f"td grows about 1800 ppm/K, and RL C spreads with the resistors' and "
+            f"the MIM's corners, so the cancellation is decided at the crossings of "
+            f"the ranges where the two part most: slow transistors hot with fast "
+            f"passives, and fast transistors cold with slow passives. RL is therefore "
+            f"rppd with a fifth of it in rsil (+3100 ppm/K), so that RL C grows with "
+            f"temperature too (note on holding the dead time over temperature). The "
+            f"core bench with 10 nA added gives the stretch row's figure at the locked "
+            f"corners and at those two crossings, "
+            + "; ".join(f"{n}: {t}" for n, t in crossings)
+            + f" ({core_view}, {c.run_name('core')}); the crossings record "
+            f"(`make crossings`) gives it at five more.",
+            ["Figure", *names, "Rows (limit, status at these corners)"], rows)
 
     rows = []
     for figure, text in (

@@ -41,11 +41,17 @@ def printed_figures(path):
     return out
 
 
-def parse_point(folder):
+def parse_point(folder, corners=()):
     """(corner, {parameter: value}) of a run folder's name, such as
-    typ, typ_sample_3 or slow_cdl_400p_iwe_1u."""
-    parts = folder.split("_")
-    corner, rest = parts[0], parts[1:]
+    typ, typ_sample_3 or slow_cdl_400p_iwe_1u. A corner whose own name holds
+    underscores (ss_3v0_85c_bcs) is found among corners, the longest first."""
+    for name in sorted(corners, key=len, reverse=True):
+        if folder == name or folder.startswith(name + "_"):
+            corner, rest = name, folder[len(name) + 1:].split("_") if folder != name else []
+            break
+    else:
+        parts = folder.split("_")
+        corner, rest = parts[0], parts[1:]
     if len(rest) % 2:
         raise SourceError(f"run folder {folder!r} is not CORNER_NAME_VALUE...")
     return corner, dict(zip(rest[0::2], rest[1::2]))
@@ -54,9 +60,10 @@ def parse_point(folder):
 class SignoffRun:
     """One sign-off run's folder, build/signoff/NAME."""
 
-    def __init__(self, folder, config):
+    def __init__(self, folder, config, corners=()):
         self.folder = folder
         self.config = config
+        self.corners = tuple(corners)
         self.present = os.path.isfile(os.path.join(folder, "report.json"))
         self.report = {}
         self.rows = []
@@ -93,7 +100,7 @@ class SignoffRun:
             for run in sorted(glob.glob(os.path.join(self.folder, "spec", bench, "*"))):
                 if not os.path.isdir(run):
                     continue
-                corner, params = parse_point(os.path.basename(run))
+                corner, params = parse_point(os.path.basename(run), self.corners)
                 # a deck prints into run.log, its post script into post.log
                 # and a command bench into command.log
                 figures = {}

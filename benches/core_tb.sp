@@ -5,10 +5,12 @@
 * WE is held at its set-point by a source that measures the current, as the
 * potentiostat and the WE loop hold it in the channel. The mirror's gate is
 * driven through the follower's output resistance, at the voltages that a
-* DC sweep finds for 40, 100, 250, 500 nA and 1 uA. Each current is one
+* DC sweep finds for 10, 40, 100, 250, 500 nA and 1 uA. Each current is one
 * transient from the DC point with EN low, EN rising at 2 us, then the
-* first period and at least three steady ones; each writes core_0.txt (40 nA)
-* to core_4.txt (1 uA) for asapulse.core_post. The level shifter is the comparator's load.
+* first period and at least three steady ones; each writes core_0.txt
+* (10 nA) to core_5.txt (1 uA) for asapulse.core_post, which fits the
+* five-point line from 40 nA and the stretch line from 10 nA. The level
+* shifter is the comparator's load.
 * RAMP is the ramp capacitor's plate, where each ramp starts.
 
 .include $ROOT/ip/core.sp
@@ -42,24 +44,25 @@ CPL  PULSE 0 15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let itargets = vector(5)
-let itargets[0] = 40n
-let itargets[1] = 100n
-let itargets[2] = 250n
-let itargets[3] = 500n
-let itargets[4] = 1u
+let itargets = vector(6)
+let itargets[0] = 10n
+let itargets[1] = 40n
+let itargets[2] = 100n
+let itargets[3] = 250n
+let itargets[4] = 500n
+let itargets[5] = 1u
 dc vg 1.0 3.6 2m
 .endc
 .include $ROOT/benches/vgate_search.inc
 .control
-if nfound < 5
-  echo "error: the gate sweep reaches only some of the five WE currents"
+if nfound < 6
+  echo "error: the gate sweep reaches only some of the six WE currents"
   quit 1
 end
 * one run a current, index k into the sweep's targets; each run's plot is
 * destroyed after it is written, and the sweep's plot dc1 is kept
 save v(xdut.ramp) v(pulse) v(en) i(vwe) v(vdda) v(vddl)
-foreach k 0 1 2 3 4
+foreach k 0 1 2 3 4 5
   let vgj = dc1.vgsets[$k]
   alter vg dc = $&vgj
   let tp = 15p / dc1.itargets[$k]

@@ -5,7 +5,10 @@
 * EN high and RAMP held at 1.0 V by a source on the core's internal node, at
 * 40 nA and 1 uA WE pin current. With RAMP between V2 and V1 the comparator
 * could rest in either state, so each point is reached by a DC sweep of RAMP
-* up from 0.4 V, where only OUT low is a solution. The deck writes
+* up from 0 V, where only OUT low is a solution, and a nodeset says so for
+* OUT, PULSE and the reset and bypass drives (reset off, bypass off). From
+* 0.4 V with no nodeset, one mismatch sample of the mirror's planted fault
+* found its first point only by ngspice's transient fallback. The deck writes
 * mirror.txt; asapulse.mirror_post prints the figures. signoff seeds the
 * mismatch: the deck sets no seed.
 
@@ -33,6 +36,9 @@ IBB  VDDA IBIAS 1u
 VEN  EN 0 {vdd}
 CPL  PULSE 0 15f
 
+.nodeset v(xdut.xch.out)=0 v(pulse)=0 v(xdut.xch.xcore.rst)=0 v(xdut.xch.xcore.rstb)={vdd}
++ v(xdut.xch.xcore.byp)=0 v(xdut.xch.xcore.bypb)={vdd}
+
 .control
 set num_threads=1
 echo "inom iwe iramp vcell out vdda" > mirror.txt
@@ -41,7 +47,7 @@ foreach lab 40n 1u
   let isv = inom - 65n
   alterparam isens = $&isv
   reset
-  dc vramp 0.4 1.0 0.05
+  dc vramp 0 1.0 0.05
   let n = length(v(re)) - 1
   let iwe = i(vmwe)[n]
   let iramp = i(vramp)[n]

@@ -36,6 +36,13 @@ VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 CPL  PULSE 0 15f
 
+* the operating point, EN low: the reset asserted (RST high, RSTB low), the
+* bypass off (BYP low, BYPB high), OUT and PULSE low. Without the nodeset
+* the point at 0 C and 3.0 V, 40 nA, converged only by ngspice's transient
+* fallback once RST came from an inverter on RSTB.
+.nodeset v(xdut.xch.out)=0 v(pulse)=0 v(xdut.xch.xcore.rst)={vdd} v(xdut.xch.xcore.rstb)=0
++ v(xdut.xch.xcore.byp)=0 v(xdut.xch.xcore.bypb)={vdd}
+
 .options method=gear maxord=2 reltol=1e-4 vntol=1e-6 abstol=1e-13 chgtol=1e-16
 
 .control

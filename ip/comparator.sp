@@ -111,17 +111,19 @@ XS4P BYPB ENI  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 XI6N BYP  BYPB VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 XI6P BYP  BYPB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
-* RST = NAND(OUTB, ENI) = OUT OR NOT EN, and RSTB its complement
-* RST reaches the switch through an always-on transmission gate, slower
-* than the RSTB inverter, so the dummy turns on just before the switch
-* turns off. A dummy one inverter delay late let RAMP dip 0.3 to 0.6 mV
-* below V2 at each release.
+* RSTI = NAND(OUTB, ENI) = OUT OR NOT EN, RSTB = NOT RSTI and
+* RST = NOT RSTB, so RST moves only after RSTB has switched: at a release
+* the dummy turns on an inverter delay before the switch turns off. RST
+* once came from RSTI through an always-on transmission gate; its slow edge
+* was slower overall but began with RSTI's, and its overlap charge pulled
+* RAMP 3 to 19 uV below V2 before RSTB moved. A dummy one inverter delay
+* late let RAMP dip 0.3 to 0.6 mV below V2 at each release.
 XR1N RSTI OUTB R1   VSS  sg13_hv_nmos w=2u l=0.45u
 XR2N R1   ENI  VSS  VSS  sg13_hv_nmos w=2u l=0.45u
 XR1P RSTI OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 XR2P RSTI ENI  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
-XTGN RSTI VDDA RST  VSS  sg13_hv_nmos w=1u l=2u      ; long: RST lags RSTB
-XTGP RSTI VSS  RST  VDDA sg13_hv_pmos w=2u l=2u
+XI7N RST  RSTB VSS  VSS  sg13_hv_nmos w=1u l=0.45u   ; drives the 6 um switch
+XI7P RST  RSTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 XI5N RSTB RSTI VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 XI5P RSTB RSTI VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 

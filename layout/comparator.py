@@ -33,12 +33,12 @@ PAD = 0.6              # access point landing
 N_TRACKS = {"HN": 0, "V1": 0, "DA": 0, "BYP": 0, "RSTB": 0,
             "S1": 1, "V2": 1, "NCL": 1, "S3": 1, "OUT": 1,
             "R1": 2, "REF": 2, "X": 2, "Y1": 2,
-            "SEL": 3, "BYPB": 3, "RST": 3, "RSTI": 4, "SELB": 5, "VDDA:b": 5, "EN": 5,
+            "SEL": 3, "BYPB": 3, "RST": 3, "RSTI": 4, "SELB": 5, "EN": 5,
             "VDDA": 6, "OUTB": 6, "ENB": 6, "Y": 7, "ENI": 7}
 P_TRACKS = {"INP": 0, "SEL:a": 0, "PBIAS": 0, "HP": 0, "SEL:b": 0, "BYP": 0, "RSTB": 0,
             "DA": 1, "SELB:a": 1, "Y": 1, "BYPB": 1, "OUT": 1, "RST": 1,
             "X": 2, "V1": 2, "OUTB": 2, "ENB": 2,
-            "TL": 3, "V2": 3, "Y1": 3, "VSS:b": 3,
+            "TL": 3, "V2": 3, "Y1": 3,
             "REF": 4, "VSS": 4, "SELB:b": 4, "RSTI": 4,
             "ENI": 5, "EN": 5}
 
@@ -76,7 +76,9 @@ LOGIC = [
     (("XI3P", 2, 0.4, ("VDDA", "OUTB", "OUT")), ("XI3N", 1, 0.45, ("VSS", "OUTB", "OUT"))),
     (("XR1P", 2, 0.4, ("VDDA", "OUTB", "RSTI")), ("XR1N", 2, 0.45, ("R1", "OUTB", "RSTI"))),
     (("XR2P", 2, 0.4, ("RSTI", "ENI", "VDDA")), ("XR2N", 2, 0.45, ("VSS", "ENI", "R1"))),
-    (("XTGP", 2, 2, ("RSTI", "VSS:b", "RST")), ("XTGN", 1, 2, ("RSTI", "VDDA:b", "RST"))),
+    # RST = NOT RSTB: the inverter stands left of the RSTB one, on the RSTB
+    # and RST tracks that drop to the integrator's lines
+    (("XI7P", 2, 0.4, ("VDDA", "RSTB", "RST")), ("XI7N", 1, 0.45, ("VSS", "RSTB", "RST"))),
     (("XI5P", 2, 0.4, ("VDDA", "RSTI", "RSTB")), ("XI5N", 1, 0.45, ("VSS", "RSTI", "RSTB"))),
     (("XE2P", 2, 0.4, ("ENI", "ENB", "VDDA")), ("XE2N", 1, 0.45, ("ENI", "ENB", "VSS"))),
     (("XE1P", 1, 0.4, ("ENB", "EN", "VDDA")), ("XE1N", 0.5, 0.45, ("ENB", "EN", "VSS"))),
@@ -163,6 +165,10 @@ def draw(lib):
         hook(pn, "pmosHV", pw, pl, x, pnets)
         hook(nn, "nmosHV", nw, nl, x, nnets)
         x += max(pl, nl) + ENDS + COLUMN_SPACE
+        if pn == "XI7P":
+            # room for the RST riser beside the short inverter: the columns
+            # right of it stay where the 2 um transmission gate left them
+            x += 1.6
     col.append(x)
     width = x + 1.2
 
@@ -189,8 +195,7 @@ def draw(lib):
              ("P", "EN", width, "right"),
              ("P", "PBIAS", dev["XT4"]["right"], "top"),
              ("N", "NCL", centre + 5.2, "top")]
-    supplies = [("N", "VDDA", dev["XCL"]["right"] + 0.5), ("P", "VSS", col[2] + 0.6),
-                ("N", "VDDA:b", col[13] + 0.9), ("P", "VSS:b", col[13] + 0.4)]
+    supplies = [("N", "VDDA", dev["XCL"]["right"] + 0.5), ("P", "VSS", col[2] + 0.6)]
 
     # Metal3 joins and their track ends
     def y_of(half, key):

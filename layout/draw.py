@@ -56,7 +56,7 @@ def _fmt(v):
 def device(kind, **size):
     """A kit PCell as a gdstk cell, drawn by KLayout once per size and kept
     in build/layout/pcells. kind is the PCell (pmosHV, nmosHV, pmos, nmos,
-    cmim, rppd, rhigh); size holds w and l in um, ng where it is not 1, and
+    cmim, rppd, rsil, rhigh); size holds w and l in um, ng where it is not 1, and
     b for a resistor's bends."""
     params = {k: (_fmt(v) if k in ("w", "l") else str(v)) for k, v in size.items()}
     if kind in ("pmosHV", "nmosHV", "pmos", "nmos"):

@@ -5,9 +5,10 @@
 # Above its middle stands one column of four NMOS rows, widths along x,
 # with every gate on the right: the reset switch and its dummy, then the
 # bypass's dummy and the bypass, whose top strip is CIN. The lead resistor
-# lies to the left at the bypass's level, its near head on that strip, its
-# far head dropped onto the plates by TopMetal1. Gate and V2 lines climb on
-# Metal2 at the right, clear of CIN, RAMP and the resistor.
+# lies to the left at the bypass's level: the rppd part's near head on that
+# strip, then the four rsil units folded below one another further left,
+# the last one's far head dropped onto the plates by TopMetal1. Gate and V2
+# lines climb on Metal2 at the right, clear of CIN, RAMP and the resistor.
 
 import math
 import os
@@ -19,10 +20,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (ACTIV, CONT, GATPOLY, METAL, PSD, TGO, contacts,  # noqa: E402
                   device, label, place, rect, snap, stack, via, wire, write_part)
 
-# Lead resistor XRL: must equal l of XRL in ip/integrator.sp (30 to 50 um);
-# the far head and its drop onto the plates follow it
-RL_LENGTH = 34.0
+# Lead resistor: the rppd part XRL and the rsil units XRS1 to XRS4 must
+# equal ip/integrator.sp; the rsil fold and its drop onto the plates follow
+# RL_LENGTH
+RL_LENGTH = 27.5
 RL_WIDTH = 1.0
+RS_LENGTH = 33.0
+RS_WIDTH = 0.5
+RS_UNITS = 4
+RS_PITCH = 1.2               # rsil unit to unit, centre to centre
+RS_GAP = 1.6                 # rppd's far head to the first rsil unit's body
 
 MIM_LAYER = (36, 0)
 TOPVIA1 = (125, 0)
@@ -118,7 +125,7 @@ def draw(lib):
     # XMRS: lowest, so that its V2 strip leaves below the RAMP strips
     rs = mos(cell, 6, rows[0], +1)
     # XMRD: on the switch's RAMP strip, as before
-    rd = mos(cell, 3, rows[1], +1)
+    rd = mos(cell, 4, rows[1], +1)
     # XMBD: under the bypass, so the pair shares a RAMP strip and matches
     bd = mos(cell, 12, rows[2], +1)
     # XMBY: highest, its top strip CIN beside the resistor's near head
@@ -146,16 +153,33 @@ def draw(lib):
     via(cell, 1, 2, XC, yr)
     wire(cell, 2, [(XC, yr), (XC, Y_PORT)], 0.3)
     ports["CIN"] = [access(cell, "CIN", XC)]
-    # RAMP: far head out past the pSD, up to TopVia1, TopMetal1 down onto
-    # the plates' joined edge wherever RL_LENGTH puts it
-    xf = X_RL - RL_LENGTH - 0.95
-    rect(cell, METAL[1], xf - 0.25, yr - RL_WIDTH / 2 + 0.02,
-         X_RL - RL_LENGTH - 0.13, yr + RL_WIDTH / 2 - 0.02)
-    stack(cell, 1, 5, xf, yr)
-    rect(cell, METAL[5], xf - 0.45, yr - 0.45, xf + 0.45, yr + 0.45)
-    rect(cell, TOPVIA1, xf - 0.21, yr - 0.21, xf + 0.21, yr + 0.21)
+    # RLM: the rppd's far head to the first rsil unit's near head, on
+    # Metal1 at the resistor's level
+    x_rs = X_RL - RL_LENGTH - RS_GAP              # rsil units' near (right) ends
+    rect(cell, METAL[1], x_rs + 0.07, yr - 0.13, X_RL - RL_LENGTH - 0.13, yr + 0.13)
+    # rsil units folded downward, each turned like the rppd, body along -x;
+    # heads joined on Metal1 alternately at the left and at the right
+    sil = device("rsil", w=RS_WIDTH, l=RS_LENGTH)
+    ys = [yr - k * RS_PITCH for k in range(RS_UNITS)]
+    for y in ys:
+        place(cell, sil, x_rs, y - RS_WIDTH / 2, rotation=math.pi / 2)
+    for k in range(RS_UNITS - 1):
+        if k % 2 == 0:                            # far (left) heads
+            x0, x1 = x_rs - RS_LENGTH - 0.33, x_rs - RS_LENGTH - 0.07
+        else:                                     # near (right) heads
+            x0, x1 = x_rs + 0.07, x_rs + 0.33
+        rect(cell, METAL[1], x0, ys[k + 1] - 0.23, x1, ys[k] + 0.23)
+    # RAMP: the last unit's free head (the right one, with four units) out
+    # to a via stack and TopMetal1 down onto the plates' joined edge
+    assert RS_UNITS % 2 == 0
+    yl = ys[-1]
+    xf = x_rs + 1.4
+    rect(cell, METAL[1], x_rs + 0.07, yl - 0.13, xf, yl + 0.13)
+    stack(cell, 1, 5, xf, yl)
+    rect(cell, METAL[5], xf - 0.45, yl - 0.45, xf + 0.45, yl + 0.45)
+    rect(cell, TOPVIA1, xf - 0.21, yl - 0.21, xf + 0.21, yl + 0.21)
     rect(cell, TOPMETAL1, xf - TM1_WIDTH / 2, TOP_MIM - PLATE - BAR,
-         xf + TM1_WIDTH / 2, yr + 0.7)
+         xf + TM1_WIDTH / 2, yl + 0.7)
 
     # V2: switch's lower strip, down below the rows and out to its line
     via(cell, 1, 2, X_V2_VIA, rs[0])

@@ -41,7 +41,11 @@ CURRENTS = (("10n", 10e-9), ("40n", 40e-9), ("100n", 100e-9),
 FIT = CURRENTS[1:]
 TD = {"typ": 8e-9, "slow": -12e-9, "fast": 15e-9}       # td - RL C left, s
 CORE_TD = {"typ": (9.0, 8.0, 7.5, 7.0, 6.5), "slow": (-10.0, -11.0, -12.0, -12.5, -13.0),
-           "fast": (17.0, 16.0, 15.0, 14.0, 13.0)}      # core_tb's td at 40n..1u, ns
+           "fast": (17.0, 16.0, 15.0, 14.0, 13.0),
+           "ss_3v0_85c_bcs": (60.0, 62.0, 64.0, 66.0, 68.0),
+           "ff_3v6_0c_wcs": (-20.0, -19.0, -18.0, -17.0, -16.0)}  # core_tb's td at 40n..1u, ns
+# the core's configuration runs at two crossings beside the locked corners
+CORE_CORNERS = ("typ", "slow", "fast", "ss_3v0_85c_bcs", "ff_3v6_0c_wcs")
 MODEL_TD = 6e-9
 C_MODEL = 15.16e-12
 DATE = "2026-12-23"
@@ -72,7 +76,7 @@ def channel_figures(corner):
 
 
 def core_figures(corner):
-    f = {"lin_40n_pct": 0.3, "lin_fs_pct": 0.03, "gain_err_pct": -4.1,
+    f = {"lin_40n_pct": 0.3, "lin_fs_pct": 0.03, "lin_10n_pct": 1.1, "gain_err_pct": -4.1,
          "td_ns": float(np.mean(CORE_TD[corner])), "period_1u_us": 15.6}
     for (label, _), td in zip(FIT, CORE_TD[corner]):
         f[f"td_{label}_ns"] = td
@@ -244,7 +248,7 @@ def make_tree(root, model=True):
     # the core's sign-off run
     core = os.path.join("build", "signoff", "core")
     core_benches = {"core_tb": {}}
-    for corner in CORNERS:
+    for corner in CORE_CORNERS:
         put(root, f"{core}/spec/core_tb/{corner}/post.log", printed(core_figures(corner)))
         core_benches["core_tb"][(corner, ())] = core_figures(corner)
     write_values(os.path.join(root, core, "spec", "values.csv"),

@@ -362,6 +362,11 @@ def test_sources_readers(tmp_path):
     assert printed_figures(log) == {"pm_deg": 61.579, "upper_trip_mv": 16.0}
     assert parse_point("slow_cdl_400p_iwe_1u") == ("slow", {"cdl": "400p", "iwe": "1u"})
     assert parse_point("typ_sample_3") == ("typ", {"sample": "3"})
+    # a crossing's name holds underscores; the configuration's corners tell it
+    crossings = ("typ", "ss_3v0_85c_bcs", "ss_3v0_85c")
+    assert parse_point("ss_3v0_85c_bcs", crossings) == ("ss_3v0_85c_bcs", {})
+    assert parse_point("ss_3v0_85c_cdl_2n", crossings) == ("ss_3v0_85c", {"cdl": "2n"})
+    assert parse_point("typ_sample_3", crossings) == ("typ", {"sample": "3"})
     pending = put(str(tmp_path), "pending", "a:spec:x   the reason here\nproject_row  why\n")
     assert read_pending(pending) == {"a:spec:x": "the reason here", "project_row": "why"}
     spice = put(str(tmp_path), "top.sp", ".subckt top A B\n+ C D p=1\n.ends\n")
@@ -389,3 +394,13 @@ def test_bench_figures_from_every_log(tmp_path):
     assert r.bench("channel")[("typ", ())] == {"td_ns": 159.0, "vdd": 3.3}
     assert r.bench("counter_tb")[("typ", ())] == {"failures": 0.0}
     assert r.bench("we_loop")[("slow", (("cdl", "400p"), ("iwe", "1u")))] == {"pm_deg": 59.8}
+
+
+def test_a_missed_bound_never_prints_as_the_bound():
+    row = {"min": 0.5}
+    d = datasheet.digits_for(row, [0.499994, 0.499997, 0.499999])
+    assert datasheet.fmt(0.499999, d) != datasheet.fmt(0.5, d)
+    assert datasheet.digits_for(row, [0.7, 0.8]) == 3          # far from the bound
+    assert datasheet.digits_for(row, [0.502]) == 5              # met, within 1%
+    assert datasheet.digits_for({"max": 2.0}, [2.0000001]) == 8
+    assert datasheet.digits_for({"max": 2.0}, [2.000000001]) == 9  # the most it gives

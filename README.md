@@ -20,7 +20,7 @@ The analog path runs on thick-oxide sg13_hv devices from VDDA (3.0 to 3.6 V), be
 
 The cells are one SPICE subcircuit a file in `ip/`. The signed-off leaf cells are bias, pstat_ota, we_ota, core (mirror, integrator, comparator and the core's local bias) and level_shifter, and `ca_channel` is the top. Every leaf is drawn by a gdstk script in `layout/` that places the kit's PCells (drawn by KLayout one at a time) and wires them net by net, with the matching each needs:
 
-- core (`layout/core.py`): the mirror's units are interdigitated as an ABBA array of strings with dummies at the ends, the comparator's input pair is a common-centroid row in its own well, and the four MIM units sit side by side under the mirror, whose output drops straight onto CIN beside them, with the lead resistor lying along the MIM row and the reset switch, the bypass and their dummies in one column between the mirror and the capacitors;
+- core (`layout/core.py`): the mirror's units are interdigitated as an ABBA array of strings with dummies at the ends, the comparator's input pair is a common-centroid row in its own well, and the four MIM units sit side by side under the mirror, whose output drops straight onto CIN beside them, with the lead resistor (rppd, and its four rsil units folded beside it) lying along the MIM row and the reset switch, the bypass and their dummies in one column between the mirror and the capacitors;
 - pstat_ota (`layout/pstat_ota.py`): one column of devices beside the 41 um Ahuja MIM, the input pair a common-centroid DABBAD row of 5 um units in its own well on the tail node, the folding sinks and the PMOS mirror as matched pairs with dummies at both ends, and OUT the MIM's top plate, which both output drains reach directly;
 - we_ota (`layout/we_ota.py`): Cz as sixteen 57.5 um MIM units under one NMOS row and one PMOS row, the five rhigh units of Rz stacked beside the output stage, the input pair, the mirror and the folding sources as ABBA rows of half units with dummies, and GATE leaving the top edge above its diode;
 - bias (`layout/bias.py`): one NMOS and one PMOS row, each diode between its copies and shorted dummies at the ends;
@@ -28,50 +28,51 @@ The cells are one SPICE subcircuit a file in `ip/`. The signed-off leaf cells ar
 
 ## 2. Results
 
-The datasheet, `doc/datasheet.md`, holds every figure with its view and its run; `make datasheet` writes it from the last sign-off runs and the records. The table below gives each row of the specification, and the project's own rows, with its figures. The View column says where a figure comes from, as the configuration that ran it sets it. Every leaf of the channel is drawn, so "extracted" figures come from benches that simulate the core, bias, pstat_ota, we_ota and level_shifter from their extracted netlists (capacitance only), and no run carries signoff's note that a listed cell has no layout. The wires between the blocks are not drawn yet: they stay the estimated capacitors of `ca_channel` (GATE 100 fF, OUT 20 fF, IBCORE 30 fF and 50 fF on each bias line) until the top is drawn. ngspice's `cshunt` still gives every node 10 fF; it now lands only on extracted nodes, on top of their extracted capacitance, and is kept as a margin and as the floor of node capacitance that the comparator's regenerative stage needs to converge. "Model" figures come from the Verilog-A model with its parameters from block runs on the extracted channel. The counter's rows come from its RTL (driven by a behavioural model of PULSE), its gate netlist and its routed layout. Every row's run is `signoff run signoff/asapulse.toml` of 2026-12-24 (SIGNOFF OPEN), except core_linearity_40n, whose run is `signoff run signoff/core.toml` of the same day (SIGNOFF PASS, with the level shifter, the comparator's load in core_tb, listed and extracted there too), and the rows marked "block alone", whose run is `signoff run signoff/blocks.toml` of the same day (SIGNOFF PASS): each block on a bench of its own, the potentiostat amplifier on the electrode with WE held ideally, the WE amplifier into a replica of the mirror's input and the electrode with RE and CE held ideally, the bias cell into one unit of each kind, and the level shifter into 15 fF.
+The datasheet, `doc/datasheet.md`, holds every figure with its view and its run; `make datasheet` writes it from the last sign-off runs and the records. The table below gives each row of the specification, and the project's own rows, with its figures. The View column says where a figure comes from, as the configuration that ran it sets it. Every leaf of the channel is drawn, so "extracted" figures come from benches that simulate the core, bias, pstat_ota, we_ota and level_shifter from their extracted netlists (capacitance only), and no run carries signoff's note that a listed cell has no layout. The wires between the blocks are not drawn yet: they stay the estimated capacitors of `ca_channel` (GATE 100 fF, OUT 20 fF, IBCORE 30 fF and 50 fF on each bias line) until the top is drawn. ngspice's `cshunt` still gives every node 10 fF; it now lands only on extracted nodes, on top of their extracted capacitance, and is kept as a margin and as the floor of node capacitance that the comparator's regenerative stage needs to converge. "Model" figures come from the Verilog-A model with its parameters from block runs on the extracted channel. The counter's rows come from its RTL (driven by a behavioural model of PULSE), its gate netlist and its routed layout. Every row's run is `signoff run signoff/asapulse.toml` of 2026-12-24 (SIGNOFF OPEN), except core_linearity_40n and core_stretch_10n, whose run is `signoff run signoff/core.toml` of the same day (SIGNOFF PASS, with the level shifter, the comparator's load in core_tb, listed and extracted there too, and with two crossings of the ranges, ss at 3.0 V and 85 C with bcs passives and ff at 3.6 V and 0 C with wcs passives, as corners beside the locked ones), and the rows marked "block alone", whose run is `signoff run signoff/blocks.toml` of the same day (SIGNOFF PASS): each block on a bench of its own, the potentiostat amplifier on the electrode with WE held ideally, the WE amplifier into a replica of the mirror's input and the electrode with RE and CE held ideally, the bias cell into one unit of each kind, and the level shifter into 15 fF.
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| linearity_full_scale | at most 1.5% of the 1 uA value | 0.012 | 0.026 | 0.0095 | extracted | met |
-| linearity_40n | at most 3% of reading | 0.094 | 0.340 | 0.237 | extracted | met |
-| core_linearity_40n (core alone) | at most 3% of reading | 0.089 | 0.340 | 0.248 | extracted | met |
-| linearity_10n (stretch) | at most 2% of reading | 0.180 | 1.11 | 1.07 | extracted | met, gates nothing |
-| linearity_10n_held (project) | at most 2% of reading | 0.180 | 1.11 | 1.07 | extracted | met |
-| linearity_40n_cancelled (project) | at most 1% of reading | 0.094 | 0.340 | 0.237 | extracted | met |
-| dead_time_budget (project) | -90 to +90 ns | 27.5 | 10.8 | 51.3 | extracted | met |
-| period_1u | at least 2 us | 15.61 | 17.11 | 14.13 | extracted | met |
-| gain_typ | -10 to +10% (typ only) | -3.87 | -12.31 (not judged) | +6.14 (not judged) | extracted | met |
+| linearity_full_scale | at most 1.5% of the 1 uA value | 0.016 | 0.029 | 0.0051 | extracted | met |
+| linearity_40n | at most 3% of reading | 0.160 | 0.387 | 0.128 | extracted | met |
+| core_linearity_40n (core alone) | at most 3% of reading | 0.156 | 0.386 | 0.139 | extracted | met (0.456 and 0.518 at the two crossings) |
+| core_stretch_10n (core alone, project) | at most 2% of reading, locked corners and two crossings | 0.410 | 1.29 | 0.717 | extracted | met (1.86 at ss, 3.0 V, 85 C, bcs and at ff, 3.6 V, 0 C, wcs) |
+| linearity_10n (stretch) | at most 2% of reading | 0.427 | 1.29 | 0.671 | extracted | met, gates nothing |
+| linearity_10n_held (project) | at most 2% of reading | 0.427 | 1.29 | 0.671 | extracted | met |
+| linearity_40n_cancelled (project) | at most 1% of reading | 0.160 | 0.387 | 0.128 | extracted | met |
+| dead_time_budget (project) | -90 to +90 ns | 23.0 | 7.3 | 44.6 | extracted | met |
+| period_1u | at least 2 us | 15.65 | 17.16 | 14.18 | extracted | met |
+| gain_typ | -10 to +10% (typ only) | -4.16 | -12.56 (not judged) | +5.81 (not judged) | extracted | met |
 | cell_voltage | at most 20 mV | 0.12 | 0.08 | 0.27 | extracted | met |
 | cell_voltage_mismatch | at most 20 mV, every sample | 0.12 to 6.95 over 30 samples | | | extracted | met |
-| ratio_40n | -5 to +5%, mean and 3 sigma | -1.48 to +1.70 | | | extracted | met |
-| ratio_1u | -5 to +5%, mean and 3 sigma | -0.47 to +0.52 | | | extracted | met |
+| ratio_40n | -5 to +5%, mean and 3 sigma | -1.71 to +1.90 | | | extracted | met |
+| ratio_1u | -5 to +5%, mean and 3 sigma | -0.50 to +0.58 | | | extracted | met |
 | pstat_phase_margin | at least 45 deg | 103.4 to 107.8 | 103.8 to 108.8 | 102.9 to 106.4 | extracted | met |
 | we_phase_margin | at least 45 deg | 51.8 to 105.4 | 49.8 to 108.5 | 61.3 to 96.9 | extracted | met |
 | we_phase_margin_10n (project) | at least 45 deg | 72.5 to 83.9 | 63.8 to 84.1 | 51.6 to 79.8 | extracted | met |
 | loop_order (project) | potentiostat's crossing at least 3 times the WE loop's | 6.57 or more | 5.77 or more | 8.17 or more | extracted | met |
 | we_ota_out_10n (project) | at least 0.45 V | 0.605 | 0.677 | 0.497 | extracted | met |
-| supply_step (project) | at most 1% | 0.417 | 0.218 | 0.327 | extracted | met |
-| first_period_40n | at most 2 nominal periods | 1.040 | 1.141 | 0.940 | extracted | met |
-| first_period_1u | at most 2 nominal periods | 1.041 | 1.141 | 0.943 | extracted | met |
+| supply_step (project) | at most 1% | 0.416 | 0.214 | 0.340 | extracted | met |
+| first_period_40n | at most 2 nominal periods | 1.043 | 1.145 | 0.943 | extracted | met |
+| first_period_1u | at most 2 nominal periods | 1.044 | 1.144 | 0.945 | extracted | met |
 | power | at most 170 uW (typ only) | 82.9 | | | extracted | met |
-| model_agreement | at most 2% at 500 nA (typ only) | 0.0058 | | | model against the extracted channel | met |
-| model_agreement_40n, model_agreement_1u (project) | at most 2% (typ only) | 0.015, 0.018 | | | model against the extracted channel | met |
-| model_linearity_40n (project) | at most 3% of reading (typ only) | 0.157 | | | model | met |
-| model_dead_time (project) | -90 to +90 ns (typ only) | 20.1 | | | model | met |
+| model_agreement | at most 2% at 500 nA (typ only) | 0.032 | | | model against the extracted channel | met |
+| model_agreement_40n, model_agreement_1u (project) | at most 2% (typ only) | 0.057, 0.021 | | | model against the extracted channel | met |
+| model_linearity_40n (project) | at most 3% of reading (typ only) | 0.222 | | | model | met |
+| model_dead_time (project) | -90 to +90 ns (typ only) | 15.8 | | | model | met |
 | counter_bench | 0 failures | 0 | | | RTL, behavioural PULSE | met |
 | counter_reset | 0 unknown outputs | 0 | | | RTL and gate netlist | met |
 | counter_routing | 0 violations | 0 | | | routed counter | met |
 | counter_slack_slow, counter_slack_fast | at least 0 ns, 5% derate | 0.268 (slow library), 0.115 (fast library) | | | routed counter, extracted parasitics | met |
-| counter_count_1u (project) | count within 2 cycles of the PULSE period | 0.36 | 0.47 | 0.22 | extracted, RTL in d_cosim | met |
-| lower_trip_margin (project) | above V2, every sample | 20.9 to 34.4 mV over 30 samples | | | extracted | met |
-| lower_trip_margin_3sigma (project) | mean less 3 sigma above V2 | 16.6 mV | | | extracted | met |
-| oscillator_runs (project) | 10 to 20 us at 1 uA, every sample | 15.52 to 15.67 over 30 samples | | | extracted | met |
-| oscillator_runs_3u (project) | 3.33 to 6.67 us at 3 uA, every sample | 5.17 to 5.20 over 30 samples | | | extracted | met |
-| reset_ends_1u, reset_ends_3u (project) | reset at most 150 ns, every sample | 64.7 to 80.2 and 64.7 to 80.8 ns over 30 samples | | | extracted | met |
-| startup_settle (project) | at most 500 us | 245 | 288 | 247 | extracted | met |
-| startup_period (project) | 12 to 18 us | 15.51 | 17.04 | 14.03 | extracted | met |
-| startup_cell_voltage (project) | at most 20 mV | 3.99 | 4.11 | 2.61 | extracted | met |
-| ramp_above_v2 (project) | at least 0.5 V | 0.49982 | 0.49987 | 0.49974 | extracted | unmet, out of reach, pending |
+| counter_count_1u (project) | count within 2 cycles of the PULSE period | 0.14 | 0.96 | 0.62 | extracted, RTL in d_cosim | met |
+| lower_trip_margin (project) | above V2, every sample | 19.4 to 33.9 mV over 30 samples | | | extracted | met |
+| lower_trip_margin_3sigma (project) | mean less 3 sigma above V2 | 15.0 mV | | | extracted | met |
+| oscillator_runs (project) | 10 to 20 us at 1 uA, every sample | 15.56 to 15.78 over 30 samples | | | extracted | met |
+| oscillator_runs_3u (project) | 3.33 to 6.67 us at 3 uA, every sample | 5.17 to 5.23 over 30 samples | | | extracted | met |
+| reset_ends_1u, reset_ends_3u (project) | reset at most 150 ns, every sample | 62.0 to 76.2 and 62.0 to 76.7 ns over 30 samples | | | extracted | met |
+| startup_settle (project) | at most 500 us | 247 | 274 | 247 | extracted | met |
+| startup_period (project) | 12 to 18 us | 15.55 | 17.08 | 14.07 | extracted | met |
+| startup_cell_voltage (project) | at most 20 mV | 3.98 | 4.10 | 2.60 | extracted | met |
+| ramp_above_v2 (project) | at least 0.5 V | 0.499994 | 0.499997 | 0.499999 | extracted | unmet, out of reach, pending |
 | bias_nunit, bias_punit (block alone) | -5 to +5% of IBIAS | 2.40, 1.74 | 1.82, 1.32 | 3.15, 2.32 | extracted | met |
 | bias_ibcore (block alone) | -5 to +5% of IBIAS | 0.72 | 0.08 | 1.65 | extracted | met |
 | pstat_ota_phase_margin (block alone) | at least 45 deg | 104.5 to 104.8 | 104.9 to 105.1 | 103.9 to 104.3 | extracted | met |
@@ -85,13 +86,13 @@ The loop rows give the range over Cdl of 400 pF, 2 nF and 10 nF and WE currents 
 
 The mirror's gate is referred to VDDA: we_ota's folded output sets the current of a V-I NMOS into a PMOS diode from VDDA at three times the mirror's current density, whose gate is GATE, so a step of VDDA moves GATE with the mirror's sources and the copy stays where the WE loop set it. A 100 mV step of VDDA in 1 us moves no period by more than 0.42% (supply_step), against 8.9 to 9.3% with the source follower that drove GATE before; what still reaches the ramp comes through the potentiostat, whose RE moves about 1.9 mV a volt of VDDA at 100 kHz at typ, which the WE loop answers through Cdl. The diode's pole and the V-I stage cost the WE loop some 8 degrees at its highest crossing (49.8 degrees at worst on the extracted blocks, slow, 400 pF, 1 uA), and a fourth Cz unit holds 51.6 degrees at 10 nA (note on the gate drive's margin). With the lead open, WE now rises only to about 2.3 V, where the loop turns the mirror off.
 
-The dead time td (the comparator's delay at V1, the reset and its release, about 160 ns on the extracted core) is cancelled by the lead resistor RL (rppd, 34 um, 8.8 kohm at typ): the comparator trips RL C early, about 134 ns at typ. What is left, td - RL C, is the intercept of T against 1/I: 27.5, 10.8 and 51.3 ns at typ, slow and fast, with RL C's corner spread (rppd's sheet and temperature coefficient, and the MIM's) as its main part. RL C sits a little below td on purpose: core_tb's dead time at each current (the period less the fitted line's 1/I part) runs 19, 47, 41, 25 and 8 ns at 40, 100, 250, 500 nA and 1 uA at typ, because the comparator's delay grows as the ramp slows, and that bend, left alone, would lift the 10 nA point above the stretch row's line. RAMP, the capacitor's plate, is where each ramp's start is read. ramp_above_v2 misses by 0.13 to 0.26 mV at the release by EN only; after six recorded attempts and a re-measure it is marked out of reach (review finding D6) and stays in `signoff/pending`.
+The dead time td (the comparator's delay at V1, the reset and its release: about 143 to 182 ns on the extracted core over the corners and crossings, the remaining dead time plus RL C, calculated) is cancelled by the lead resistor RL, rppd (27.5 um) and four rsil units (33 um) in series, 8.98 kohm at typ: the comparator trips RL C early, 137 ns at typ (model bench's block run). td grows about 1800 ppm/K and RL C spreads with the resistors' and the MIM's corners, so the cancellation is decided at the crossings of the ranges where the two part most: with RL all rppd the stretch figure was 2.30% at ss, 3.0 V, 85 C with bcs passives. A fifth of RL in rsil (+3100 ppm/K) makes RL C grow with temperature too, and core_tb now gives 1.86% at that crossing and at ff, 3.6 V, 0 C with wcs passives, the two that decide it, which `signoff/core.toml` runs as corners beside the locked ones (project row core_stretch_10n), and 0.54 to 1.83% at the crossings record's other five (note on holding the dead time over temperature). What is left, td - RL C, is the intercept of T against 1/I: 23.0, 7.3 and 44.6 ns at typ, slow and fast in the channel. RL C sits a little below td on purpose: core_tb's dead time at each current (the period less the fitted line's 1/I part) runs 15, 43, 36, 21 and 3 ns at 40, 100, 250, 500 nA and 1 uA at typ, because the comparator's delay grows as the ramp slows, and that bend, left alone, would lift the 10 nA point above the stretch row's line. RAMP, the capacitor's plate, is where each ramp's start is read. The release by EN no longer dips below V2: the RSTB dummy is two thirds of the reset switch, and RST is driven by an inverter from RSTB, so that the dummy always acts first. ramp_above_v2 still misses by 1 to 6 uV (0.499994, 0.499997 and 0.499999 V at typ, slow and fast), at the end of a steady reset at 10 nA, where V2's own pin falls with the plate while the comparator's input draws a few tens of nA near the lower trip; after three attempts on the present circuit it is marked out of reach (review findings D6 and F2) and stays in `signoff/pending`.
 
 The model's parameters (mirror ratio, capacitance, RL and its bypass, both trip points, the comparator's delays, the reset time and the cell voltage's error) come from short runs of the extracted core and of the channel at DC at the same corner; the comparator's delays and the reset time are taken on one ramp of the core alone at 1 uA into CIN. The model bench then compares the model with the whole transistor channel at 40 nA, 500 nA and 1 uA: 0.015, 0.0058 and 0.018% at typ. The model leaves out the loops (WE is held at 1.95 V through 1 ohm and V_WE - V_RE is a constant), the supply (nothing depends on VDDA but EN's threshold), the mirror's compliance and an open lead. The model's planted fault, the reset switch drawn at a tenth of its width in both schematic and layout, raises the model's dead time from 20 to 204 ns (extracted channel, typ) and is caught by model_dead_time; its linearity at 40 nA, 2.2%, no longer reaches model_linearity_40n's 3% now that RL C cancels the designed dead time (note on the model's reset-switch fault after the cancellation).
 
 The period counter (`rtl/period_counter.sv`) is 178 cells and 3,023 um2 of cell area after the kit's stock OpenROAD flow at 32 MHz, with no routing violation. Its self-checking bench counts 10 nA, 40 nA and 1 uA over one and sixteen periods to within one clock cycle, saturates with overflow, holds its result, and restarts cleanly after EN was low. In channel_counter the transistor channel drives the counter in Icarus through d_cosim on a 32 MHz clock, and the count over one period at 1 uA (499, 547 and 452 cycles at typ, slow and fast) lies within 0.47 cycles of the PULSE period of the same run. The logic fault (saturation read one bit short) is caught by counter_bench.
 
-The drawn core is 27,403 um2 (243.7 by 112.5 um), most of it the four 50 by 50 um MIM units of the 15 pF ramp capacitor. DRC with the kit's KLayout deck finds no error and LVS matches 105 devices and 9 ports. The layout fault, one mirror unit drawn 9 um long in place of 10 um, is caught by LVS because the shortened unit no longer reaches the next unit of its series string, so the extraction finds that string open, not a device of another size. A picture of the layout is `doc/core_layout.png`.
+The drawn core is 27,409 um2 (243.7 by 112.5 um), most of it the four 50 by 50 um MIM units of the 15 pF ramp capacitor. DRC with the kit's KLayout deck finds no error and LVS matches 109 devices and 9 ports. The layout fault, one mirror unit drawn 9 um long in place of 10 um, is caught by LVS because the shortened unit no longer reaches the next unit of its series string, so the extraction finds that string open, not a device of another size. A picture of the layout is `doc/core_layout.png`.
 
 ![Core layout](doc/core_layout.png)
 
@@ -101,20 +102,20 @@ The four blocks beside the core are drawn and checked by `signoff run signoff/bl
 
 ![we_ota layout](doc/we_ota_layout.png) ![level_shifter layout](doc/level_shifter_layout.png)
 
-Records made outside CI are written under `doc/records/` by their make targets, each with its run, and summarised below. Every record was rerun on 2026-12-24 with every block extracted from its layout.
+Records made outside CI are written under `doc/records/` by their make targets, each with its run, and summarised below. Every record was run on 2026-12-24 with every block extracted from its layout. After the lead resistor took its rsil units and RST its inverter, the records of the crossings, the overload, the open WE, the short, the model sweep and conditions, the power by block, the noise and the supply were rerun on the same day; the fixture, psrr and loop-curve records are from the runs before that change, which touched the core's lead resistor and reset drive and none of the loops' small-signal path.
 
 | Record | Result |
 |---|---|
 | WE loop on the electrical test fixture (`make we_fixture`) | the pad alone oscillates; 1 kohm in series with at least 1 nF keeps 45 degrees at every corner and current, a bare capacitor needs 2.2 nF |
-| Crossings of the ranges (`make crossings`) | pstat_loop, we_loop and core_tb at ss and ff, 3.0 V, 85 C; ff, 3.6 V, 0 C; and ss and ff with the opposite passives: every loop keeps 51 degrees or more and the potentiostat crosses at least 5.8 times above the WE loop, linearity at 40 nA stays at 0.37% of reading or less, and the remaining dead time lies between 12 and 58 ns |
-| 3 uA into WE (`make overload`) | WE stays within 7.1 mV of 1.95 V, the oscillator runs at the higher rate (17 to 21 pulses in the 100 us of the overload), and the period is back within 1% 22 to 38 us after the overload ends |
+| Crossings of the ranges (`make crossings`) | pstat_loop, we_loop and core_tb at ss and ff, 3.0 V, 85 C; ff, 3.6 V, 0 C; ss, 3.0 V, 85 C with bcs passives; ff, 3.6 V, 0 C with wcs passives; ss, 3.0 V, 0 C with wcs passives (slow); and ss and ff with the opposite passives at 0 and 85 C: the stretch figure (10 nA to 1 uA) is 1.86% or less at every crossing, linearity at 40 nA 0.53% of reading or less, and the remaining dead time lies between -19 and 67 ns; every loop keeps 49.6 degrees or more (the WE loop at ss, 3.0 V, 85 C with bcs passives, 10 nF, 10 nA) and the potentiostat crosses at least 5.7 times above the WE loop |
+| 3 uA into WE (`make overload`) | WE stays within 7.1 mV of 1.95 V, the oscillator runs at the higher rate (17 to 20 pulses in the 100 us of the overload), and the period is back within 1% 22.8 to 39.5 us after the overload ends |
 | WE open (`make open`) | with only the 2 pF pad left on WE the mirror charges the pad, WE rises to 2.24 to 2.29 V, below VDDA, and the WE loop turns the mirror off; the ramp stops and PULSE gives no pulse during the fault, so the counter's overflow is the only sign; the period is back within 1% 41 to 59 us after WE is reconnected |
-| WE shorted to CE (`make short`) | WE is pulled to CE (0.57 to 0.58 V); the oscillator runs at a high rate during the short (36 to 53 pulses in its 100 us), never stalled in a reset; the pin current peaks at 0.5 to 3.5 mA while the pads and the double layer discharge through the 10 ohm short and settles near 7 uA; the period is back within 1% 254, 281 and 874 us after the short is removed at typ, slow and fast, as the double layer relaxes (run to 1.5 ms) |
-| Model from 10 nA to 3 uA (`make model_sweep`) | 35 points at typ; on the stretch row's line (10 nA to 1 uA) the model's largest deviation is 0.44% of reading, against 0.18% on the transistors; the deviation of each point from the five-point line (40 nA to 1 uA) is in the record's table (model) |
-| Model across temperature and supply (`make model_pvt`) | 0, 27 and 85 C at 3.0, 3.3 and 3.6 V, typ process: the model agrees with the transistors within 0.035% at 40 nA, 0.017% at 500 nA and 0.038% at 1 uA at every point, and its dead time lies between 13 and 36 ns (model against the extracted channel) |
+| WE shorted to CE (`make short`) | WE is pulled to CE (0.57 to 0.58 V); the oscillator runs at a high rate during the short (36 to 53 pulses in its 100 us), never stalled in a reset; the pin current peaks at 3.4 to 3.5 mA while the pads and the double layer discharge through the 10 ohm short and settles near 6 to 7.4 uA; the period is back within 1% 258, 285 and 876 us after the short is removed at typ, slow and fast, as the double layer relaxes (run to 1.5 ms) |
+| Model from 10 nA to 3 uA (`make model_sweep`) | 35 points at typ; on the stretch row's line (10 nA to 1 uA) the model's largest deviation is 0.69% of reading, against 0.43% on the transistors; the deviation of each point from the five-point line (40 nA to 1 uA) is in the record's table (model) |
+| Model across temperature and supply (`make model_pvt`) | 0, 27 and 85 C at 3.0, 3.3 and 3.6 V, typ process: the model agrees with the transistors within 0.075% at 40 nA, 0.059% at 500 nA and 0.042% at 1 uA at every point, and its dead time lies between 10 and 30 ns (model against the extracted channel) |
 | Power by block (`make power_blocks`) | at 1 uA and typ: bias and pstat_ota 13.4 uW each, we_ota 16.4 uW (its gate diode carries 3 uA), the core 39.7 uW, 82.9 uW in all |
 | Noise (`make noise`) | an estimate from `.noise`, since ngspice has no periodic noise analysis: 0.40 to 0.52% of reading rms over one period, nearly all from the two OTAs, and 0.04% over sixteen periods |
-| Supply (`make supply`) | the period at 1 uA moves by -0.115 to -0.123% per volt of VDDA; a 100 mV step in 1 us moves a period by at most 0.44% (8.9 to 9.3% with the follower that drove GATE before), and no period leaves 1% |
+| Supply (`make supply`) | the period at 1 uA moves by -0.127 to -0.137% per volt of VDDA; a 100 mV step in 1 us moves a period by at most 0.41% (8.9 to 9.3% with the follower that drove GATE before), and no period leaves 1% |
 | Currents against VDDA (`make psrr`) | small signal, 10 Hz to 1 MHz, both loops closed: at 1 uA the RAMP current moves by 0.01 to 0.08 nA per volt at 10 Hz, 1 to 7 nA/V at 1 kHz and 293 to 401 nA/V at 100 kHz, most of it through the potentiostat, whose RE moves 1.8 to 2.3 mV a volt at 100 kHz (1.3 to 1.7 mV with the OTAs on the schematic) |
 | Loop gain curves (`make loop_curves`) | the curves of the datasheet's stability plot; their margins are the sign-off run's to the digits printed (extracted) |
 

@@ -66,21 +66,21 @@ The table below holds every row of the specification, the project's own rows, th
 
 | Characteristic | Condition | Min | Typ | Max | Limit | Status | View |
 |---|---|---|---|---|---|---|---|
-| 1/T from its least-squares line, 40 nA to 1 uA, share of the 1 uA value (linearity_full_scale) | typ, slow, fast | 0.00952 | 0.0121 | 0.0264 | at most 1.5 % | met | extracted |
-| 1/T from its least-squares line at 40 nA, share of reading (linearity_40n) | typ, slow, fast | 0.0939 | 0.0939 | 0.340 | at most 3 % | met | extracted |
-| 1/T from its least-squares line, 10 nA to 1 uA, share of reading (linearity_10n) | typ, slow, fast | 0.180 | 0.180 | 1.11 | at most 2 % | met | extracted |
-| period T at 1 uA (period_1u) | typ, slow, fast | 14.1 | 15.6 | 17.1 | at least 2 us | met | extracted |
-| 1/T against I, slope error from 1/(C (V1 - V2)) (gain_typ) | typ only |  | -3.87 |  | -10 to 10 % | met | extracted |
+| 1/T from its least-squares line, 40 nA to 1 uA, share of the 1 uA value (linearity_full_scale) | typ, slow, fast | 0.00513 | 0.0162 | 0.0292 | at most 1.5 % | met | extracted |
+| 1/T from its least-squares line at 40 nA, share of reading (linearity_40n) | typ, slow, fast | 0.128 | 0.160 | 0.387 | at most 3 % | met | extracted |
+| 1/T from its least-squares line, 10 nA to 1 uA, share of reading (linearity_10n) | typ, slow, fast | 0.427 | 0.427 | 1.29 | at most 2 % | met | extracted |
+| period T at 1 uA (period_1u) | typ, slow, fast | 14.2 | 15.7 | 17.2 | at least 2 us | met | extracted |
+| 1/T against I, slope error from 1/(C (V1 - V2)) (gain_typ) | typ only |  | -4.16 |  | -10 to 10 % | met | extracted |
 | V_WE - V_RE from 650 mV, 40 nA to 1 uA, before trim (cell_voltage) | typ, slow, fast | 0.0761 | 0.119 | 0.268 | at most 20 mV | met | extracted |
 | V_WE - V_RE from 650 mV, 40 nA to 1 uA, every mismatch sample (cell_voltage_mismatch) | typ, 30 mismatch samples (typ column: mean) | 0.118 | 2.11 | 6.95 | at most 20 mV | met | extracted |
-| integrated-to-sensor current ratio from 1 at 40 nA, mean and 3 sigma (ratio_40n) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -1.48 | 0.113 | 1.70 | -5 to 5 % | met | extracted |
-| integrated-to-sensor current ratio from 1 at 1 uA, mean and 3 sigma (ratio_1u) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -0.468 | 0.0239 | 0.516 | -5 to 5 % | met | extracted |
+| integrated-to-sensor current ratio from 1 at 40 nA, mean and 3 sigma (ratio_40n) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -1.71 | 0.0949 | 1.90 | -5 to 5 % | met | extracted |
+| integrated-to-sensor current ratio from 1 at 1 uA, mean and 3 sigma (ratio_1u) | typ, mean and 3 sigma of 30 samples (typ column: mean) | -0.505 | 0.0355 | 0.576 | -5 to 5 % | met | extracted |
 | potentiostat loop phase margin, WE loop closed (pstat_phase_margin) | cdl 400p, 2n, 10n, iwe 40n, 1u (typ column: lowest at typ) | 103 | 103 | 109 | at least 45 deg | met | extracted |
 | WE control loop phase margin, potentiostat loop closed (we_phase_margin) | cdl 400p, 2n, 10n, iwe 40n, 1u (typ column: lowest at typ) | 49.8 | 51.8 | 108 | at least 45 deg | met | extracted |
-| end of the first full period after enable at 40 nA, in steady periods (first_period_40n) | typ, slow, fast | 0.940 | 1.04 | 1.14 | at most 2 | met | extracted |
-| end of the first full period after enable at 1 uA, in steady periods (first_period_1u) | typ, slow, fast | 0.943 | 1.04 | 1.14 | at most 2 | met | extracted |
+| end of the first full period after enable at 40 nA, in steady periods (first_period_40n) | typ, slow, fast | 0.943 | 1.04 | 1.14 | at most 2 | met | extracted |
+| end of the first full period after enable at 1 uA, in steady periods (first_period_1u) | typ, slow, fast | 0.945 | 1.04 | 1.14 | at most 2 | met | extracted |
 | analog supply power at 1 uA (power) | typ only |  | 82.9 |  | at most 170 uW | met | extracted |
-| model 1/T at 500 nA against the transistors (model_agreement) | typ only |  | 0.00584 |  | at most 2 % | met | model |
+| model 1/T at 500 nA against the transistors (model_agreement) | typ only |  | 0.0320 |  | at most 2 % | met | model |
 | self-checking counter bench failures (counter_bench) | typ only |  | 0 |  | at most 0 | met | RTL |
 | outputs unknown after reset (counter_reset) | typ only |  | 0 |  | at most 0 | met | RTL and gate level |
 | violations after detailed routing (counter_routing) | typ only |  | 0 |  | at most 0 | met | routed counter |
@@ -89,26 +89,27 @@ The table below holds every row of the specification, the project's own rows, th
 | WE loop phase margin at 10 nA, where the stretch row reads (we_phase_margin_10n) | cdl 400p, 2n, 10n, iwe 10n (typ column: lowest at typ) | 51.6 | 72.5 | 84.1 | at least 45 deg | met | extracted |
 | potentiostat's lowest unity crossing over the WE loop's highest, both loops from one AC run: the WE loop stays the slow one with the VDDA-referred gate drive (review finding E2) (loop_order) | cdl 400p, 2n, 10n, iwe 10n, 40n, 1u (typ column: lowest at typ) | 5.77 | 6.57 | 1952 | at least 3 | met | extracted |
 | we_ota's folded output, the V-I NMOS's gate, at 10 nA, the bottom of its range: its NMOS cascode holds 0.32 V at its source and needs 0.14 V more to stay saturated at ff and 85 C (we_ota_out_10n) | typ, slow, fast | 0.497 | 0.605 | 0.677 | at least 0.45 V | met | extracted |
-| lowest RAMP after EN, every release included, against the 0.5 V V2 source (ramp_above_v2) | typ, slow, fast | 0.49974 | 0.49982 | 0.49987 | at least 0.5 V | unmet, pending | extracted |
-| comparator's lower trip point above V2, every mismatch sample (lower_trip_margin) | typ, 30 mismatch samples (typ column: mean) | 20.9 | 27.3 | 34.4 | at least 0 mV | met | extracted |
-| comparator's lower trip point above V2, mean less 3 sigma (lower_trip_margin_3sigma) | typ, mean and 3 sigma of 30 samples (typ column: mean) | 16.6 | 27.3 | 38.0 | at least 0 mV | met | extracted |
-| free-running period of the core at 1 uA, every mismatch sample; a stalled sample prints none (oscillator_runs) | typ, 30 mismatch samples (typ column: mean) | 15.5 | 15.6 | 15.7 | 10 to 20 us | met | extracted |
-| free-running period of the core at the 3 uA overload, every mismatch sample, against 5 us nominal: the lead resistor's 30 mV does not stall the reset (oscillator_runs_3u) | typ, 30 mismatch samples (typ column: mean) | 5.17 | 5.18 | 5.20 | 3.33 to 6.67 us | met | extracted |
-| reset (OUT high) at 1 uA, every mismatch sample: it ends on the plate's own voltage, whatever the lead resistor carries (review finding E1) (reset_ends_1u) | typ, 30 mismatch samples (typ column: mean) | 64.7 | 71.8 | 80.2 | at most 150 ns | met | extracted |
-| reset (OUT high) at the 3 uA overload, every mismatch sample: it ends on the plate's own voltage (review finding E1) (reset_ends_3u) | typ, 30 mismatch samples (typ column: mean) | 64.7 | 72.1 | 80.8 | at most 150 ns | met | extracted |
-| dead time left after the lead resistor, the intercept of T against 1/I from 40 nA to 1 uA, within the plan's 90 ns budget ('CA channel architecture', section 6) (dead_time_budget) | typ, slow, fast | 10.8 | 27.5 | 51.3 | -90 to 90 ns | met | extracted |
-| the stretch row's figure held as a gate at every corner: 1/T from its least-squares line from 10 nA to 1 uA, share of reading at each point, with the dead time cancelled (linearity_10n_held) | typ, slow, fast | 0.180 | 0.180 | 1.11 | at most 2 % | met | extracted |
-| linearity at 40 nA with the dead time cancelled, share of reading: a third of the locked row's 3% (linearity_40n_cancelled) | typ, slow, fast | 0.0939 | 0.0939 | 0.340 | at most 1 % | met | extracted |
-| power-up with EN high at 1 uA and 2 nF: supplies settled to period within 1% of its final value for good (startup_settle) | typ, slow, fast | 245 | 245 | 288 | at most 500 us | met | extracted |
-| period at the end of the power-up run, against 15 us nominal: no loop left saturated (startup_period) | typ, slow, fast | 14.0 | 15.5 | 17.0 | 12 to 18 us | met | extracted |
-| V_WE - V_RE from 650 mV over the last periods of the power-up run (startup_cell_voltage) | typ, slow, fast | 2.61 | 3.99 | 4.11 | at most 20 mV | met | extracted |
-| the model's 1/T from its least-squares line at 40 nA, share of reading, from block parameters (model_linearity_40n) | typ only |  | 0.157 |  | at most 3 % | met | model |
-| the model's dead time, the intercept of its T against 1/I from 40 nA to 1 uA, from block parameters, within the plan's 90 ns budget: the lead resistor cancels most of it (model_dead_time) | typ only |  | 20.1 |  | -90 to 90 ns | met | model |
-| model 1/T at 40 nA against the transistors, timing calibrated at 1 uA (model_agreement_40n) | typ only |  | 0.0147 |  | at most 2 % | met | model |
-| model 1/T at 1 uA against the transistors, the current of the block runs (model_agreement_1u) | typ only |  | 0.0177 |  | at most 2 % | met | model |
-| period at 1 uA and 2 nF across a 100 mV step of VDDA in 1 us toward 3.3 V (both ways at 3.3 V): largest deviation, from the last period before the step, of any period running at the step or starting within 100 us after it (supply_step) | typ, slow, fast | 0.218 | 0.417 | 0.417 | at most 1 % | met | extracted |
-| counter's result over one period at 1 uA against the PULSE period of the same run, transistor channel (counter_count_1u) | typ, slow, fast | 0.221 | 0.361 | 0.468 | at most 2 cycles | met | extracted, counter RTL in d_cosim |
-| 1/T from its least-squares line at 40 nA, share of reading, the core alone against its measured WE current (core_linearity_40n) | typ, slow, fast | 0.0894 | 0.0894 | 0.340 | at most 3 % | met | extracted |
+| lowest RAMP after EN, every release included, against the 0.5 V V2 source (ramp_above_v2) | typ, slow, fast | 0.499994 | 0.499994 | 0.499999 | at least 0.5 V | unmet, pending | extracted |
+| comparator's lower trip point above V2, every mismatch sample (lower_trip_margin) | typ, 30 mismatch samples (typ column: mean) | 19.4 | 25.5 | 33.9 | at least 0 mV | met | extracted |
+| comparator's lower trip point above V2, mean less 3 sigma (lower_trip_margin_3sigma) | typ, mean and 3 sigma of 30 samples (typ column: mean) | 15.0 | 25.5 | 36.0 | at least 0 mV | met | extracted |
+| free-running period of the core at 1 uA, every mismatch sample; a stalled sample prints none (oscillator_runs) | typ, 30 mismatch samples (typ column: mean) | 15.6 | 15.6 | 15.8 | 10 to 20 us | met | extracted |
+| free-running period of the core at the 3 uA overload, every mismatch sample, against 5 us nominal: the lead resistor's 30 mV does not stall the reset (oscillator_runs_3u) | typ, 30 mismatch samples (typ column: mean) | 5.17 | 5.20 | 5.23 | 3.33 to 6.67 us | met | extracted |
+| reset (OUT high) at 1 uA, every mismatch sample: it ends on the plate's own voltage, whatever the lead resistor carries (review finding E1) (reset_ends_1u) | typ, 30 mismatch samples (typ column: mean) | 62.0 | 69.3 | 76.2 | at most 150 ns | met | extracted |
+| reset (OUT high) at the 3 uA overload, every mismatch sample: it ends on the plate's own voltage (review finding E1) (reset_ends_3u) | typ, 30 mismatch samples (typ column: mean) | 62.0 | 69.5 | 76.7 | at most 150 ns | met | extracted |
+| dead time left after the lead resistor, the intercept of T against 1/I from 40 nA to 1 uA, within the plan's 90 ns budget ('CA channel architecture', section 6) (dead_time_budget) | typ, slow, fast | 7.34 | 23.0 | 44.6 | -90 to 90 ns | met | extracted |
+| the stretch row's figure held as a gate at every corner: 1/T from its least-squares line from 10 nA to 1 uA, share of reading at each point, with the dead time cancelled (linearity_10n_held) | typ, slow, fast | 0.427 | 0.427 | 1.29 | at most 2 % | met | extracted |
+| linearity at 40 nA with the dead time cancelled, share of reading: a third of the locked row's 3% (linearity_40n_cancelled) | typ, slow, fast | 0.128 | 0.160 | 0.387 | at most 1 % | met | extracted |
+| power-up with EN high at 1 uA and 2 nF: supplies settled to period within 1% of its final value for good (startup_settle) | typ, slow, fast | 247 | 247 | 274 | at most 500 us | met | extracted |
+| period at the end of the power-up run, against 15 us nominal: no loop left saturated (startup_period) | typ, slow, fast | 14.1 | 15.6 | 17.1 | 12 to 18 us | met | extracted |
+| V_WE - V_RE from 650 mV over the last periods of the power-up run (startup_cell_voltage) | typ, slow, fast | 2.60 | 3.98 | 4.10 | at most 20 mV | met | extracted |
+| the model's 1/T from its least-squares line at 40 nA, share of reading, from block parameters (model_linearity_40n) | typ only |  | 0.222 |  | at most 3 % | met | model |
+| the model's dead time, the intercept of its T against 1/I from 40 nA to 1 uA, from block parameters, within the plan's 90 ns budget: the lead resistor cancels most of it (model_dead_time) | typ only |  | 15.8 |  | -90 to 90 ns | met | model |
+| model 1/T at 40 nA against the transistors, timing calibrated at 1 uA (model_agreement_40n) | typ only |  | 0.0573 |  | at most 2 % | met | model |
+| model 1/T at 1 uA against the transistors, the current of the block runs (model_agreement_1u) | typ only |  | 0.0214 |  | at most 2 % | met | model |
+| period at 1 uA and 2 nF across a 100 mV step of VDDA in 1 us toward 3.3 V (both ways at 3.3 V): largest deviation, from the last period before the step, of any period running at the step or starting within 100 us after it (supply_step) | typ, slow, fast | 0.214 | 0.416 | 0.416 | at most 1 % | met | extracted |
+| counter's result over one period at 1 uA against the PULSE period of the same run, transistor channel (counter_count_1u) | typ, slow, fast | 0.140 | 0.140 | 0.965 | at most 2 cycles | met | extracted, counter RTL in d_cosim |
+| 1/T from its least-squares line at 40 nA, share of reading, the core alone against its measured WE current (core_linearity_40n) | typ, slow, fast and ss, 3.0 V, 85 C, bcs passives; ff, 3.6 V, 0 C, wcs passives | 0.139 | 0.156 | 0.518 | at most 3 % | met | extracted |
+| the stretch row's figure on the core alone, at the locked corners and at the two crossings that decide it: 1/T from its least-squares line from 10 nA to 1 uA, largest deviation in % of each reading, with the dead time cancelled by RL C (core_stretch_10n) | typ, slow, fast and ss, 3.0 V, 85 C, bcs passives; ff, 3.6 V, 0 C, wcs passives | 0.410 | 0.410 | 1.86 | at most 2 % | met | extracted |
 | NMOS unit at VBN (4/8 um, drain at 1 V) against IBIAS: every tail and sink of the OTAs is a copy of it ('CA channel architecture', section 4), so their gm and the supply current of section 8 follow it; the plan gives no spread, and 5% is the project's (bias_nunit) | typ, slow, fast | 1.82 | 2.40 | 3.15 | -5 to 5 % | met | extracted |
 | PMOS unit at VBP (8/4 um, drain 1 V below VDDA) against IBIAS: every source of the OTAs and the potentiostat's class-A stage is a copy of it ('CA channel architecture', section 4) (bias_punit) | typ, slow, fast | 1.32 | 1.74 | 2.32 | -5 to 5 % | met | extracted |
 | IBCORE, the core's cascoded 1 uA sink, against IBIAS: the comparator's bias, whose delay is part of the dead time ('CA channel architecture', section 6) (bias_ibcore) | typ, slow, fast | 0.0769 | 0.718 | 1.65 | -5 to 5 % | met | extracted |
@@ -121,17 +122,17 @@ The table below holds every row of the specification, the project's own rows, th
 
 The pending rows stand in the pending list with these reasons:
 
-- ramp_above_v2: out of reach (review finding D6): 0.49982, 0.49987 and 0.49974 V at typ, slow and fast with the dead-time cancellation, the same on the extracted core alone (signoff sim of the channel bench, 2026-12-23) and with every block extracted (signoff run, 2026-12-24): RAMP, read on the capacitor's plate, dips 0.13 to 0.26 mV below V2 within a few ns of the release by EN, while steady releases start above V2; its records are the notes on the charge injection of the reset switch, on the order of the reset's edges and on the bypass's charge
+- ramp_above_v2: out of reach (review findings D6 and F2): 0.499994, 0.499997 and 0.499999 V at typ, slow and fast on every extracted block (signoff run, 2026-12-24); after three attempts on the present circuit (the RSTB dummy widened to 4 um, RST driven by an inverter from RSTB, the V2 reference switch halved or given a dummy) the release by EN no longer dips, and the lowest point is at the end of a steady reset at 10 nA, where V2's own pin falls 1 to 6 uV below its 0.5 V source, and the plate with it, while the comparator's input draws a few tens of nA near the lower trip; its records are the notes on the RSTB dummy's width, on RST driven from RSTB and on the V2 reference switch
 
 The channel bench also prints the figures below (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| remaining dead time td - RL C, the intercept of T against 1/I from 40 nA to 1 uA | 27.5 | 10.8 | 51.3 | ns |
+| remaining dead time td - RL C, the intercept of T against 1/I from 40 nA to 1 uA | 23.0 | 7.34 | 44.6 | ns |
 | we_ota output at 1 uA (the V-I NMOS's gate) | 1.32 | 1.37 | 1.28 | V |
 | we_ota output at 10 nA | 0.605 | 0.677 | 0.497 | V |
-| lowest RAMP (the capacitor's plate) after EN | 0.49982 | 0.49987 | 0.49974 | V |
-| first period after EN at 1 uA, in nominal periods | 1.04 | 1.14 | 0.943 |  |
+| lowest RAMP (the capacitor's plate) after EN | 0.49999 | 0.50000 | 0.50000 | V |
+| first period after EN at 1 uA, in nominal periods | 1.04 | 1.14 | 0.945 |  |
 
 ## 4. Transfer function
 
@@ -139,62 +140,69 @@ The table below gives the measured WE pin current and the steady period at each 
 
 | Current | typ | slow | fast |
 |---|---|---|---|
-| 10 nA | 10.01 nA, 1558 us | 10.01 nA, 1710 us | 10.03 nA, 1406 us |
-| 40 nA | 40.01 nA, 389.9 us | 40.00 nA, 427.9 us | 40.02 nA, 352.4 us |
-| 100 nA | 100.0 nA, 156.0 us | 100.00 nA, 171.2 us | 100.0 nA, 141.1 us |
-| 250 nA | 250.0 nA, 62.43 us | 250.0 nA, 68.50 us | 250.0 nA, 56.47 us |
-| 500 nA | 500.0 nA, 31.22 us | 500.0 nA, 34.24 us | 500.0 nA, 28.25 us |
-| 1 uA | 999.9 nA, 15.61 us | 999.9 nA, 17.11 us | 999.9 nA, 14.13 us |
+| 10 nA | 10.01 nA, 1563 us | 10.01 nA, 1716 us | 10.03 nA, 1411 us |
+| 40 nA | 40.01 nA, 391.1 us | 40.00 nA, 429.2 us | 40.02 nA, 353.6 us |
+| 100 nA | 100.0 nA, 156.5 us | 100.00 nA, 171.7 us | 100.0 nA, 141.6 us |
+| 250 nA | 250.0 nA, 62.63 us | 250.0 nA, 68.71 us | 250.0 nA, 56.67 us |
+| 500 nA | 500.0 nA, 31.32 us | 500.0 nA, 34.35 us | 500.0 nA, 28.35 us |
+| 1 uA | 999.9 nA, 15.65 us | 999.9 nA, 17.16 us | 999.9 nA, 14.18 us |
 
 ![1/T against WE current](plots/transfer.png)
 
-The plot shows 1/T against the measured WE pin current at the three corners, and below it each point's deviation from that corner's least-squares line through the five currents from 40 nA to 1 uA, in % of reading. What RL C leaves of the dead time, td - RL C, bends the curve at the low end: the 10 nA point, outside the fitted range, lies -1.51 to 1.59% of reading from the line. The grey line is the model at typ from 10 nA to 3 uA, with its deviation from its own line through the same five currents (model, record `make model_sweep`).
+The plot shows 1/T against the measured WE pin current at the three corners, and below it each point's deviation from that corner's least-squares line through the five currents from 40 nA to 1 uA, in % of reading. What RL C leaves of the dead time, td - RL C, bends the curve at the low end: the 10 nA point, outside the fitted range, lies -0.944 to 1.84% of reading from the line. The grey line is the model at typ from 10 nA to 3 uA, with its deviation from its own line through the same five currents (model, record `make model_sweep`).
 
 ## 5. Dead time
 
-The comparator's delay at the upper trip, the reset and its release add a dead time td to every period, which alone would bend the transfer, 1/T = I / (C dV + I td). Section 6 of "CA channel architecture" budgets td at 90 ns. The channel cancels the dead time rather than only shortening it (section 14.2 of the same document): a lead resistor RL (rppd) sits between CIN, the mirror's output and the comparator's input, and RAMP, the plate of the 15 pF capacitor where the reset switch is. The comparator sees the plate's voltage plus I RL, so every ramp trips RL C early, T = C dV / I + td - RL C, and what bends the transfer is the remaining td - RL C. A bypass switch driven with the reset shorts RL while the comparator looks for the lower trip, so that the reset ends on the plate's own voltage whatever current the mirror carries, an overload or a shorted electrode included (finding E1 of "Design review of the CA channel"). Each ramp's start is read on the plate. At typ the model bench's block runs give RL = 8.81 kohm and RL C = 134 ns, and the channel leaves 27.5 ns, so the dead time that RL C cancels is about 162 ns (their sum, calculated; model and extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
+The comparator's delay at the upper trip, the reset and its release add a dead time td to every period, which alone would bend the transfer, 1/T = I / (C dV + I td). Section 6 of "CA channel architecture" budgets td at 90 ns. The channel cancels the dead time rather than only shortening it (section 14.2 of the same document): a lead resistor RL (rppd and rsil in series) sits between CIN, the mirror's output and the comparator's input, and RAMP, the plate of the 15 pF capacitor where the reset switch is. The comparator sees the plate's voltage plus I RL, so every ramp trips RL C early, T = C dV / I + td - RL C, and what bends the transfer is the remaining td - RL C. A bypass switch driven with the reset shorts RL while the comparator looks for the lower trip, so that the reset ends on the plate's own voltage whatever current the mirror carries, an overload or a shorted electrode included (finding E1 of "Design review of the CA channel"). Each ramp's start is read on the plate. At typ the model bench's block runs give RL = 8.98 kohm and RL C = 137 ns, and the channel leaves 23.0 ns, so the dead time that RL C cancels is about 160 ns (their sum, calculated; model and extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
 
 The channel's remaining dead time and the linearity that it sets are below at every corner, with the rows that judge them (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
 
 | Figure | typ | slow | fast | Rows (limit, status at these corners) |
 |---|---|---|---|---|
-| remaining dead time td - RL C, intercept of T against 1/I from 40 nA to 1 uA, ns | 27.5 | 10.8 | 51.3 | dead_time_budget (-90 to 90 ns, met) |
-| 1/T from its line at 40 nA, share of reading, % | 0.0939 | 0.340 | 0.237 | linearity_40n (at most 3 %, met); linearity_40n_cancelled (at most 1 %, met) |
-| 1/T from its line from 10 nA to 1 uA, share of reading, % | 0.180 | 1.11 | 1.07 | linearity_10n (at most 2 %, met); linearity_10n_held (at most 2 %, met) |
+| remaining dead time td - RL C, intercept of T against 1/I from 40 nA to 1 uA, ns | 23.0 | 7.34 | 44.6 | dead_time_budget (-90 to 90 ns, met) |
+| 1/T from its line at 40 nA, share of reading, % | 0.160 | 0.387 | 0.128 | linearity_40n (at most 3 %, met); linearity_40n_cancelled (at most 1 %, met) |
+| 1/T from its line from 10 nA to 1 uA, share of reading, % | 0.427 | 1.29 | 0.671 | linearity_10n (at most 2 %, met); linearity_10n_held (at most 2 %, met) |
 
 The cancellation holds as far as td holds still over the currents. The core bench gives td - RL C at each current, the period less the 1/I part of the line fitted to T against 1/I from 40 nA to 1 uA, in ns (extracted, sign-off run of signoff/core.toml, 2026-12-24).
 
 | Current | typ | slow | fast |
 |---|---|---|---|
-| 40 nA | 19.3 | 1.04 | 42.4 |
-| 100 nA | 47.3 | 33.2 | 74.7 |
-| 250 nA | 40.7 | 24.3 | 66.1 |
-| 500 nA | 25.0 | 6.82 | 48.4 |
-| 1 uA | 7.65 | -10.8 | 30.1 |
-| intercept of T against 1/I | 28.0 | 10.9 | 52.4 |
-| largest less smallest, 40 nA to 1 uA (calculated) | 39.7 | 44.0 | 44.7 |
+| 40 nA | 14.8 | -2.42 | 35.7 |
+| 100 nA | 42.8 | 29.8 | 68.1 |
+| 250 nA | 36.3 | 20.8 | 59.5 |
+| 500 nA | 20.6 | 3.36 | 41.8 |
+| 1 uA | 3.17 | -14.3 | 23.4 |
+| intercept of T against 1/I | 23.5 | 7.45 | 45.7 |
+| largest less smallest, 40 nA to 1 uA (calculated) | 39.7 | 44.1 | 44.7 |
 
-The reset must end on the plate's voltage even when the mirror carries more than full scale: at 3 uA RL alone would hold CIN 26.4 mV above the plate through the reset (3 uA times RL at typ, calculated). The core's 30 fixed-seed mismatch samples at typ give the figures below (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
+td grows about 1800 ppm/K, and RL C spreads with the resistors' and the MIM's corners, so the cancellation is decided at the crossings of the ranges where the two part most: slow transistors hot with fast passives, and fast transistors cold with slow passives. RL is therefore rppd with a fifth of it in rsil (+3100 ppm/K), so that RL C grows with temperature too (note on holding the dead time over temperature). The core bench with 10 nA added gives the stretch row's figure at the locked corners and at those two crossings, ss_3v0_85c_bcs: ss, 3.0 V, 85 C, bcs passives; ff_3v6_0c_wcs: ff, 3.6 V, 0 C, wcs passives (extracted, sign-off run of signoff/core.toml, 2026-12-24); the crossings record (`make crossings`) gives it at five more.
+
+| Figure | typ | slow | fast | ss_3v0_85c_bcs | ff_3v6_0c_wcs | Rows (limit, status at these corners) |
+|---|---|---|---|---|---|---|
+| 1/T from its line from 10 nA to 1 uA, share of reading, % | 0.410 | 1.29 | 0.717 | 1.86 | 1.86 | core_stretch_10n (at most 2 %, met) |
+| remaining dead time, intercept from 40 nA to 1 uA, ns | 23.5 | 7.45 | 45.7 | 66.5 | -19.1 | no row |
+
+The reset must end on the plate's voltage even when the mirror carries more than full scale: at 3 uA RL alone would hold CIN 27.0 mV above the plate through the reset (3 uA times RL at typ, calculated). The core's 30 fixed-seed mismatch samples at typ give the figures below (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
 
 | Figure | Min | Mean | Max | Rows (limit, status over the samples) |
 |---|---|---|---|---|
-| free-running period at 1 uA, us | 15.5 | 15.6 | 15.7 | oscillator_runs (10 to 20 us, met) |
-| free-running period at the 3 uA overload, us | 5.17 | 5.18 | 5.20 | oscillator_runs_3u (3.33 to 6.67 us, met) |
-| reset, OUT high, at 1 uA, ns | 64.7 | 71.8 | 80.2 | reset_ends_1u (at most 150 ns, met) |
-| reset, OUT high, at the 3 uA overload, ns | 64.7 | 72.1 | 80.8 | reset_ends_3u (at most 150 ns, met) |
+| free-running period at 1 uA, us | 15.6 | 15.6 | 15.8 | oscillator_runs (10 to 20 us, met) |
+| free-running period at the 3 uA overload, us | 5.17 | 5.20 | 5.23 | oscillator_runs_3u (3.33 to 6.67 us, met) |
+| reset, OUT high, at 1 uA, ns | 62.0 | 69.3 | 76.2 | reset_ends_1u (at most 150 ns, met) |
+| reset, OUT high, at the 3 uA overload, ns | 62.0 | 69.5 | 76.7 | reset_ends_3u (at most 150 ns, met) |
 
 ## 6. Gain error
 
-The gain error is the fitted slope of 1/T against I, times 15 pF x 1.0 V, less 1; it is -3.87% at typ (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24) against the specification's -10 to +10%. The parts below multiply to it (finding C5 of "Design review of the CA channel").
+The gain error is the fitted slope of 1/T against I, times 15 pF x 1.0 V, less 1; it is -4.16% at typ (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24) against the specification's -10 to +10%. The parts below multiply to it (finding C5 of "Design review of the CA channel").
 
 | Part | Share at typ | Taken from |
 |---|---|---|
-| Span: each ramp starts at V2 on the plate and ends when CIN reaches the upper trip, 22.3 mV above V1 on average; the I RL by which CIN leads the plate is counted in the dead time | -2.18% | mean of comparator_mc's 30 upper trips |
-| Remaining dead time td - RL C = 27.5 ns, fitted from 40 nA to 1 uA | -0.192% | five-point fit of I / (C dV + I (td - RL C)) |
-| Capacitor and mirror: the MIM's value, RAMP's wiring and the devices on it, and the mirror's ratio | -1.54% | the rest of the measured gain error |
-| Measured | -3.87% | channel.gain_err_pct at typ |
+| Span: each ramp starts at V2 on the plate and ends when CIN reaches the upper trip, 24.4 mV above V1 on average; the I RL by which CIN leads the plate is counted in the dead time | -2.38% | mean of comparator_mc's 30 upper trips |
+| Remaining dead time td - RL C = 23.0 ns, fitted from 40 nA to 1 uA | -0.161% | five-point fit of I / (C dV + I (td - RL C)) |
+| Capacitor and mirror: the MIM's value, RAMP's wiring and the devices on it, and the mirror's ratio | -1.66% | the rest of the measured gain error |
+| Measured | -4.16% | channel.gain_err_pct at typ |
 
-The upper trip's offset does not cancel, because the reset switch holds the plate at V2 through the comparator's delay and every ramp starts there. Its spread over the samples (sigma 3.14 mV) moves the gain with mismatch. The MIM moves with its wcs and bcs values at the slow and fast corners, which is why the gain row is held at typ alone. The note "Gain error of the channel" gives how each part was taken.
+The upper trip's offset does not cancel, because the reset switch holds the plate at V2 through the comparator's delay and every ramp starts there. Its spread over the samples (sigma 3.38 mV) moves the gain with mismatch. The MIM moves with its wcs and bcs values at the slow and fast corners, which is why the gain row is held at typ alone. The note "Gain error of the channel" gives how each part was taken.
 
 ## 7. Power
 
@@ -206,7 +214,7 @@ Each block draws its supply through its own meter at 1 uA into WE, averaged over
 | pstat_ota | 13.4 uW (4.06 uA) | 12.1 uW (4.04 uA) | 14.7 uW (4.09 uA) |
 | we_ota | 16.4 uW (4.98 uA) | 14.9 uW (4.97 uA) | 18.0 uW (4.99 uA) |
 | core (mirror 2I included) | 39.7 uW (12.0 uA) | 35.5 uW (11.8 uA) | 44.0 uW (12.2 uA) |
-| level_shifter (VDDL) | 0.00444 uW (0.00370 uA) | 0.00316 uW (0.00293 uA) | 0.0163 uW (0.0123 uA) |
+| level_shifter (VDDL) | 0.00443 uW (0.00369 uA) | 0.00315 uW (0.00292 uA) | 0.0162 uW (0.0123 uA) |
 | total | 82.9 uW | 74.6 uW | 91.4 uW |
 | channel bench, whole channel | 82.9 uW | 74.6 uW | 91.4 uW |
 
@@ -242,7 +250,7 @@ For electrical test without an electrode, the channel needs a dummy cell from WE
 
 ![Mismatch spread](plots/mismatch.png)
 
-The plot shows the 30 fixed-seed mismatch samples of mirror_mc at typ (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24): the integrated-to-sensor current ratio from 1 at 40 nA and 1 uA, with RAMP held at 1.0 V, and the cell voltage's error. Red lines are the specification's limits, dashed ones the ratio's mean and 3 sigma. The mirror's two 8/30 um devices are built of 10 um units in series, each its own instance with its own draw. The comparator's lower trip point lies 20.9 to 34.4 mV above V2 over the same 30 samples (extracted), and the lead resistor is bypassed during the reset, so the reset toward V2 always ends.
+The plot shows the 30 fixed-seed mismatch samples of mirror_mc at typ (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24): the integrated-to-sensor current ratio from 1 at 40 nA and 1 uA, with RAMP held at 1.0 V, and the cell voltage's error. Red lines are the specification's limits, dashed ones the ratio's mean and 3 sigma. The mirror's two 8/30 um devices are built of 10 um units in series, each its own instance with its own draw. The comparator's lower trip point lies 19.4 to 33.9 mV above V2 over the same 30 samples (extracted), and the lead resistor is bypassed during the reset, so the reset toward V2 always ends.
 
 ## 10. Noise
 
@@ -258,10 +266,10 @@ ngspice has no periodic noise analysis, so the noise below is an estimate from `
 | the same, share of reading, 1 uA | 0.484 | 0.520 | 0.406 | % |
 | the same over sixteen periods, share of reading, 40 nA | 0.0353 | 0.0355 | 0.0367 | % |
 | the same over sixteen periods, share of reading, 1 uA | 0.0381 | 0.0390 | 0.0370 | % |
-| comparator input noise above 1/T, rms, 40 nA | 197 | 204 | 192 | uV |
-| comparator input noise above 1/T, rms, 1 uA | 181 | 183 | 183 | uV |
-| period jitter from the comparator and kT/C, rms, 40 nA | 74.1 | 76.8 | 72.4 | ns |
-| period jitter from the comparator and kT/C, rms, 1 uA | 2.73 | 2.75 | 2.76 | ns |
+| comparator input noise above 1/T, rms, 40 nA | 194 | 203 | 197 | uV |
+| comparator input noise above 1/T, rms, 1 uA | 178 | 181 | 188 | uV |
+| period jitter from the comparator and kT/C, rms, 40 nA | 73.1 | 76.4 | 74.3 | ns |
+| period jitter from the comparator and kT/C, rms, 1 uA | 2.68 | 2.72 | 2.83 | ns |
 | period noise, both together, share of T, rms, 40 nA | 0.409 | 0.424 | 0.401 | % |
 | period noise, both together, share of T, rms, 1 uA | 0.484 | 0.520 | 0.407 | % |
 
@@ -275,24 +283,24 @@ At 1 uA into 2 nF, VDDA steps by 100 mV in 1 us during a ramp, toward 3.3 V at s
 
 | Step | typ | slow | fast |
 |---|---|---|---|
-| step up by 100 mV | -0.417 | -0.218 | not run (outside 3.0 to 3.6 V) |
-| step down by 100 mV | 0.384 | not run (outside 3.0 to 3.6 V) | 0.327 |
-| largest of either (row supply_step) | 0.417 | 0.218 | 0.327 |
+| step up by 100 mV | -0.416 | -0.214 | not run (outside 3.0 to 3.6 V) |
+| step down by 100 mV | 0.382 | not run (outside 3.0 to 3.6 V) | 0.340 |
+| largest of either (row supply_step) | 0.416 | 0.214 | 0.340 |
 
 The period at 1 uA was also taken with VDDA held at 3.0, 3.3 and 3.6 V at each corner's process and temperature, and across a 100 mV step of VDDA in 1 us toward 3.3 V during a ramp, 67.5 us after EN rises, run on for some twenty periods (extracted; records `make supply`, one target a corner). The change is taken from the mean of the periods before the step, the remaining change from the period that the held runs give at the new VDDA, and its time constant is fitted from its largest value on the side where it ends to the end of the run.
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| period at 1 uA, VDDA 3.0 V | 15.611 | 17.108 | 14.142 | us |
-| period at 1 uA, VDDA 3.3 V | 15.605 | 17.102 | 14.137 | us |
-| period at 1 uA, VDDA 3.6 V | 15.600 | 17.096 | 14.132 | us |
-| period's slope against VDDA | -0.123 | -0.115 | -0.119 | %/V |
+| period at 1 uA, VDDA 3.0 V | 15.659 | 17.157 | 14.187 | us |
+| period at 1 uA, VDDA 3.3 V | 15.652 | 17.150 | 14.181 | us |
+| period at 1 uA, VDDA 3.6 V | 15.646 | 17.144 | 14.175 | us |
+| period's slope against VDDA | -0.137 | -0.127 | -0.133 | %/V |
 | VDDA step in 1 us | -100 | 100 | -100 | mV |
-| largest period change after the step | 0.357 | -0.222 | 0.441 | % |
+| largest period change after the step | 0.352 | -0.248 | 0.414 | % |
 | step to every period within 1% of the one before | 0 | 0 | 0 | us |
-| remaining change at the end of the run | -0.0000587 | -0.00102 | -0.00144 | % |
-| end of the run after the step | 307 | 292 | 300 | us |
-| time constant of the remaining change | 370 | 661 | 2284 | us |
+| remaining change at the end of the run | -0.0000743 | -0.000964 | -0.00136 | % |
+| end of the run after the step | 308 | 293 | 301 | us |
+| time constant of the remaining change | 1258 | 703 | 915 | us |
 
 Small-signal currents per volt of VDDA from 10 Hz to 1 MHz, at 40 nA and 1 uA into 2 nF with both loops closed: the WE pin current, and the RAMP current with RAMP held at 1.0 V and EN high (extracted; records `make psrr`, one target a corner).
 
@@ -320,9 +328,9 @@ Supplies, set-points, thresholds and IBIAS ramp from zero over 10 us with EN tie
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| supplies settled to period within 1% for good | 245 | 288 | 247 | us |
-| period at the end of the run | 15.5 | 17.0 | 14.0 | us |
-| cell voltage error over the last periods | 3.99 | 4.11 | 2.61 | mV |
+| supplies settled to period within 1% for good | 247 | 274 | 247 | us |
+| period at the end of the run | 15.6 | 17.1 | 14.1 | us |
+| cell voltage error over the last periods | 3.98 | 4.10 | 2.60 | mV |
 
 ## 13. Electrode faults
 
@@ -330,15 +338,15 @@ The channel runs at 1 uA into 2 nF from EN, the fault lasts from 100 us to 200 u
 
 | Fault | Corner | Pulses during | WE lowest (V) | WE highest (V) | Pin current peak (uA) | Back within 1% after (us) | Period after (us) |
 |---|---|---|---|---|---|---|---|
-| 3 uA into WE | typ | 18.0 | 1.95 | 1.95 | 3.06 | 21.7 | 15.61 |
-| 3 uA into WE | slow | 17.0 | 1.95 | 1.95 | 3.12 | 27.9 | 17.11 |
-| 3 uA into WE | fast | 21.0 | 1.94 | 1.95 | 3.03 | 38.4 | 14.15 |
-| WE lead open, the pad kept on the pin | typ | 0 | 1.95 | 2.26 | 1.000 | 51.7 | 15.60 |
-| WE lead open, the pad kept on the pin | slow | 0 | 1.95 | 2.24 | 1.000 | 40.5 | 17.11 |
-| WE lead open, the pad kept on the pin | fast | 0 | 1.95 | 2.29 | 1.000 | 59.0 | 14.10 |
-| WE shorted to CE through 10 ohm | typ | 45.0 | 0.575 | 1.95 | 534 | 254 | 15.65 |
-| WE shorted to CE through 10 ohm | slow | 36.0 | 0.578 | 1.95 | 3519 | 281 | 17.13 |
-| WE shorted to CE through 10 ohm | fast | 53.0 | 0.567 | 1.95 | 3440 | 874 | 14.24 |
+| 3 uA into WE | typ | 18.0 | 1.95 | 1.95 | 3.06 | 22.8 | 15.66 |
+| 3 uA into WE | slow | 17.0 | 1.95 | 1.95 | 3.12 | 29.0 | 17.16 |
+| 3 uA into WE | fast | 20.0 | 1.94 | 1.95 | 3.03 | 39.5 | 14.19 |
+| WE lead open, the pad kept on the pin | typ | 0 | 1.95 | 2.26 | 1.000 | 52.3 | 15.64 |
+| WE lead open, the pad kept on the pin | slow | 0 | 1.95 | 2.24 | 1.000 | 41.1 | 17.15 |
+| WE lead open, the pad kept on the pin | fast | 0 | 1.95 | 2.29 | 1.000 | 59.5 | 14.14 |
+| WE shorted to CE through 10 ohm | typ | 45.0 | 0.575 | 1.95 | 3495 | 258 | 15.70 |
+| WE shorted to CE through 10 ohm | slow | 36.0 | 0.578 | 1.95 | 3522 | 285 | 17.18 |
+| WE shorted to CE through 10 ohm | fast | 53.0 | 0.567 | 1.95 | 3443 | 876 | 14.28 |
 
 An overload and a shorted electrode read as a high rate, never as a stalled reset: the bypass of RL ends every reset on the plate's own voltage. An open WE lead leaves only the 2 pF pad on WE, below the least capacitance that the WE loop needs for its margin (section 8). The mirror's current then charges the pad, WE rises to 2.24 to 2.29 V, and the WE loop turns the mirror off: over the fault's last 20 us the pin current is 0.148 to 0.210 nA and WE moves by 1.47 to 2.09 mV, so the loop rests at cut-off and does not oscillate. The ramp stops and PULSE gives no pulse while the lead is open, at every corner, so the counter's overflow, or a done that never comes, is the only sign of the fault. WE stays below VDDA at every corner. The channel recovers once the lead is reconnected, in the time the table gives.
 
@@ -370,17 +378,17 @@ The set-points (RE at 1.30 V, WE at 1.95 V) leave 0.25 to 0.3 V of margin on eit
 
 ## 15. Period counter
 
-The counter counts the 32 MHz clock over one or sixteen periods and then raises done and holds count. PULSE lasts the reset, 71.8 ns at 1 uA on average over comparator_mc's 30 samples (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24), or 2.3 clock periods. It clocks a toggle flip-flop whose output is synchronised by two flip-flops, and each toggle edge ends a period. Counting runs from one pulse to the next (or the seventeenth), so a count never depends on when EN rose. A measurement starts with an rst_n pulse; done and count hold until the next one, and rst_n is held low whenever EN is low, so a restart after EN was low is always a fresh measurement (finding S4 of "Design review of the CA channel").
+The counter counts the 32 MHz clock over one or sixteen periods and then raises done and holds count. PULSE lasts the reset, 69.3 ns at 1 uA on average over comparator_mc's 30 samples (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24), or 2.2 clock periods. It clocks a toggle flip-flop whose output is synchronised by two flip-flops, and each toggle edge ends a period. Counting runs from one pulse to the next (or the seventeenth), so a count never depends on when EN rose. A measurement starts with an rst_n pulse; done and count hold until the next one, and rst_n is held low whenever EN is low, so a restart after EN was low is always a fresh measurement (finding S4 of "Design review of the CA channel").
 
 One count is one clock cycle, so the resolution is one cycle over the count. The table gives it from the period at typ (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
 
 | Current | Cycles a period | Resolution, 1 period | Resolution, 16 periods |
 |---|---|---|---|
-| 10 nA | 49,849 | 0.0020% | 0.00013% |
-| 40 nA | 12,475 | 0.0080% | 0.00050% |
-| 1 uA | 499.4 | 0.20% | 0.013% |
+| 10 nA | 50,013 | 0.0020% | 0.00012% |
+| 40 nA | 12,516 | 0.0080% | 0.00050% |
+| 1 uA | 500.9 | 0.20% | 0.012% |
 
-At 1 uA the first pulse after EN comes 15.6 us after EN (1.04 nominal periods), so a result is ready about 31.2 us after EN for one period and 265 us for sixteen, plus the synchroniser's few clock cycles (calculated from the channel bench at typ, extracted).
+At 1 uA the first pulse after EN comes 15.7 us after EN (1.04 nominal periods), so a result is ready about 31.3 us after EN for one period and 266 us for sixteen, plus the synchroniser's few clock cycles (calculated from the channel bench at typ, extracted).
 
 The counter's figures below come from its benches and flow in the sign-off run of signoff/asapulse.toml, 2026-12-24; the bench drives the counter from a behavioural model of PULSE.
 
@@ -404,55 +412,55 @@ The agreement is abs(1/T of the model - 1/T of the transistors) over 1/T of the 
 
 | Current | WE current (nA) | Transistors T (us) | Model T (us) | Agreement (%) | Rows (limit, status) |
 |---|---|---|---|---|---|
-| 40 nA | 40.01 | 389.86 | 389.91 | 0.0147 | model_agreement_40n (at most 2 %, met) |
-| 500 nA | 500.0 | 31.220 | 31.218 | 0.00584 | model_agreement (at most 2 %, met) |
-| 1 uA | 999.9 | 15.605 | 15.602 | 0.0177 | model_agreement_1u (at most 2 %, met) |
+| 40 nA | 40.01 | 391.13 | 391.36 | 0.0573 | model_agreement_40n (at most 2 %, met) |
+| 500 nA | 500.0 | 31.318 | 31.328 | 0.0320 | model_agreement (at most 2 %, met) |
+| 1 uA | 999.9 | 15.652 | 15.655 | 0.0214 | model_agreement_1u (at most 2 %, met) |
 
 The parameters at typ, from the block runs at 1 uA (extracted, sign-off run of signoff/asapulse.toml, 2026-12-24):
 
 | Parameter | typ | Unit |
 |---|---|---|
 | mirror ratio, CIN current over WE pin current | 1.000 |  |
-| ramp capacitance C | 15.23 | pF |
-| lead resistor RL, CIN to the plate | 8.805 | kohm |
+| ramp capacitance C | 15.28 | pF |
+| lead resistor RL, CIN to the plate | 8.984 | kohm |
 | RL's bypass switch, on | 136.9 | ohm |
-| RL C, the time by which each ramp trips early | 134.1 | ns |
+| RL C, the time by which each ramp trips early | 137.3 | ns |
 | upper trip | 1.524 | V |
 | lower trip | 0.5313 | V |
-| comparator delay at the upper trip | 79.93 | ns |
-| comparator delay at the lower trip | 46.91 | ns |
-| reset time | 70.31 | ns |
+| comparator delay at the upper trip | 79.15 | ns |
+| comparator delay at the lower trip | 46.68 | ns |
+| reset time | 69.07 | ns |
 | cell voltage error | 0.08951 | mV |
 
 The model's own transfer figures at typ, from its five-point sweep from 40 nA to 1 uA, set beside the transistors' (model and extracted, sign-off run of signoff/asapulse.toml, 2026-12-24):
 
 | Figure | Model | Transistors | Unit | Rows on the model (limit, status) |
 |---|---|---|---|---|
-| linearity at 40 nA, share of reading | 0.157 | 0.0939 | % | model_linearity_40n (at most 3 %, met) |
-| linearity, share of the 1 uA value | 0.0151 | 0.0121 | % | no row |
-| gain error | -3.85 | -3.87 | % | no row |
-| remaining dead time td - RL C | 20.1 | 27.5 | ns | model_dead_time (-90 to 90 ns, met) |
-| period at 1 uA | 15.60 | 15.61 | us | no row |
+| linearity at 40 nA, share of reading | 0.222 | 0.160 | % | model_linearity_40n (at most 3 %, met) |
+| linearity, share of the 1 uA value | 0.0187 | 0.0162 | % | no row |
+| gain error | -4.18 | -4.16 | % | no row |
+| remaining dead time td - RL C | 15.8 | 23.0 | ns | model_dead_time (-90 to 90 ns, met) |
+| period at 1 uA | 15.65 | 15.65 | us | no row |
 
 The model leaves out: the loops, since it holds WE with a 1 ohm resistor at a fixed 1.95 V and takes V_WE - V_RE as a constant, so it shows no potentiostat or WE loop, no settling and no loop stability; the supply, on which it depends only through EN's threshold at half of VDDA, so the supply figures of this datasheet are the transistors' alone; the mirror's compliance, so its mirror copies the WE current whatever the voltages; and the open lead: with WE held by its resistor it cannot show what the channel does when the electrode is cut, which the record `make open` holds on the transistors.
 
-On the stretch row's definition, the largest deviation of 1/T from the least-squares line fitted from 10 nA to 1 uA (10 nA and the five fit currents), in % of each reading, the model gives 0.443% at typ (model_sweep.lin_10n_pct), against 0.180% on the transistors (channel.lin_10n_pct, judged by linearity_10n and linearity_10n_held; model, record `make model_sweep`, and extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
+On the stretch row's definition, the largest deviation of 1/T from the least-squares line fitted from 10 nA to 1 uA (10 nA and the five fit currents), in % of each reading, the model gives 0.686% at typ (model_sweep.lin_10n_pct), against 0.427% on the transistors (channel.lin_10n_pct, judged by linearity_10n and linearity_10n_held; model, record `make model_sweep`, and extracted, sign-off run of signoff/asapulse.toml, 2026-12-24).
 
-On the line through the five fit currents from 40 nA to 1 uA, the definition of the record's points and of the transfer plot, the model's 1/T lies 0.631% of reading from the line at 10.0 nA and 0.335% at 3.00 uA; the transistors' 10 nA point lies 0.259% from their own such line (model, record `make model_sweep`, points in doc/records/model_sweep.csv).
+On the line through the five fit currents from 40 nA to 1 uA, the definition of the record's points and of the transfer plot, the model's 1/T lies 0.979% of reading from the line at 10.0 nA and 0.394% at 3.00 uA; the transistors' 10 nA point lies 0.603% from their own such line (model, record `make model_sweep`, points in doc/records/model_sweep.csv).
 
 Across temperature and supply at the typical process, the model bench was run at each condition with its parameters from that condition's block runs at 1 uA (model; the agreement is against the transistors at the same condition; record `make model_pvt`).
 
 | Condition | Agreement 40 nA (%) | Agreement 500 nA (%) | Agreement 1 uA (%) | Model lin. 40 nA (%) | Model gain error (%) | Model td - RL C (ns) | RL C (ns) |
 |---|---|---|---|---|---|---|---|
-| 0.0 C, 3.0 V | 0.0157 | 0.00977 | 0.0239 | 0.184 | -3.67 | 15.4 | 133.5 |
-| 0.0 C, 3.3 V | 0.0224 | 0.00353 | 0.0107 | 0.214 | -3.64 | 14.3 | 133.5 |
-| 0.0 C, 3.6 V | 0.0282 | 0.0164 | 0.000620 | 0.250 | -3.61 | 12.8 | 133.5 |
-| 27.0 C, 3.0 V | 0.0149 | 0.00820 | 0.0222 | 0.118 | -3.89 | 24.3 | 134.1 |
-| 27.0 C, 3.3 V | 0.0147 | 0.00584 | 0.0177 | 0.157 | -3.85 | 20.1 | 134.1 |
-| 27.0 C, 3.6 V | 0.0345 | 0.00517 | 0.0135 | 0.234 | -3.82 | 16.0 | 134.1 |
-| 85.0 C, 3.0 V | 0.0112 | 0.0148 | 0.0377 | 0.0168 | -4.30 | 35.6 | 135.5 |
-| 85.0 C, 3.3 V | 0.00295 | 0.0164 | 0.0315 | 0.00936 | -4.27 | 33.8 | 135.5 |
-| 85.0 C, 3.6 V | 0.0128 | 0.00871 | 0.0195 | 0.0622 | -4.26 | 32.9 | 135.6 |
+| 0.0 C, 3.0 V | 0.0526 | 0.0290 | 0.0172 | 0.192 | -4.02 | 12.5 | 134.5 |
+| 0.0 C, 3.3 V | 0.0662 | 0.0429 | 0.0268 | 0.260 | -3.98 | 11.7 | 134.5 |
+| 0.0 C, 3.6 V | 0.0746 | 0.0594 | 0.0416 | 0.288 | -3.95 | 10.2 | 134.5 |
+| 27.0 C, 3.0 V | 0.0450 | 0.0222 | 0.00954 | 0.184 | -4.21 | 19.6 | 137.3 |
+| 27.0 C, 3.3 V | 0.0573 | 0.0320 | 0.0214 | 0.222 | -4.18 | 15.8 | 137.3 |
+| 27.0 C, 3.6 V | 0.0702 | 0.0438 | 0.0316 | 0.272 | -4.15 | 13.3 | 137.3 |
+| 85.0 C, 3.0 V | 0.0361 | 0.0152 | 0.00378 | 0.109 | -4.59 | 29.8 | 143.6 |
+| 85.0 C, 3.3 V | 0.0456 | 0.0245 | 0.0119 | 0.154 | -4.57 | 25.8 | 143.6 |
+| 85.0 C, 3.6 V | 0.0546 | 0.0317 | 0.0225 | 0.190 | -4.55 | 22.7 | 143.6 |
 
 ## 17. Layout
 
@@ -460,7 +468,7 @@ The core is drawn by gdstk scripts from the kit's PCells and checked in the sign
 
 | Cell | DRC | LVS | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|---|
-| core | pass: no violation | pass: 105 devices and 9 ports match | 27,403 | 455 |
+| core | pass: no violation | pass: 109 devices and 9 ports match | 27,409 | 465 |
 
 Bias, pstat_ota, we_ota and level_shifter are drawn by gdstk scripts from the kit's PCells and checked in the sign-off run of signoff/blocks.toml, 2026-12-24 (SIGNOFF PASS).
 

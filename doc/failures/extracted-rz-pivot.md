@@ -8,3 +8,6 @@ Magic extracts the body of each of Rz's five rhigh units as a conductor of its o
 
 ## Fix
 `signoff/blocks.toml` sets `pivrel=1e-2` in its [spice] options, with the reason beside it. The channel's configuration keeps ngspice's default: its loop benches and the psrr bench on the extracted we_ota gave margins and curves that agree with the schematic's, and a rerun of the psrr deck at typ with pivrel 1e-2 gave the same currents to eight digits.
+
+## Later
+Once the lead resistor took four rsil units (note on holding the dead time over temperature), the channel's WE loop bench on every extracted block gave the same kind of erratic AC solution at typ with 400 pF and 2 nF (margins of 0 and -42 deg, crossings up to 1.4 MHz; `signoff run signoff/asapulse.toml`, 2026-12-24), while slow, fast and 10 nF were as before. Rerun from its run folder with pivrel 1e-2, the point at 400 pF and 1 uA gave 51.8 deg at 85.6 kHz, the figure of the run before the change. `signoff/asapulse.toml` now sets `pivrel=1e-2` too.

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 1.5188 | 18.156 | 4.8808 | 160.25 | 0.40064 | 0.036684 | 192.34 | 72.446 | 0.019319 | 0.4011 | 57.797 | 42.027 | 0.10921 | 0.017005 | 0.049866 | 4.9002 | 4063.7 | 0.40637 | 0.037044 | 183.03 | 2.7589 | 0.018393 | 0.40678 | 58.088 | 41.124 | 0.026996 | 0.61508 | 0.14598 |
+| fast | nominal | 1.5183 | 18.156 | 4.8808 | 160.25 | 0.40064 | 0.036684 | 197.31 | 74.306 | 0.019815 | 0.40113 | 57.797 | 42.027 | 0.10921 | 0.017005 | 0.049866 | 4.9002 | 4063.7 | 0.40637 | 0.037044 | 187.55 | 2.8264 | 0.018843 | 0.4068 | 58.088 | 41.124 | 0.026997 | 0.61508 | 0.14598 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 1.5132 | 15.856 | 4.3165 | 169.57 | 0.42391 | 0.035528 | 204.23 | 76.817 | 0.020485 | 0.42441 | 55.022 | 44.764 | 0.095877 | 0.047172 | 0.070637 | 4.3364 | 5197.1 | 0.5197 | 0.038987 | 182.54 | 2.7485 | 0.018323 | 0.52003 | 55.16 | 43.829 | 0.01695 | 0.82161 | 0.17296 |
+| slow | nominal | 1.5132 | 15.856 | 4.3165 | 169.57 | 0.42391 | 0.035528 | 203.01 | 76.361 | 0.020363 | 0.4244 | 55.022 | 44.764 | 0.095877 | 0.047172 | 0.070637 | 4.3364 | 5197.1 | 0.51971 | 0.038987 | 180.76 | 2.7218 | 0.018145 | 0.52002 | 55.16 | 43.829 | 0.01695 | 0.82161 | 0.17296 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | upper_trip_v | ktc_uv | density_40n_pa | current_40n_pa | current_40n_pct | current16_40n_pct | cmp_noise_40n_uv | jitter_40n_ns | jitter_40n_pct | period_40n_pct | share_pstat_ota_40n_pct | share_we_ota_40n_pct | share_core_40n_pct | share_bias_40n_pct | share_electrode_40n_pct | density_1u_pa | current_1u_pa | current_1u_pct | current16_1u_pct | cmp_noise_1u_uv | jitter_1u_ns | jitter_1u_pct | period_1u_pct | share_pstat_ota_1u_pct | share_we_ota_1u_pct | share_core_1u_pct | share_bias_1u_pct | share_electrode_1u_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 1.5152 | 16.621 | 4.4528 | 163.46 | 0.40865 | 0.035297 | 196.91 | 74.103 | 0.019761 | 0.40912 | 56.127 | 43.675 | 0.10378 | 0.031686 | 0.063201 | 4.4729 | 4837.9 | 0.48379 | 0.03813 | 181.18 | 2.7291 | 0.018194 | 0.48413 | 56.353 | 42.763 | 0.019514 | 0.69805 | 0.16633 |
+| typ | nominal | 1.5152 | 16.621 | 4.4528 | 163.46 | 0.40865 | 0.035297 | 194.19 | 73.088 | 0.01949 | 0.40911 | 56.127 | 43.675 | 0.10378 | 0.031686 | 0.063201 | 4.4729 | 4837.9 | 0.48379 | 0.03813 | 177.61 | 2.6757 | 0.017838 | 0.48412 | 56.353 | 42.763 | 0.019515 | 0.69805 | 0.16633 |

@@ -12,6 +12,6 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | iovl=2u | 15.605 | 18 | 1.9459 | 1.95 | 3.0568 | 3004.8 | 1.181 | 21.735 | 15.612 | 0.40918 |
-| slow | iovl=2u | 17.108 | 17 | 1.9468 | 1.95 | 3.1166 | 3002.1 | 0.84424 | 27.905 | 17.11 | 0.18995 |
-| fast | iovl=2u | 14.132 | 21 | 1.9429 | 1.95 | 3.0298 | 3015.7 | 1.838 | 38.416 | 14.149 | 1.0404 |
+| typ | iovl=2u | 15.652 | 18 | 1.9459 | 1.95 | 3.0565 | 3004.8 | 1.2166 | 22.841 | 15.659 | 0.4029 |
+| slow | iovl=2u | 17.157 | 17 | 1.9468 | 1.95 | 3.115 | 3002.1 | 0.85166 | 29.019 | 17.159 | 0.18997 |
+| fast | iovl=2u | 14.175 | 20 | 1.9429 | 1.95 | 3.0299 | 3015.7 | 1.8665 | 39.471 | 14.193 | 1.0407 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 0.99992 | 4.0702 | 14.653 | 4.0915 | 14.729 | 4.9948 | 17.981 | 12.232 | 44.034 | 0.012322 | 0.016265 | 91.414 | 14.132 |
+| fast | nominal | 0.99992 | 4.0702 | 14.653 | 4.0915 | 14.729 | 4.9948 | 17.981 | 12.227 | 44.016 | 0.012299 | 0.016235 | 91.395 | 14.175 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 0.99991 | 4.0334 | 12.1 | 4.0375 | 12.112 | 4.9746 | 14.924 | 11.834 | 35.502 | 0.0029281 | 0.0031623 | 74.642 | 17.108 |
+| slow | nominal | 0.99991 | 4.0334 | 12.1 | 4.0375 | 12.112 | 4.9746 | 14.924 | 11.831 | 35.493 | 0.0029182 | 0.0031517 | 74.632 | 17.157 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | iwe_ua | bias_ua | bias_uw | pstat_ota_ua | pstat_ota_uw | we_ota_ua | we_ota_uw | core_ua | core_uw | level_shifter_ua | level_shifter_uw | total_uw | period_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 0.99991 | 4.0492 | 13.363 | 4.0598 | 13.397 | 4.9837 | 16.446 | 12.036 | 39.717 | 0.0037002 | 0.0044402 | 82.927 | 15.605 |
+| typ | nominal | 0.99991 | 4.0492 | 13.363 | 4.0598 | 13.397 | 4.9837 | 16.446 | 12.031 | 39.704 | 0.0036946 | 0.0044335 | 82.914 | 15.652 |

@@ -12,6 +12,6 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_before_us | pulses_during | we_min_during_v | we_max_during_v | iwe_max_during_ua | iwe_end_during_na | we_swing_end_mv | recover_us | period_after_us | vcell_err_after_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | short=1.0 tstop=1.5m | 15.605 | 45 | 0.57461 | 1.95 | 534.48 | 6947.6 | 1.0904 | 254.24 | 15.655 | 3.1466 |
-| slow | short=1.0 tstop=1.5m | 17.108 | 36 | 0.57796 | 1.95 | 3519 | 6054.7 | 1.2553 | 280.52 | 17.127 | 1.5083 |
-| fast | short=1.0 tstop=1.5m | 14.132 | 53 | 0.56653 | 1.95 | 3440.2 | 7401.4 | 1.4866 | 873.75 | 14.239 | 3.8075 |
+| typ | short=1.0 tstop=1.5m | 15.652 | 45 | 0.57461 | 1.95 | 3495.1 | 6947.6 | 1.1094 | 257.5 | 15.702 | 3.1388 |
+| slow | short=1.0 tstop=1.5m | 17.157 | 36 | 0.57796 | 1.95 | 3522.1 | 6055.2 | 1.2289 | 284.85 | 17.176 | 1.5057 |
+| fast | short=1.0 tstop=1.5m | 14.175 | 53 | 0.56654 | 1.95 | 3442.6 | 7401.3 | 1.5598 | 876.01 | 14.282 | 3.7959 |

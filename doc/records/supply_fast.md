@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nominal | 14.142 | 14.137 | 14.132 | -0.11887 | -100 | 0.4414 | 0 | -0.0014371 | 2283.8 | 300 |
+| fast | nominal | 14.187 | 14.181 | 14.175 | -0.13306 | -100 | 0.41427 | 0 | -0.0013621 | 915.44 | 301.14 |

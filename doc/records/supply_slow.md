@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | nominal | 17.108 | 17.102 | 17.096 | -0.11545 | 100 | -0.22187 | 0 | -0.0010222 | 660.62 | 291.65 |
+| slow | nominal | 17.157 | 17.15 | 17.144 | -0.12707 | 100 | -0.24841 | 0 | -0.00096374 | 703.07 | 292.67 |

@@ -12,4 +12,4 @@ signoff says: Not a sign-off. Configured netlists
 
 | Corner | Point | period_3v0_us | period_3v3_us | period_3v6_us | dc_pct_per_v | step_mv | step_excursion_pct | step_settle_us | step_tail_pct | step_tail_tau_us | step_end_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | nominal | 15.611 | 15.605 | 15.6 | -0.12331 | -100 | 0.35664 | 0 | -5.8694e-05 | 369.59 | 307.02 |
+| typ | nominal | 15.659 | 15.652 | 15.646 | -0.137 | -100 | 0.35248 | 0 | -7.4266e-05 | 1257.5 | 308.15 |
