@@ -6,9 +6,10 @@
 against each run's measured WE current, and prints the linearity, gain and
 dead time of the core alone. The five-point line from 40 nA gives the
 linearity at 40 nA, the gain and the dead time, as the intercept of T
-against 1/I and at each current (td_10n_ns to td_1u_ns: the period less
-that line's 1/I part), so that its flatness over the currents can be read.
-The stretch line from 10 nA gives lin_10n_pct, the largest deviation from
+against 1/I and at each of its currents (td_40n_ns to td_1u_ns: the period
+less that line's 1/I part), so that its flatness over the currents can be
+read. At 10 nA that difference is not printed: there the line's 1/I part
+is 1.5 ms, and a slope error of 0.01% is 150 ns. The stretch line from 10 nA gives lin_10n_pct, the largest deviation from
 it in % of each reading, as the channel's stretch row takes it. RAMP is
 the capacitor's plate, where each ramp starts. Any fault prints no figure
 and exits 1."""
