@@ -7,7 +7,7 @@ CORNERS := typ slow fast
 CONFIG  := signoff/asapulse.toml
 PYTHON  ?= python3
 
-.PHONY: sim corner core layout layout_pngs test signoff we_fixture crossings overload open short
+.PHONY: sim corner core layout top layout_pngs test signoff we_fixture crossings overload open short
 
 # channel bench at one corner: says what it runs and how long it takes,
 # ends with a summary, and fails only on a failed simulation or on a missed
@@ -23,20 +23,28 @@ corner:
 core:
 	$(PYTHON) layout/core.py
 
-# every drawn block: the core and the four blocks beside it, one gdstk
-# script each, into build/layout/BLOCK.gds
-BLOCKS := bias pstat_ota we_ota level_shifter
+# every drawn block: the core and the blocks beside it, one gdstk script
+# each, into build/layout/BLOCK.gds, then the channel's top
+BLOCKS := bias pstat_ota we_ota level_shifter up_shifter
 layout: core
 	@for block in $(BLOCKS); do \
 	  echo "$(PYTHON) layout/$$block.py"; $(PYTHON) layout/$$block.py || exit 1; \
 	done
+	$(PYTHON) layout/top.py
+
+# the channel's top alone, which draws its blocks again inside it
+top:
+	$(PYTHON) layout/top.py
 
 # PNGs of the layouts for the docs
 doc/core_layout.png: core
 	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd out=$@ \
 	  -rd width=1000 -rd height=520
 BLOCK_PNGS := $(BLOCKS:%=doc/%_layout.png)
-layout_pngs: $(BLOCK_PNGS)
+layout_pngs: $(BLOCK_PNGS) doc/ca_channel_layout.png
+doc/ca_channel_layout.png: layout
+	klayout -zz -r layout/render.py -rd gds=build/layout/ca_channel.gds -rd out=$@ \
+	  -rd width=620 -rd height=800
 $(BLOCK_PNGS): doc/%_layout.png: layout
 	klayout -zz -r layout/render.py -rd gds=build/layout/$*.gds -rd out=$@ \
 	  -rd width=640 -rd height=480
@@ -176,3 +184,36 @@ model_sweep: corner layout
 # model bench at 0, 27 and 85 C and VDDA of 3.0, 3.3 and 3.6 V, into doc/records
 model_pvt: layout
 	$(PYTHON) -m asapulse.model_record pvt --corner typ
+
+# ------------------------------------------------------------------------------
+# Abstract view and antenna rules
+# ------------------------------------------------------------------------------
+
+.PHONY: lef antenna
+
+KIT_TECH     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+LEF_CELL     ?= ca_channel
+ANTENNA_CELL ?= ca_channel
+ANTENNA_DIR  := build/antenna/$(ANTENNA_CELL)
+
+# LEF of a drawn cell, written by Magic from its GDS into build/lef
+lef:
+	@test -f build/layout/$(LEF_CELL).gds || \
+	  { echo "error: build/layout/$(LEF_CELL).gds is missing: draw $(LEF_CELL) first" >&2; exit 1; }
+	LEF_CELL=$(LEF_CELL) magic -dnull -noconsole \
+	  -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc layout/lef.tcl </dev/null
+
+# the kit's antenna deck on a cell's GDS, on one thread with a TMPDIR of its
+# own. The kit's runner exits with 1 on violations and on a failed run
+# alike, so the report decides: it prints the violations and fails only
+# when the run did not finish or left no result database.
+antenna:
+	@test -f build/layout/$(ANTENNA_CELL).gds || \
+	  { echo "error: build/layout/$(ANTENNA_CELL).gds is missing: draw $(ANTENNA_CELL) first" >&2; exit 1; }
+	rm -rf $(ANTENNA_DIR)
+	mkdir -p $(ANTENNA_DIR)/tmp
+	TMPDIR=$(CURDIR)/$(ANTENNA_DIR)/tmp $(PYTHON) $(KIT_TECH)/klayout/tech/drc/run_drc.py \
+	  --path=build/layout/$(ANTENNA_CELL).gds --topcell=$(ANTENNA_CELL) \
+	  --run_dir=$(ANTENNA_DIR) --antenna_only --mp=1 --density_thr=1 \
+	  > $(ANTENNA_DIR)/run.log 2>&1 || true
+	$(PYTHON) -m asapulse.antenna $(ANTENNA_DIR)

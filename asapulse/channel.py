@@ -104,14 +104,15 @@ def steady_window(d, label, v1=V1, v2=V2, min_periods=3, guard=1e-6,
     if not (vdda > 0 and vddl > 0):
         raise MeasurementError(f"{label}: supplies {vdda} V, {vddl} V")
 
-    # EN edge
-    en_rise, en_up = schmitt_edges(t, en, 0.1 * vdda, 0.9 * vdda, rising=True)
+    # EN edge, at the VDDL levels of the channel's pin; the core's benches
+    # drive its VDDA-level EN, which crosses the same levels
+    en_rise, en_up = schmitt_edges(t, en, 0.1 * vddl, 0.9 * vddl, rising=True)
     if len(en_rise) != 1:
         raise WaveformShapeError(f"{label}: EN rises {len(en_rise)} times, not once")
     t_en = en_rise[0]
 
     # the run must start from the DC point: disabled, RAMP held at V2
-    pre = (t <= t_en) & (en < 0.1 * vdda)
+    pre = (t <= t_en) & (en < 0.1 * vddl)
     if np.count_nonzero(pre) < 2:
         raise OperatingPointError(f"{label}: no samples before EN")
     ramp_en = float(np.interp(t_en, t, ramp))
@@ -170,37 +171,57 @@ def worst_abs(values):
     return float(np.max(np.abs(v)))
 
 
-def figures(points):
-    """Channel figures from the Points of every current, by label."""
+def by_label(points, labels):
+    """Points by label, every one of labels present."""
     by = {p.label: p for p in points}
-    missing = [lab for lab, _ in CURRENTS if lab not in by]
+    missing = [lab for lab in labels if lab not in by]
     if missing:
         raise MeasurementError(f"no run at {', '.join(missing)}")
+    return by
+
+
+def line_figures(points):
+    """Figures of the five-point line (40 nA to 1 uA) from its Points."""
+    by = by_label(points, FIT_LABELS)
     fx = np.array([by[lab].iwe for lab in FIT_LABELS])
     fy = np.array([1.0 / by[lab].period for lab in FIT_LABELS])
-    ax = np.array([by[lab].iwe for lab, _ in CURRENTS])
-    ay = np.array([1.0 / by[lab].period for lab, _ in CURRENTS])
-    if np.any(np.diff(fx) <= 0) or np.any(np.diff(ax) <= 0):
+    if np.any(np.diff(fx) <= 0):
         raise FitError("measured WE currents do not rise with the nominal ones")
     u = by["1u"]
     f = {
         "lin_fs_pct": fit.lin_full_scale_pct(fx, fy),
         "lin_40n_pct": fit.lin_at_pct(fx, fy, FIT_LABELS.index("40n")),
-        "lin_10n_pct": fit.lin_reading_pct(ax, ay),
         "period_1u_us": u.period * 1e6,
         "gain_err_pct": fit.gain_err_pct(fx, fy),
-        "vcell_err_mv": worst_abs([p.vcell_err for p in points]) * 1e3,
+        "vcell_err_mv": worst_abs([by[lab].vcell_err for lab in FIT_LABELS]) * 1e3,
         "first_40n_ratio": by["40n"].first_ratio,
         "first_1u_ratio": u.first_ratio,
         "power_uw": u.power * 1e6,
         "td_ns": fit.dead_time(fx, [by[lab].period for lab in FIT_LABELS]) * 1e9,
-        "ramp_min_v": float(min(p.ramp_min for p in points)),
+        "ramp_min_v": float(min(by[lab].ramp_min for lab in FIT_LABELS)),
     }
     if np.isfinite(u.weo):
         f["we_ota_out_1u_v"] = u.weo
-    if np.isfinite(by["10n"].weo):
-        f["we_ota_out_10n_v"] = by["10n"].weo
-    for lab, _ in CURRENTS:
+    for lab in FIT_LABELS:
         f[f"period_{lab}_us"] = by[lab].period * 1e6
         f[f"iwe_{lab}_na"] = by[lab].iwe * 1e9
+    return f
+
+
+def figures(points):
+    """Channel figures from the Points of every current, by label: the
+    line's, and the stretch row's from 10 nA."""
+    by = by_label(points, [lab for lab, _ in CURRENTS])
+    ax = np.array([by[lab].iwe for lab, _ in CURRENTS])
+    ay = np.array([1.0 / by[lab].period for lab, _ in CURRENTS])
+    if np.any(np.diff(ax) <= 0):
+        raise FitError("measured WE currents do not rise with the nominal ones")
+    f = line_figures(points)
+    f["lin_10n_pct"] = fit.lin_reading_pct(ax, ay)
+    f["vcell_err_mv"] = worst_abs([p.vcell_err for p in points]) * 1e3
+    f["ramp_min_v"] = float(min(p.ramp_min for p in points))
+    if np.isfinite(by["10n"].weo):
+        f["we_ota_out_10n_v"] = by["10n"].weo
+    f["period_10n_us"] = by["10n"].period * 1e6
+    f["iwe_10n_na"] = by["10n"].iwe * 1e9
     return f

@@ -2,7 +2,7 @@
 # datasheet.py  the datasheet, collected from the sign-off runs and records
 # ==============================================================================
 """Writes doc/datasheet.md and doc/plots/*.png from the last sign-off runs
-(build/signoff/asapulse and build/signoff/core) and the records under
+(build/signoff/asapulse, core, blocks and channel) and the records under
 doc/records. It simulates nothing. A figure that a row of signoff/pending
 covers is written as pending with that row's reason; any other figure that
 cannot be found is named on stderr, the datasheet goes to a draft under
@@ -22,14 +22,15 @@ import sys
 import numpy as np
 
 from . import datasheet_plots as plots
+from . import datasheet_top as top
 from .datasheet_sources import (Figures, SignoffRun, SourceError, read_pending,
-                                read_toml, subckt_ports)
+                                read_toml, read_wire_loads, subckt_ports)
 from .datasheet_views import OTAS, Views, ViewError, drawn, parasitics, run_config
 from .fit import C_INT, DV_NOM, line_fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIGS = {"asapulse": "signoff/asapulse.toml", "core": "signoff/core.toml",
-           "blocks": "signoff/blocks.toml"}
+           "blocks": "signoff/blocks.toml", "channel": "signoff/channel.toml"}
 CURRENTS = (("10n", 10e-9), ("40n", 40e-9), ("100n", 100e-9),
             ("250n", 250e-9), ("500n", 500e-9), ("1u", 1e-6))
 FIT_LABELS = ("40n", "100n", "250n", "500n", "1u")
@@ -135,6 +136,7 @@ class Context:
         self.core_limits = read_toml(os.path.join(root, "signoff", "core.limits.toml"))
         self.core_config = read_toml(os.path.join(root, "signoff", "core.toml"))
         self.blocks = read_toml(os.path.join(root, "signoff", "blocks.toml"))
+        self.channel = read_toml(os.path.join(root, "signoff", "channel.toml"))
         self.corners = [c["name"] for c in self.limits["corner"]]
         self.plots = {}              # name: (function, args)
         self.views = Views(root)
@@ -150,17 +152,18 @@ class Context:
                                    f"{passives} passives"))
         return out
 
-    def pending_reason(self, row):
-        return self.pending.get(f"asapulse:spec:{row}")
+    def pending_reason(self, row, config="asapulse"):
+        return self.pending.get(f"{config}:spec:{row}")
 
     def all_rows(self):
-        """Rows of the limits, the project's rows, the core's and the
-        drawn blocks', in order."""
+        """Rows of the limits, the project's rows, the core's, the drawn
+        blocks' and the drawn top's, in order."""
         rows = [dict(r, config="asapulse") for r in self.limits.get("spec", [])]
         rows += [dict(r, config="asapulse") for r in self.config.get("spec", [])]
         rows += [dict(r, config="core") for r in self.core_limits.get("spec", [])]
         rows += [dict(r, config="core") for r in self.core_config.get("spec", [])]
         rows += [dict(r, config="blocks") for r in self.blocks.get("spec", [])]
+        rows += [dict(r, config="channel") for r in self.channel.get("spec", [])]
         return rows
 
     def rows_on(self, figure, config="asapulse"):
@@ -263,7 +266,8 @@ def head(s, c):
         "capacitor's plate trips every ramp RL C early and so cancels the dead time "
         "td, T = C (V1 - V2) / I + td - RL C, and 1/T tracks the current from 40 nA "
         "to 1 uA. A level shifter hands one pulse a period to a 1.2 V period "
-        "counter on a 32 MHz clock.")
+        "counter on a 32 MHz clock, and an up-shifter brings EN from the same 1.2 V "
+        "domain up to VDDA.")
     s.para(views_text(c))
 
 
@@ -272,10 +276,10 @@ def views_text(c):
     config = CONFIGS["asapulse"]
     try:
         data = c.views.config(config)
+        cells = c.views.blocks(config, "channel")
     except ViewError as e:
         c.f.miss(f"the views of {config} ({e})")
         return "The views are missing."
-    cells = data.get("library", {}).get("cells", [])
     on = [b for b in cells if b in drawn(data)]
     off = [b for b in cells if b not in on]
     channel = c.view("channel")
@@ -285,11 +289,12 @@ def views_text(c):
             f"a layout (`{config}` for the sign-off run, and for a record the "
             "configuration that its run names), and from its schematic otherwise. ")
     if not off:
-        text += (f"Every block of the channel ({and_list(cells)}) is drawn and "
-                 f"simulated from its extracted netlist "
-                 f"({parasitics(data, cells[0]) if cells else 'capacitance only'}), "
-                 "with estimated wires between the blocks: the channel's figures "
-                 f"are labelled \"{channel}\". ")
+        text += (f"Every block of the channel ({and_list(cells)}) is drawn. The runs of "
+                 f"`{config}` simulate each block from its own extracted netlist "
+                 f"({parasitics(data, cells[0]) if cells else 'capacitance only'}) and "
+                 "the nets between the blocks with the estimated capacitors of "
+                 f"`wire_loads` in `ca_channel` ({wire_loads(c)}): their figures are "
+                 f"labelled \"{channel}\". ")
     elif not on:
         text += ("No block of the channel is drawn yet, so every channel figure is "
                  f"on the schematic (\"{channel}\"). ")
@@ -309,13 +314,19 @@ def views_text(c):
                      f"\"{loops}\"")
         text += (": until every block has a layout, no channel figure is on "
                  "extracted blocks alone. ")
+    drawn_top = c.view("channel_top", "channel")
+    text += (f"The drawn top, every block placed and every net between the blocks "
+             f"drawn, is signed off in `{CONFIGS['channel']}`, which simulates it from "
+             f"its own extraction whole: its figures are labelled \"{drawn_top}\", and "
+             f"there the nets between the blocks carry "
+             "their drawn capacitance and every coupling that the extraction finds "
+             "(the section \"Wire loads between the blocks\" sets them beside the "
+             "estimates). ")
     if not off:
-        text += ("ngspice's cshunt still gives every node 10 fF: it now lands only on "
-                 "extracted nodes, on top of their extracted capacitance, and is kept "
-                 "as a margin and as the floor of node capacitance that the "
-                 "comparator's regenerative stage needs to converge. The wires "
-                 "between the blocks are not drawn yet: they are the estimated "
-                 f"capacitors of `ca_channel` ({wire_loads(c)}). ")
+        text += ("ngspice's cshunt still gives every node 10 fF: it lands only on "
+                 "extracted nodes, on top of their extracted capacitance, in both "
+                 "views, and is kept as a margin and as the floor of node capacitance "
+                 "that the comparator's regenerative stage needs to converge. ")
     else:
         text += ("The extracted nodes also carry the 10 fF of estimated wire load that "
                  "every node receives, kept as a margin. ")
@@ -350,24 +361,26 @@ BLOCK_PICTURES = {
                       "in a well of its own on VDDL, with the VSS rail at the "
                       "bottom, VDDL above the devices and a VDDA rail at the top for "
                       "the level above to strap."),
+    "up_shifter": ("every device thick oxide under one ThickGateOx, the NMOS over the "
+                   "VSS rail with their gates up and the PMOS under the VDDA rail with "
+                   "their gates down, and a VDDL rail on Metal2 across the block "
+                   "between them. From the left, the latch's halves XN2 under XP2 and "
+                   "XN1 under XP1, then the output inverter XNO under XPO and the "
+                   "VDDL-off detector's XNS under XU, each pair on one poly gate, the "
+                   "reset XNR beside them and the detector's two diodes on one active "
+                   "right of the NWell; X and Y run on two tracks over the VDDL rail, "
+                   "IN enters on Metal2 at the left edge and OUT leaves at the right."),
 }
 
 def wire_loads(c):
-    """The estimated wire capacitors between the blocks in ca_channel, in
-    words, read from the subcircuit."""
-    path = os.path.join(c.root, "ip", "ca_channel.sp")
-    loads = []
-    with open(path) as f:
-        for line in f:
-            m = re.match(r"^CW\w+\s+(\S+)\s+VSS\s+(\S+)", line)
-            if m:
-                value = m.group(2)
-                loads.append(f"{m.group(1)} {value[:-1]} {value[-1]}F"
-                             if value[-1] in "fpn" else f"{m.group(1)} {value} F")
-    if not loads:
-        c.f.miss(f"the wire loads of ca_channel in {os.path.relpath(path, c.root)}")
+    """The estimated wire capacitors between the blocks, the subcircuit
+    wire_loads of ip/ca_channel.sp, in words."""
+    try:
+        loads = read_wire_loads(os.path.join(c.root, "ip", "ca_channel.sp"))
+    except (SourceError, OSError) as e:
+        c.f.miss(f"the wire loads of ca_channel in ip/ca_channel.sp ({e})")
         return "none found"
-    return and_list(loads)
+    return and_list(f"{net} {value * 1e15:g} fF" for net, value in loads)
 
 
 BLOCK_TEXT = {"core": "the core (mirror, integrator with its lead resistor, comparator "
@@ -388,7 +401,10 @@ def pins(s, c):
         "V1": ("analog input", "upper threshold, 1.50 V, from a reference buffer"),
         "V2": ("analog input", "lower threshold and reset level, 0.50 V; takes 15 pC a period"),
         "IBIAS": ("current input", "bias current, 1.0 uA sourced from VDDA into the pin"),
-        "EN": ("digital input, VDDA", "high runs the converter; low holds RAMP at V2"),
+        "EN": ("digital input, VDDL",
+               "high runs the converter; low, or VDDL off, holds RAMP at V2; it "
+               "draws no current at DC and sinks the up-shifter's latch node, "
+               "tens of uA for a few ns, at each falling edge"),
         "PULSE": ("digital output, VDDL", "one pulse a period, tens of ns wide, to the counter"),
     }
     ports = subckt_ports(os.path.join(c.root, "ip", "ca_channel.sp"), "ca_channel")
@@ -486,7 +502,7 @@ def characteristics(s, c):
     for row in c.all_rows():
         name = row["name"]
         bench = row["figure"].split(".")[0]
-        reason = c.pending_reason(name) if row["config"] == "asapulse" else None
+        reason = c.pending_reason(name, row["config"])
         got = c.runs[row["config"]].row_values(name) if c.runs[row["config"]].present else []
         if not got and reason is None:
             c.f.row(name, row["config"])
@@ -535,10 +551,11 @@ def characteristics(s, c):
         rows.append([f"{row.get('about', name)} ({name})", condition, lo_text, typ_text,
                      hi_text, limit_text(row), status, view])
     s.table(f"The table below holds every row of the specification, the project's "
-            f"own rows, the drawn core's row and the rows of each drawn block alone, "
-            f"each with its least, typical and greatest value over the corners or "
-            f"samples that the row names, from the {c.run_name('asapulse')}, the "
-            f"{c.run_name('core')} and the {c.run_name('blocks')}.",
+            f"own rows, the drawn core's row, the rows of each drawn block alone and "
+            f"those of the drawn top extracted whole, each with its least, typical "
+            f"and greatest value over the corners or samples that the row names, "
+            f"from the {c.run_name('asapulse')}, the {c.run_name('core')}, the "
+            f"{c.run_name('blocks')} and the {c.run_name('channel')}.",
             ["Characteristic", "Condition", "Min", "Typ", "Max", "Limit", "Status", "View"],
             rows)
     if notes:
@@ -675,7 +692,7 @@ def judged(c, figure, values, config="asapulse"):
         elif row.get("stretch"):
             status = "unmet, stretch row (gates nothing)"
         else:
-            status = "unmet, pending" if c.pending_reason(row["name"]) else "unmet"
+            status = "unmet, pending" if c.pending_reason(row["name"], config) else "unmet"
         out.append(f"{row['name']} ({limit_text(row)}, {status})")
     return "; ".join(out) or "no row"
 
@@ -1289,8 +1306,8 @@ def supply_choice(s, c):
            f"({c.view('channel')}, {c.run_name()}). At 10 nA the V-I NMOS carries "
            "30 nA, and its output cascode keeps its source at about 0.32 V and "
            "needs some 0.14 V more at ff and 85 C, which the row we_ota_out_10n "
-           "holds at 0.45 V. Only the level shifter's output stage and the counter "
-           "run from VDDL.")
+           "holds at 0.45 V. Only the level shifter's output stage, the up-shifter's "
+           "input inverter and the counter run from VDDL.")
 
 
 def counter(s, c):
@@ -1431,7 +1448,7 @@ def model_section(s, c):
     s.para("The model leaves out: the loops, since it holds WE with a 1 ohm resistor "
            "at a fixed 1.95 V and takes V_WE - V_RE as a constant, so it shows no "
            "potentiostat or WE loop, no settling and no loop stability; the supply, "
-           "on which it depends only through EN's threshold at half of VDDA, so the "
+           "on which it depends only through EN's threshold at half of VDDL, so the "
            "supply figures of this datasheet are the transistors' alone; the "
            "mirror's compliance, so its mirror copies the WE current whatever the "
            "voltages; and the open lead: with WE held by its resistor it cannot show "
@@ -1534,6 +1551,13 @@ def drawn_rows(c, config, cells):
 def layout(s, c):
     s.section("Layout")
     header = ["Cell", "DRC", "LVS", "Area (um2)", "Extracted wiring (fF)"]
+    rows = drawn_rows(c, "channel", ["ca_channel"])
+    if rows:
+        s.table(f"The channel's top `ca_channel` is drawn by a gdstk script that places "
+                f"every block and draws every net between them, and is checked in the "
+                f"{c.run_name('channel')} (SIGNOFF {c.runs['channel'].verdict}).",
+                header, rows)
+    top.top_layout(s, c)
     blocks = c.blocks.get("library", {}).get("cells", [])
     if not blocks:
         c.f.miss(f"the cells of {CONFIGS['blocks']}")
@@ -1606,6 +1630,8 @@ def build(root):
     counter(s, c)
     model_section(s, c)
     layout(s, c)
+    top.wire_loads_section(s, c)
+    top.views_section(s, c)
     runs(s, c)
     return "\n".join(s.lines).rstrip() + "\n", c.plots, c.f.missing
 

@@ -20,9 +20,11 @@ BLOCKS = (("bias",          "bias",      "vdda"),
           ("pstat_ota",     "pstat_ota", "vdda"),
           ("we_ota",        "we_ota",    "vdda"),
           ("core",          "core",      "vdda"),
-          ("level_shifter", "ls_vddl",   "vddl"))
+          ("level_shifter", "ls_vddl",   "vddl"),
+          ("up_shifter",    "us_vdda",   "vdda"),
+          ("up_shifter_vddl", "us_vddl", "vddl"))
 COLUMNS = ("time", "ramp", "pulse", "en", "vdda", "vddl", "iwe", "bias",
-           "pstat_ota", "we_ota", "core", "ls_vdda", "ls_vddl")
+           "pstat_ota", "we_ota", "core", "ls_vdda", "ls_vddl", "us_vdda", "us_vddl")
 
 # no device of the level shifter draws from VDDA; more than this is a fault
 LS_VDDA_MAX = 1e-9

@@ -185,16 +185,123 @@ def read_toml(path):
         return tomllib.load(f)
 
 
-def subckt_ports(path, name):
-    """Ports of a .subckt in a SPICE file, continuation lines joined."""
+def spice_lines(path):
+    """Lines of a SPICE file, continuation lines joined, comment lines and
+    inline comments dropped."""
     with open(path) as f:
         text = f.read()
-    joined = re.sub(r"\n\+", " ", text)
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    out = []
     for line in joined.splitlines():
+        line = line.split(";")[0].strip()
+        if line and not line.startswith("*"):
+            out.append(line)
+    return out
+
+
+def subckt_ports(path, name):
+    """Ports of a .subckt in a SPICE file, continuation lines joined."""
+    for line in spice_lines(path):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             return [w for w in words[2:] if "=" not in w]
     raise SourceError(f"{path}: no .subckt {name}")
+
+
+def subckt_lines(path, name):
+    """The element lines of a .subckt, between its .subckt and .ends lines."""
+    lines = spice_lines(path)
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            body = []
+            for inner in lines[k + 1:]:
+                if inner.split()[0].lower() == ".ends":
+                    return body
+                body.append(inner)
+            raise SourceError(f"{path}: .subckt {name} has no .ends")
+    raise SourceError(f"{path}: no .subckt {name}")
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+               "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+
+
+def spice_number(text):
+    """A SPICE value such as 100f, 2.5p or 1.05e-18, as a float."""
+    m = SPICE_NUMBER.match(text.lower())
+    if m is None:
+        raise SourceError(f"{text!r} is not a SPICE number")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2), 1.0)
+
+
+def instances(path, name):
+    """[(instance, [nets], subcircuit)] of the X lines of a .subckt."""
+    out = []
+    for line in subckt_lines(path, name):
+        words = [w for w in line.split() if "=" not in w]
+        if words[0][0] in "xX":
+            out.append((words[0], words[1:-1], words[-1]))
+    return out
+
+
+def capacitors(path, name):
+    """[(element, node, node, farads)] of the C lines of a .subckt."""
+    out = []
+    for line in subckt_lines(path, name):
+        words = line.split()
+        if words[0][0] in "cC":
+            if len(words) < 4:
+                raise SourceError(f"{path}: capacitor line {line!r} in {name}")
+            out.append((words[0], words[1], words[2], spice_number(words[3])))
+    return out
+
+
+def read_wire_loads(path):
+    """[(net, farads)] of the estimated wire capacitors of the subcircuit
+    wire_loads, lines CWNAME NET VSS VALUE; none is an error."""
+    loads = [(a, value) for _, a, b, value in capacitors(path, "wire_loads")
+             if b.upper() == "VSS"]
+    if not loads:
+        raise SourceError(f"{path}: no capacitor to VSS in .subckt wire_loads")
+    return loads
+
+
+class Extraction:
+    """An extracted netlist of one cell: its .subckt's ports and its
+    parasitic capacitors, the lines Cw<k> NET NET VALUE. Net names are
+    compared in lower case, as SPICE compares them."""
+
+    def __init__(self, path):
+        self.path = path
+        lines = spice_lines(path)
+        heads = [ln.split() for ln in lines if ln.split()[0].lower() == ".subckt"]
+        if len(heads) != 1:
+            raise SourceError(f"{path}: {len(heads)} .subckt lines, not one")
+        self.cell = heads[0][1]
+        self.ports = [w for w in heads[0][2:] if "=" not in w]
+        self.pairs = {}              # net: {other net: farads}
+        for line in lines:
+            words = line.split()
+            if not words[0].lower().startswith("cw"):
+                continue
+            if len(words) < 4:
+                raise SourceError(f"{path}: capacitor line {line!r}")
+            a, b, value = words[1].lower(), words[2].lower(), spice_number(words[3])
+            if a == b:
+                continue
+            for one, other in ((a, b), (b, a)):
+                row = self.pairs.setdefault(one, {})
+                row[other] = row.get(other, 0.0) + value
+
+    def has_port(self, net):
+        return net.lower() in {p.lower() for p in self.ports}
+
+    def neighbours(self, net):
+        """{other net: farads} of every capacitor on net, or None when no
+        capacitor touches it."""
+        return self.pairs.get(net.lower())
 
 
 # ------------------------------------------------------------------------------

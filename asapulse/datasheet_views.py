@@ -10,7 +10,11 @@ default away), through the configuration's includes. The blocks of a
 bench are its `cell` list, or else the subcircuit files of ip/ that its
 deck includes, followed down until a cell of the configuration or a leaf
 file. A configuration that lists the top cell with a layout stops there,
-so that one entry makes the whole channel extracted."""
+so that one entry makes the whole channel extracted: such a bench is on
+the "extracted top", the channel from its own extraction with its drawn
+nets between the blocks, while a bench whose blocks are every drawn leaf
+is "extracted", each block from its own extraction with the estimated
+wires between them."""
 
 import os
 import re
@@ -20,6 +24,7 @@ from .datasheet_sources import SourceError, read_toml
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 RUN_CONFIG = re.compile(r"signoff\s+(?:sim|run)\s+(\S+\.toml)")
 OTAS = ("pstat_ota", "we_ota")
+TOP = "ca_channel"
 
 
 class ViewError(SourceError):
@@ -137,13 +142,14 @@ def bench_blocks(root, config, bench):
 
 def label(blocks, drawn_cells, named=()):
     """The view of blocks of which drawn_cells are drawn. Every block
-    drawn gives "extracted"; none, "schematic"; else the drawn ones are
-    named, and so are those of named (the blocks that set the figure)
-    that stay on the schematic."""
+    drawn gives "extracted", or "extracted top" when the drawn top cell
+    is among them; none, "schematic"; else the drawn ones are named, and
+    so are those of named (the blocks that set the figure) that stay on
+    the schematic."""
     on = [b for b in blocks if b in drawn_cells]
     off = [b for b in blocks if b not in drawn_cells]
     if not off:
-        return "extracted"
+        return "extracted top" if TOP in on else "extracted"
     if not on:
         return "schematic"
     stated = [b for b in named if b in off]
@@ -189,6 +195,10 @@ class Views:
         if blocks is None:
             return None
         return label(blocks, drawn(config), named)
+
+    def blocks(self, relative, bench):
+        """Blocks that a bench of a configuration simulates, [] for none."""
+        return bench_blocks(self.root, self.config(relative), bench) or []
 
     def off(self, relative, bench):
         """Blocks of a bench that stay on their schematic."""

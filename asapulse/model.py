@@ -165,17 +165,19 @@ def crossing(t, y, level, t_from, rising=True):
 
 
 def block_timing(d, decision, high, v_upper, v_lower, i_ramp, v2=V2,
-                 precharge_tol=LOWER_TRIP_MIN):
+                 precharge_tol=LOWER_TRIP_MIN, en_high=None):
     """Capacitance, delay and reset time from one ramp and its reset.
 
     d holds time, ramp (the plate), cin (the comparator's input, RL above
     the plate), en and the decision column (OUT at VDDA or PULSE at VDDL,
-    high during the reset); high is that column's supply. The capacitance
-    comes from the plate's slope, the delays from CIN's crossings of the
-    trip points, which are the comparator's."""
+    high during the reset); high is that column's supply, and en_high EN's
+    (VDDA, the core's own EN, unless given: the model's EN is at VDDL, as
+    the channel's pin is). The capacitance comes from the plate's slope,
+    the delays from CIN's crossings of the trip points, which are the
+    comparator's."""
     t, ramp, cin = d["time"], d["ramp"], d["cin"]
-    vdda = float(np.median(d["vdda"]))
-    rises, _ = schmitt_edges(t, d["en"], 0.1 * vdda, 0.9 * vdda, rising=True)
+    level = float(np.median(d["vdda"])) if en_high is None else en_high
+    rises, _ = schmitt_edges(t, d["en"], 0.1 * level, 0.9 * level, rising=True)
     if len(rises) != 1:
         raise WaveformShapeError(f"EN rises {len(rises)} times, not once")
     t_en = float(rises[0])

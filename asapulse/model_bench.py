@@ -211,7 +211,7 @@ def shape(bench, p, target, vddl):
                   WE_CURRENT=number(I_CAL / p.ratio),
                   TSTEP=number(nominal_step(I_CAL)), TSTOP=number(2e-6 + 1.3 * t_ramp))
         d = bench.table("block.txt", ("ramp", "cin", "pulse", "en", "vdda", "vddl"))
-        got = block_timing(d, "pulse", vddl, p.v_upper, p.v_lower, I_CAL)
+        got = block_timing(d, "pulse", vddl, p.v_upper, p.v_lower, I_CAL, en_high=vddl)
         if settled(target, got):
             return got
         p.k_comp, p.k_lower, p.k_reset = next_shape(p.k_comp, p.k_lower, p.k_reset,

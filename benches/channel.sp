@@ -15,7 +15,7 @@
 * sensor source: nominal pin current less 0.65 V over the 10 Mohm Rct
 .param isens=935n
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0                                 ; WE pin current meter
 XEL  WE RE CE 0 electrode cdl=2n isens={isens}
 
@@ -31,8 +31,8 @@ RV2  V2S V2 100
 IBB  VDDA IBIAS 1u                               ; from VDDA, so in its power
 CIB  IBIAS 0 2p                                  ; pad and package
 
-* enable: VDDA-level edge from a driver
-VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
+* enable: VDDL-level edge from a driver
+VEN  ENS 0 pulse(0 {vddl} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 
 * counter input and its wire

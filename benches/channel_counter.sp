@@ -14,7 +14,7 @@
 .param isens=935n
 .param tclk=31.25n
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0
 XEL  WE RE CE 0 electrode cdl=2n isens={isens}
 
@@ -33,7 +33,7 @@ CIB  IBIAS 0 2p
 * enable and counter reset
 * rst_n falls once after power-up, so that the counter's flops leave their
 * unknown state, and rises one clock cycle after EN.
-VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
+VEN  ENS 0 pulse(0 {vddl} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 VRST RSTS 0 pwl(0 {vddl} 5n {vddl} 6n 0 {2u + tclk} 0 {2u + tclk + 1n} {vddl})
 RRST RSTS RST_N 1k

@@ -102,9 +102,11 @@ set vg3u = $&vg3u
 alter rf 1e12
 save v(out) v(half)
 
-* free-running core from EN at 1 uA
+* free-running core from EN at 1 uA, in steps of at most 20 ns (1.3 mV
+* of the ramp); the solver's own error control takes each reset's edges
+* in picoseconds
 alter vg dc = $vg1u
-tran 3n 60u 0 3n
+tran 20n 60u 0 20n
 meas tran rise2 when v(out)=v(half) rise=2
 meas tran rise3 when v(out)=v(half) rise=3
 meas tran fall3 when v(out)=v(half) fall=3
@@ -113,9 +115,9 @@ let reset_1u_ns = (fall3 - rise3) * 1e9
 print period_1u_us
 print reset_1u_ns
 
-* and at 3 uA, the overload
+* and at 3 uA, the overload, in steps of at most 10 ns (2 mV of the ramp)
 alter vg dc = $vg3u
-tran 1n 20u 0 1n
+tran 10n 20u 0 10n
 meas tran rise2_3u when v(out)=v(half) rise=2
 meas tran rise3_3u when v(out)=v(half) rise=3
 meas tran fall3_3u when v(out)=v(half) fall=3

@@ -19,7 +19,7 @@
 .param iovl=0 open=0 short=0 tstop=1m
 .csparam tstop={tstop}
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE_SW 0                              ; WE pin current meter
 SOPN WE_SW WE COPN 0 swopen                      ; open while COPN is high
 SSHT WE CE CSHT 0 swshort                        ; closed while CSHT is high
@@ -45,7 +45,7 @@ IBB  VDDA IBIAS 1u
 CIB  IBIAS 0 2p
 
 * enable at 2 us
-VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
+VEN  ENS 0 pulse(0 {vddl} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 CPL  PULSE 0 15f
 

@@ -18,7 +18,7 @@
 * sensor source: nominal pin current less 0.65 V over the 10 Mohm Rct
 .param isens=935n
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0                                 ; WE pin current meter
 XEL  WE RE CE 0 electrode cdl=2n isens={isens}
 VRAMP xdut.xch.xcore.ramp 0 1.0                  ; holds RAMP, takes its current
@@ -33,10 +33,10 @@ RV1  V1S V1 100
 VV2  V2S 0 0.5
 RV2  V2S V2 100
 IBB  VDDA IBIAS 1u
-VEN  EN 0 {vdd}
+VEN  EN 0 {vddl}
 CPL  PULSE 0 15f
 
-.nodeset v(xdut.xch.out)=0 v(pulse)=0 v(xdut.xch.xcore.rst)=0 v(xdut.xch.xcore.rstb)={vdd}
+.nodeset v(xdut.out)=0 v(pulse)=0 v(xdut.xch.xcore.rst)=0 v(xdut.xch.xcore.rstb)={vdd}
 + v(xdut.xch.xcore.byp)=0 v(xdut.xch.xcore.bypb)={vdd}
 
 .control
@@ -52,7 +52,7 @@ foreach lab 40n 1u
   let iwe = i(vmwe)[n]
   let iramp = i(vramp)[n]
   let vcell = v(we_pin)[n] - v(re)[n]
-  let out = v(xdut.xch.out)[n]
+  let out = v(xdut.out)[n]
   let va = v(vdda)[n]
   echo "$&inom $&iwe $&iramp $&vcell $&out $&va" >> mirror.txt
   destroy all

@@ -15,7 +15,7 @@
 .include $CHANNEL_TOP
 .include $ROOT/benches/electrode.sp
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0                                 ; WE pin current meter
 XEL  WE RE CE 0 electrode cdl=2n isens=$SENSOR_CURRENT   ; pin current less 65 nA in Rct
 
@@ -31,8 +31,8 @@ RV2  V2S V2 100
 IBB  VDDA IBIAS 1u
 CIB  IBIAS 0 2p
 
-* enable: VDDA-level edge from a driver
-VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
+* enable: VDDL-level edge from a driver
+VEN  ENS 0 pulse(0 {vddl} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 CPL  PULSE 0 15f
 
@@ -40,7 +40,7 @@ CPL  PULSE 0 15f
 * bypass off (BYP low, BYPB high), OUT and PULSE low. Without the nodeset
 * the point at 0 C and 3.0 V, 40 nA, converged only by ngspice's transient
 * fallback once RST came from an inverter on RSTB.
-.nodeset v(xdut.xch.out)=0 v(pulse)=0 v(xdut.xch.xcore.rst)={vdd} v(xdut.xch.xcore.rstb)=0
+.nodeset v(xdut.out)=0 v(pulse)=0 v(xdut.xch.xcore.rst)={vdd} v(xdut.xch.xcore.rstb)=0
 + v(xdut.xch.xcore.byp)=0 v(xdut.xch.xcore.bypb)={vdd}
 
 .options method=gear maxord=2 reltol=1e-4 vntol=1e-6 abstol=1e-13 chgtol=1e-16

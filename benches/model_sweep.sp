@@ -22,8 +22,8 @@ VDDL VDDL 0 {vddl}
 VV2  V2S 0 0.5
 RV2  V2S V2 100
 
-* enable: VDDA-level edge from a driver
-VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
+* enable: VDDL-level edge from a driver
+VEN  ENS 0 pulse(0 {vddl} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 CPL  PULSE 0 15f
 

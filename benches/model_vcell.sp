@@ -11,7 +11,7 @@
 .include $CHANNEL_TOP
 .include $ROOT/benches/electrode.sp
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0                                 ; WE pin current meter
 XEL  WE RE CE 0 electrode cdl=2n isens=$SENSOR_CURRENT   ; pin current less 65 nA in Rct
 

@@ -16,9 +16,9 @@
 .include $ROOT/ip/ca_channel.sp
 .include $ROOT/benches/electrode.sp
 
-.param isens=935n vhold=1.0 ven={vdd}
+.param isens=935n vhold=1.0 ven={vddl}
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0                                 ; WE pin current meter
 XEL  WE RE CE 0 electrode cdl=2n isens=0
 ISENS xel.nwe xel.sol dc {isens} ac 1            ; sensor, the noise input
@@ -44,7 +44,7 @@ CPL  PULSE 0 15f
 
 * KLU breaks .noise
 .options sparse
-.nodeset v(xdut.xch.out)=0
+.nodeset v(xdut.out)=0
 
 .control
 set num_threads=1
@@ -61,7 +61,7 @@ foreach lab 40n 1u
   reset
   op
   let iwe = i(vmwe)
-  let out = v(xdut.xch.out)
+  let out = v(xdut.out)
   let va = v(vdda)
   let vr = v(xdut.xch.xcore.ramp)
   let vref = v(xdut.xch.xcore.xcmp_ref)
@@ -87,14 +87,14 @@ end
 alterparam isens = 935n
 reset
 dc vramp 1.0 1.6 0.5m
-meas dc upper_trip_v find v(xdut.xch.xcore.ramp) when v(xdut.xch.out)=v(half) rise=1
+meas dc upper_trip_v find v(xdut.xch.xcore.ramp) when v(xdut.out)=v(half) rise=1
 let vhold = upper_trip_v - 1m
 alterparam vhold = $&vhold
 alterparam ven = 0
 reset
 op
 let iwe = i(vmwe)
-let out = v(xdut.xch.out)
+let out = v(xdut.out)
 let va = v(vdda)
 let vr = v(xdut.xch.xcore.ramp)
 let vref = v(xdut.xch.xcore.xcmp_ref)

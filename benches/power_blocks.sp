@@ -2,10 +2,10 @@
 * ==============================================================================
 * power_blocks.sp  supply current of each block, oscillating at 1 uA
 * ==============================================================================
-* The blocks of ca_channel_split are placed here one by one, each on its
-* own VDDA meter, with the same nets and wire loads as ip/ca_channel.sp;
-* keep the two equal. IBIAS is drawn through the bias cell's meter. The
-* run writes blocks.txt for asapulse.datasheet_power.
+* The blocks of ca_channel_blocks are placed here one by one, each on its
+* own VDDA meter, with the same nets as ip/ca_channel.sp and its estimated
+* wire loads; keep the two equal. IBIAS is drawn through the bias cell's
+* meter. The run writes blocks.txt for asapulse.datasheet_power.
 
 .include $ROOT/ip/ca_channel.sp
 .include $ROOT/benches/electrode.sp
@@ -14,8 +14,10 @@
 XBIAS  VBIAS  0 IBIAS IBCORE VBN VBP VCN VCP                bias
 XPSTAT VPSTAT 0 VRE_SET RE CE VBN VBP VCN VCP               pstat_ota
 XWE    VWEOTA 0 WE_PIN VWE_SET GATE VBN VBP VCN VCP         we_ota
-XCORE  VCORE  0 GATE WE_PIN V1 V2 EN IBCORE OUT             core
+XCORE  VCORE  0 GATE WE_PIN V1 V2 ENA IBCORE OUT            core
 XLS    VLSA   VLSL 0 OUT PULSE                              level_shifter
+XUS    VUSA   VUSL 0 EN ENA                                 up_shifter
+XW     0 GATE OUT ENA IBCORE VBN VBP VCN VCP                wire_loads
 
 VMBIAS  VDDA VBIAS  0
 VMPSTAT VDDA VPSTAT 0
@@ -23,15 +25,8 @@ VMWEOTA VDDA VWEOTA 0
 VMCORE  VDDA VCORE  0
 VMLSA   VDDA VLSA   0
 VMLSL   VDDL VLSL   0
-
-* wire loads of ca_channel_split
-CWGATE GATE   0 100f
-CWOUT  OUT    0 20f
-CWIBC  IBCORE 0 30f
-CWVBN  VBN    0 50f
-CWVBP  VBP    0 50f
-CWVCN  VCN    0 50f
-CWVCP  VCP    0 50f
+VMUSA   VDDA VUSA   0
+VMUSL   VDDL VUSL   0
 
 * electrode at 1 uA into the WE pin
 VMWE WE_PIN WE 0
@@ -50,7 +45,7 @@ IBB  VBIAS IBIAS 1u
 CIB  IBIAS 0 2p
 
 * enable, as in the channel bench
-VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
+VEN  ENS 0 pulse(0 {vddl} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 CPL  PULSE 0 15f
 
@@ -61,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xcore.ramp) v(pulse) v(en) v(vdda) v(vddl) i(vmwe)
-+ i(vmbias) i(vmpstat) i(vmweota) i(vmcore) i(vmlsa) i(vmlsl)
++ i(vmbias) i(vmpstat) i(vmweota) i(vmcore) i(vmlsa) i(vmlsl) i(vmusa) i(vmusl)
 
 * first period plus five steady ones at 15 us, steps as in the channel bench
 tran 3n 95u 0 3n
@@ -77,6 +72,9 @@ let we_ota = i(vmweota)
 let core = i(vmcore)
 let ls_vdda = i(vmlsa)
 let ls_vddl = i(vmlsl)
+let us_vdda = i(vmusa)
+let us_vddl = i(vmusl)
 wrdata blocks.txt ramp pulse en vdda vddl iwe bias pstat_ota we_ota core ls_vdda ls_vddl
++ us_vdda us_vddl
 .endc
 .end

@@ -14,7 +14,7 @@
 
 .param isens=935n
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0                                 ; WE pin current meter
 XEL  WE RE CE 0 electrode cdl=2n isens={isens}
 
@@ -32,10 +32,10 @@ VV2  V2S 0 0.5
 RV2  V2S V2 100
 IBB  VDDA IBIAS 1u
 CIB  IBIAS 0 2p
-VEN  EN 0 {vdd}
+VEN  EN 0 {vddl}
 CPL  PULSE 0 15f
 
-.nodeset v(xdut.xch.out)=0
+.nodeset v(xdut.out)=0
 
 .control
 set num_threads=1
@@ -56,7 +56,7 @@ foreach lab 40n 1u
   let ramp_a_v = mag(i(vramp))
   let re_v_v = mag(v(re))
   let we_v_v = mag(v(we_pin))
-  let vsg_v_v = mag(1 - v(xdut.xch.gate))
+  let vsg_v_v = mag(1 - v(xdut.gate))
   set fname = psrr_{$lab}.txt
   wrdata $fname we_a_v ramp_a_v re_v_v we_v_v vsg_v_v
   destroy all

@@ -15,7 +15,7 @@
 .param dir=1
 .param vstep={0.1 * dir}
 
-XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel
+XDUT VDDA VDDL 0 WE_PIN RE CE VRE_SET VWE_SET V1 V2 IBIAS EN PULSE ca_channel_est
 VMWE WE_PIN WE 0                                 ; WE pin current meter
 XEL  WE RE CE 0 electrode cdl=2n isens=935n      ; 1 uA at the pin
 
@@ -32,7 +32,7 @@ IBB  VDDA IBIAS 1u
 CIB  IBIAS 0 2p
 
 * enable, as in the channel bench
-VEN  ENS 0 pulse(0 {vdd} 2u 20n 20n 1 2)
+VEN  ENS 0 pulse(0 {vddl} 2u 20n 20n 1 2)
 REN  ENS EN 10k
 CPL  PULSE 0 15f
 

@@ -18,7 +18,7 @@ import comparator  # noqa: E402
 import core_bias  # noqa: E402
 import integrator  # noqa: E402
 import mirror  # noqa: E402
-from draw import METAL, ROOT, label, rect, stack, wire  # noqa: E402
+from draw import METAL, label, rect, stack, wire, write_layout  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Floorplan, um
@@ -134,10 +134,7 @@ def draw(lib):
 def main():
     lib = gdstk.Library("core")
     draw(lib)
-    out = os.path.join(ROOT, "build", "layout", "core.gds")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    lib.write_gds(out)
-    print(f"wrote {os.path.relpath(out, ROOT)}")
+    write_layout(lib, "core")
 
 
 if __name__ == "__main__":

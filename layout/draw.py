@@ -182,6 +182,14 @@ def stack(cell, lower, upper, x, y, size=0.45):
         rect(cell, METAL[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def write_layout(lib, name):
+    """Write lib into build/layout/NAME.gds."""
+    out = os.path.join(ROOT, "build", "layout", f"{name}.gds")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    lib.write_gds(out)
+    print(f"wrote {os.path.relpath(out, ROOT)}")
+
+
 def write_part(module_draw, name):
     """Draw one part alone into build/layout/NAME.gds, for its own checks."""
     lib = gdstk.Library(name)

@@ -16,8 +16,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (CONT, GATPOLY, METAL, NWELL, TGO,  # noqa: E402
-                  label, put, rect, snap, write_part)
-from rows import TAP, ntap, ptap, rail, stub, via1  # noqa: E402
+                  put, rect, write_part)
+from rows import TAP, cell_ports, ntap, ptap, rail, stub, via1  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Pitches, um
@@ -102,16 +102,9 @@ def draw(lib):
     rect(cell, TGO, X_H - 0.7, Y_N - 0.52, X_H + 1.86 + TGO_HV, Y_P + P_W + TGO_HV)
 
     # Ports
-    y_vss, y_vddl, y_vdda = RAIL / 2, Y_V + RAIL / 2, Y_A + RAIL / 2
-    access = {"VSS": [(2, 0.5, y_vss), (2, WIDTH - 0.5, y_vss)],
-              "VDDL": [(2, 0.5, y_vddl), (2, WIDTH - 0.5, y_vddl)],
-              "VDDA": [(2, 0.5, y_vdda), (2, WIDTH - 0.5, y_vdda)],
-              "IN": [(2, 0.15, Y_IN)],
-              "OUT": [(2, WIDTH - 0.15, Y_NB)]}
-    for net, points in access.items():
-        level, x, y = points[0]
-        label(cell, net, level, WIDTH / 2 if net.startswith("V") else x, y)
-    access = {k: [(m, snap(x), snap(y)) for m, x, y in v] for k, v in access.items()}
+    access = cell_ports(cell, WIDTH,
+                        {"VSS": RAIL / 2, "VDDL": Y_V + RAIL / 2, "VDDA": Y_A + RAIL / 2},
+                        {"IN": (0.15, Y_IN), "OUT": (WIDTH - 0.15, Y_NB)})
     return cell, access
 
 

@@ -9,7 +9,7 @@
 import math
 
 from draw import (ACTIV, CONT, GATPOLY, METAL, NWELL, PSD, VIA, VIA_SIZE,
-                  contacts, label, put, rect, wire)
+                  contacts, label, put, rect, snap, wire)
 
 TRACK_WIDTH = 0.29     # Metal2 track and Metal3 riser, holds a via's end caps
 STUB = 0.16            # Metal1 stub, the PCell's strip width
@@ -95,6 +95,17 @@ def rail(cell, x0, x1, y0, y1):
         cx = x0 + 0.3 + i * pitch
         for cy in ((y0 + y1) / 2 - 0.25, (y0 + y1) / 2 + 0.25):
             rect(cell, VIA[1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def cell_ports(cell, width, rails, pins):
+    """Label a small cell's rails ({net: y}, each reached near either end)
+    and its pins ({net: (x, y)}), all on Metal2; return the access points."""
+    access = {net: [(2, 0.5, y), (2, width - 0.5, y)] for net, y in rails.items()}
+    access.update({net: [(2, x, y)] for net, (x, y) in pins.items()})
+    for net, points in access.items():
+        level, x, y = points[0]
+        label(cell, net, level, width / 2 if net in rails else x, y)
+    return {k: [(m, snap(x), snap(y)) for m, x, y in v] for k, v in access.items()}
 
 
 def supply_ports(cell, width, height, rail_width, access):

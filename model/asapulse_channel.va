@@ -8,7 +8,8 @@
 // on the plate's own voltage.
 // The trip points hold for V1 = 1.5 V and V2 = 0.5 V, where they are taken.
 // CIN and RAMP are ports only so that benches can probe them; they have no
-// pins on the chip. The defaults are near the typical corner's; the model
+// pins on the chip. EN is a VDDL-level input, as the channel's pin is: the
+// up-shifter's delay of a few ns is not modelled. The defaults are near the typical corner's; the model
 // bench writes each corner's parameters from its block runs.
 // Continuous time throughout: OpenVAF compiles no cross, timer, transition,
 // idtmod or absdelay correctly.
@@ -77,7 +78,7 @@ module asapulse_channel(vdda, vddl, vss, we, vcell, v2, en, cin, ramp, pulse);
         // switches: the reset closed while the stage is high or EN is low,
         // the bypass (BYP) while the stage is high and EN is high
         high     = 0.5 * (1.0 + tanh(k_switch * V(x, vss)));
-        enabled  = 0.5 * (1.0 + tanh((V(en, vss) - 0.5 * V(vdda, vss)) / v_en));
+        enabled  = 0.5 * (1.0 + tanh((V(en, vss) - 0.5 * V(vddl, vss)) / v_en));
         closed   = 1.0 - (1.0 - high) * enabled;
         bypassed = high * enabled;
 

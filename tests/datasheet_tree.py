@@ -3,11 +3,12 @@
 # ==============================================================================
 """Writes, under a test's folder, the project files that the datasheet
 reads (copied from the project: the configurations, ip/ and the decks) and
-a sign-off run and records of known figures, every one inside its limit,
-in the formats that signoff and asapulse.record write them. The rows of
-spec/values.csv are made from the configuration's rows and the figures
-that the tree's benches print, so that a row added or renamed in the
-configuration needs no edit here."""
+sign-off runs and records of known figures, every one inside its limit,
+in the formats that signoff and asapulse.record write them, with made-up
+extracted netlists of the leaves and of the drawn top whose wire loads are
+known. The rows of spec/values.csv are made from the configuration's rows
+and the figures that the tree's benches print, so that a row added or
+renamed in the configuration needs no edit here."""
 
 import csv
 import glob
@@ -20,6 +21,7 @@ import tomllib
 import numpy as np
 
 from asapulse import fit
+from asapulse.datasheet_sources import instances, read_toml, subckt_ports
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("typ", "slow", "fast")
@@ -28,7 +30,7 @@ SCHEMATIC_NOTE = ("bias, pstat_ota, we_ota, level_shifter: simulated from the "
                   "SPICE netlist, with no layout extracted")
 COPIED = ("signoff/asapulse.limits.toml", "signoff/asapulse.toml",
           "signoff/core.limits.toml", "signoff/core.toml", "signoff/blocks.toml",
-          "records/records.toml",
+          "signoff/channel.toml", "records/records.toml",
           "records/model.toml", "ip/*.sp", "benches/*.sp", "benches/*.inc")
 PENDING = ("asapulse:spec:counter_bench       the counter is not built yet\n"
            "asapulse:spec:counter_reset       the counter is not built yet\n"
@@ -49,6 +51,23 @@ CORE_CORNERS = ("typ", "slow", "fast", "ss_3v0_85c_bcs", "ff_3v6_0c_wcs")
 MODEL_TD = 6e-9
 C_MODEL = 15.16e-12
 DATE = "2026-12-23"
+# the drawn top's outline, as signoff's lef check words it, and its area
+TOP_SIZE = "331.20 by 385.30 um"
+TOP_AREA = 331.20 * 385.30
+# made-up extractions for the wire-load comparison, fF. Each block port
+# has PORT_BASE of its block plus its position in the block's .subckt line
+# to VSS, so that a port taken from the wrong block or at the wrong place
+# gives another load, and INNER to an inner net of the block. The top holds
+# every block's capacitors, renamed as the top's extraction names them, and
+# on each net between the blocks DRAWN to VSS, TO_VDDA to VDDA and the
+# couplings of COUPLED.
+PORT_BASE = {"bias": 1.0, "pstat_ota": 2.0, "we_ota": 3.0, "core": 4.0,
+             "level_shifter": 5.0, "up_shifter": 6.0}
+INNER = 0.5
+DRAWN = {"GATE": 12.0, "OUT": 3.0, "ENA": 4.0, "IBCORE": 9.0, "VBN": 20.0,
+         "VBP": 21.0, "VCN": 22.0, "VCP": 23.0}
+TO_VDDA = 1.0
+COUPLED = (("GATE", "VBP", 1.5), ("ENA", "EN", 0.4), ("VCN", "VCP", 2.5))
 
 
 def put(root, relative, text):
@@ -179,6 +198,86 @@ def loop_crossing(loop, cdl, iwe):
         {"400p": 400e-12, "2n": 2e-9, "10n": 10e-9}[cdl]
 
 
+def drawn_load(net):
+    """(load, coupling) in fF that the made-up top gives a net between the
+    blocks beyond its blocks' own ports."""
+    coupling = sum(value for a, b, value in COUPLED if net in (a, b))
+    return DRAWN.get(net, 10.0) + TO_VDDA + coupling, coupling
+
+
+def extractions(root):
+    """Made-up extracted netlists of the leaves (the run of
+    signoff/asapulse.toml) and of the top extracted whole (the run of
+    signoff/channel.toml), from the tree's ip/ca_channel.sp."""
+    path = os.path.join(root, "ip", "ca_channel.sp")
+    (xch, outer, _), = instances(path, "ca_channel")
+    top_ports = subckt_ports(path, "ca_channel")
+    blocks_ports = subckt_ports(path, "ca_channel_blocks")
+    # the top's flat names: its own ports as spelled, other nets in lower case
+    to_top = {p: (n if n in top_ports else n.lower()) for p, n in zip(blocks_ports, outer)}
+    lines, done = [], set()
+    for inst, nets, cell in instances(path, "ca_channel_blocks"):
+        ports = subckt_ports(os.path.join(root, "ip", f"{cell}.sp"), cell)
+        own = []
+        for k, port in enumerate(ports):
+            if port == "VSS":
+                continue
+            own += [(port, "VSS", PORT_BASE[cell] + k), (port, "n1", INNER)]
+        if cell not in done:
+            put(root, f"build/signoff/asapulse/netlists/{cell}.spice", "".join(
+                [f"* {cell}, extracted by Magic\n.subckt {cell} {' '.join(ports)}\n"]
+                + [f"Cw{k} {a} {b} {v * 1e-15:g}\n" for k, (a, b, v) in enumerate(own)]
+                + [f".ends {cell}\n"]))
+            done.add(cell)
+        named = dict(zip(ports, nets))
+        def renamed(net):
+            if net in named:
+                return to_top[named[net]]
+            return f"{xch.lower()}_{inst.lower()}_{net}"
+        lines += [(renamed(a), renamed(b), v) for a, b, v in own]
+    for net in DRAWN:
+        lines += [(to_top[net], "VSS", DRAWN[net]), (to_top[net], "VDDA", TO_VDDA)]
+    lines += [(to_top.get(a, a), to_top.get(b, b), v) for a, b, v in COUPLED]
+    put(root, "build/signoff/channel/netlists/ca_channel.spice", "".join(
+        [f"* ca_channel, extracted by Magic\n.subckt ca_channel {' '.join(top_ports)}\n"]
+        + [f"Cw{k} {a} {b} {v * 1e-15:g}\n" for k, (a, b, v) in enumerate(lines)]
+        + [".ends ca_channel\n"]))
+
+
+def channel_run(root):
+    """The sign-off run of signoff/channel.toml: channel_top at every
+    corner, DRC, LVS and the lef check of the drawn top."""
+    folder = os.path.join("build", "signoff", "channel")
+    benches = {"channel_top": {}}
+    line = ("lin_fs_pct", "lin_40n_pct", "period_1u_us", "gain_err_pct", "vcell_err_mv",
+            "first_40n_ratio", "first_1u_ratio", "power_uw", "td_ns", "ramp_min_v")
+    for corner in CORNERS:
+        every = channel_figures(corner)
+        figures = {k: every[k] for k in line}
+        for label, _ in FIT:
+            figures[f"period_{label}_us"] = every[f"period_{label}_us"]
+            figures[f"iwe_{label}_na"] = every[f"iwe_{label}_na"]
+        put(root, f"{folder}/spec/channel_top/{corner}/post.log", printed(figures))
+        benches["channel_top"][(corner, ())] = figures
+    write_values(os.path.join(root, folder, "spec", "values.csv"),
+                 row_values(root, ("signoff/channel.toml",), benches, ""))
+    put(root, f"{folder}/report.json", json.dumps({
+        "verdict": "PASS",
+        "figures": {"ca_channel.area_um2": TOP_AREA, "ca_channel.wiring_fF": 1520.0},
+        "checks": {"drc": {"status": "pass", "items": [
+                       {"name": "ca_channel", "status": "pass", "text": "no violation"}]},
+                   "lvs": {"status": "pass", "items": [
+                       {"name": "ca_channel", "status": "pass",
+                        "text": "171 devices and 13 ports match"}]},
+                   "lef": {"status": "pass", "items": [
+                       {"name": "ca_channel/cover", "status": "pass",
+                        "text": "0 pieces of metal under no PIN or OBS"},
+                       {"name": "ca_channel/pins", "status": "pass", "text": "13 pins"},
+                       {"name": "ca_channel/size", "status": "pass", "text": TOP_SIZE}]},
+                   "spec": {"status": "pass", "notes": []}}}))
+    extractions(root)
+
+
 def copy_project(root):
     for pattern in COPIED:
         for source in glob.glob(os.path.join(ROOT, pattern)):
@@ -193,7 +292,8 @@ def make_tree(root, model=True):
     copy_project(root)
     put(root, "signoff/pending", PENDING + ("" if model else MODEL_PENDING))
     put(root, "doc/core_layout.png", "not a picture, but a file\n")
-    for block in ("bias", "pstat_ota", "we_ota", "level_shifter"):
+    put(root, "doc/ca_channel_layout.png", "not a picture, but a file\n")
+    for block in block_cells(root):
         put(root, f"doc/{block}_layout.png", "not a picture, but a file\n")
     run = os.path.join("build", "signoff", "asapulse")
     benches = {}          # bench: {(corner, ((parameter, value), ...)): figures}
@@ -262,8 +362,9 @@ def make_tree(root, model=True):
                        {"name": "core", "status": "pass", "text": "96 devices match"}]},
                    "spec": {"status": "pass", "notes": []}}}))
 
-    # the drawn blocks' sign-off run
+    # the drawn blocks' sign-off run and the drawn top's
     blocks_run(root)
+    channel_run(root)
 
     # records
     for corner in CORNERS:
@@ -348,6 +449,11 @@ def make_tree(root, model=True):
     return root
 
 
+def block_cells(root):
+    """The cells of the tree's signoff/blocks.toml."""
+    return read_toml(os.path.join(root, "signoff", "blocks.toml"))["library"]["cells"]
+
+
 def blocks_run(root):
     """The sign-off run of signoff/blocks.toml: each block's bench at every
     corner and at the points of its rows, and DRC and LVS of each block."""
@@ -376,8 +482,9 @@ def blocks_run(root):
                   vddl="1.08")
     write_values(os.path.join(root, folder, "spec", "values.csv"),
                  row_values(root, ("signoff/blocks.toml",), benches, ""))
-    cells = ("bias", "pstat_ota", "we_ota", "level_shifter")
-    areas = {"bias": 900.0, "pstat_ota": 4100.0, "we_ota": 62000.0, "level_shifter": 120.0}
+    cells = block_cells(root)
+    areas = {"bias": 900.0, "pstat_ota": 4100.0, "we_ota": 62000.0, "level_shifter": 120.0,
+             "up_shifter": 60.0}
     figures = {}
     for cell in cells:
         figures[f"{cell}.area_um2"] = areas[cell]
@@ -483,9 +590,9 @@ def draw_core_only(root):
 
 
 def draw_every_block(root, how="cells"):
-    """From the core alone, give every block of the channel a layout in the
-    tree's signoff/asapulse.toml: one [[cell]] entry each, or ("library")
-    the [library] default."""
+    """From the core alone, give every block of the channel (the instances
+    of ca_channel_blocks) a layout in the tree's signoff/asapulse.toml: one
+    [[cell]] entry each, or ("library") the [library] default."""
     draw_core_only(root)
     path = os.path.join(root, "signoff", "asapulse.toml")
     with open(path) as f:
@@ -495,10 +602,13 @@ def draw_every_block(root, how="cells"):
                             'schematic = "ip/{cell}.sp"\nlayout    = "build/layout/{cell}.gds"\n', 1)
         text = text.replace('\n[[cell]]\nname   = "core"\nlayout = "build/layout/core.gds"\n', "")
     else:
-        for cell in ("bias", "level_shifter"):
-            text += f'\n[[cell]]\nname   = "{cell}"\nlayout = "build/layout/{cell}.gds"\n'
-        for cell in ("pstat_ota", "we_ota"):
-            text = text.replace(f'[[cell]]\nname  = "{cell}"\n',
-                                f'[[cell]]\nname  = "{cell}"\nlayout = "build/layout/{cell}.gds"\n')
+        blocks = [cell for _, _, cell in
+                  instances(os.path.join(root, "ip", "ca_channel.sp"), "ca_channel_blocks")]
+        for cell in blocks:
+            entry = f'[[cell]]\nname  = "{cell}"\n'
+            if entry in text:
+                text = text.replace(entry, f'{entry}layout = "build/layout/{cell}.gds"\n')
+            elif cell != "core":
+                text += f'\n[[cell]]\nname   = "{cell}"\nlayout = "build/layout/{cell}.gds"\n'
     with open(path, "w") as f:
         f.write(text)

@@ -15,8 +15,10 @@ HEADER = ("time", "ramp", "pulse", "en", "vcell", "iwe", "ivdda", "ivddl",
 
 def channel_run(inom, c=15e-12, v1=1.5, v2=0.5, d1=30e-9, w=40e-9, tau=8e-9,
                 t_en=2e-6, n_periods=4.6, vdda=3.3, vddl=1.2, vcell_err=0.0,
-                edge=1e-9, swap=False, idd=30e-6, weo=1.2):
-    """Dict of columns of one run; swap exchanges V1 and V2 in the circuit."""
+                edge=1e-9, swap=False, idd=30e-6, weo=1.2, en_high=None):
+    """Dict of columns of one run; swap exchanges V1 and V2 in the circuit.
+    EN swings to VDDL, as the channel's pin does, or to en_high (the core's
+    own EN is at VDDA)."""
     if swap:
         v1, v2 = v2, v1
     slope = inom / c * (1 if v1 > v2 else -1)
@@ -47,7 +49,7 @@ def channel_run(inom, c=15e-12, v1=1.5, v2=0.5, d1=30e-9, w=40e-9, tau=8e-9,
         pulse = np.maximum(pulse, np.clip((t - f) / edge, 0, 1)
                            * np.clip((f + w - t) / edge + 1, 0, 1))
     pulse = pulse * vddl
-    en = np.clip((t - (t_en - 10e-9)) / 20e-9, 0, 1) * vdda
+    en = np.clip((t - (t_en - 10e-9)) / 20e-9, 0, 1) * (en_high or vddl)
     return {
         "time": t, "ramp": ramp, "pulse": pulse, "en": en,
         "vcell": 0.65 + vcell_err * np.sin(t / period * 7.0),
@@ -104,7 +106,7 @@ def step_run(periods, t_step, delta, vdda=3.3, t_en=2e-6, w=40e-9, vddl=1.2,
         start = f + w
     m = t >= start
     ramp[m] = 0.5 + inom / c * (t[m] - start)
-    en = np.clip((t - (t_en - 10e-9)) / 20e-9, 0, 1) * vdda
+    en = np.clip((t - (t_en - 10e-9)) / 20e-9, 0, 1) * vddl
     supply = vdda + delta * np.clip((t - t_step) / 1e-6, 0, 1)
     n = len(t)
     return {"time": t, "ramp": ramp, "pulse": pulse * vddl, "en": en,

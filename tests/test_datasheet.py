@@ -8,10 +8,12 @@ import re
 import pytest
 
 from asapulse import datasheet
-from asapulse.datasheet_sources import (parse_point, printed_figures, read_pending,
-                                        read_record, read_toml, subckt_ports)
-from datasheet_tree import (MODEL_PENDING, draw_core_only, draw_every_block,
-                            make_tree, put, remove_figure)
+from asapulse.datasheet_sources import (Extraction, parse_point, printed_figures,
+                                        read_pending, read_record, read_toml,
+                                        read_wire_loads, subckt_ports)
+from asapulse.datasheet_top import Plan, net_load
+from datasheet_tree import (MODEL_PENDING, TOP_SIZE, block_cells, draw_core_only,
+                            draw_every_block, drawn_load, make_tree, put, remove_figure)
 
 CORE_VIEW = "extracted core, other blocks on the schematic"
 LOOP_VIEW = "extracted core, OTAs and other blocks on the schematic"
@@ -80,16 +82,119 @@ def test_figures_carry_their_view_and_run(tree):
     assert row_line(text, "model_agreement").endswith("| met | model |")
     assert "(extracted; records `make noise`" in text
     assert "sign-off run of signoff/blocks.toml, 2026-" in text
+    assert "sign-off run of signoff/channel.toml, 2026-" in text
 
 
 def test_layout_section_lists_every_drawn_cell(tree):
     layout = section(sheet(tree), "Layout")
-    for cell, area in (("core", "25,877"), ("bias", "900"), ("we_ota", "62,000"),
-                       ("level_shifter", "120")):
+    for cell, area in (("ca_channel", "127,611"), ("core", "25,877"), ("bias", "900"),
+                       ("we_ota", "62,000"), ("level_shifter", "120")):
         line = next(ln for ln in layout.splitlines() if ln.startswith(f"| {cell} |"))
         assert "pass: no violation" in line and area in line, line
-    for block in ("bias", "pstat_ota", "we_ota", "level_shifter"):
+    for block in block_cells(tree):
         assert f"]({block}_layout.png)" in layout
+    assert "](ca_channel_layout.png)" in layout
+    assert "we_ota at the bottom, turned about its vertical axis" in layout
+    assert "EN and PULSE up the right edge" in layout
+
+
+# ------------------------------------------------------------------------------
+# The drawn top
+# ------------------------------------------------------------------------------
+
+def test_top_rows_and_run(tree):
+    text = sheet(tree)
+    for row in ("top_linearity_40n", "top_linearity_full_scale", "top_first_period_1u"):
+        assert row_line(text, row).endswith("| met | extracted top |")
+    assert "sign-off run of `signoff/channel.toml` on 2026-" in text.splitlines()[2]
+    assert "| `signoff run signoff/channel.toml` | 2026-" in section(text, "Runs")
+    line = next(ln for ln in section(text, "Pins").splitlines() if ln.startswith("| EN |"))
+    assert line.startswith("| EN | digital input, VDDL | high runs the converter; low, or "
+                           "VDDL off, holds RAMP at V2; it draws no current at DC")
+
+
+def test_top_outline_from_the_lef_check(tree):
+    layout = section(sheet(tree), "Layout")
+    assert f"The top measures {TOP_SIZE.replace(' um', '')} um (the lef check's size item " \
+        "in the sign-off run of signoff/channel.toml" in layout
+    assert "1.16 times as tall as it is wide, and covers 127,611 um2" in layout
+    assert "lef check, pass (cover: 0 pieces of metal" in layout
+
+
+def test_top_outline_from_the_lef_file_else(tree, capsys):
+    path = os.path.join(tree, "build", "signoff", "channel", "report.json")
+    report = json.loads(read(tree, path))
+    items = report["checks"]["lef"]["items"]
+    report["checks"]["lef"]["items"] = [i for i in items if not i["name"].endswith("/size")]
+    put(tree, path, json.dumps(report))
+    assert datasheet.main(["--root", tree]) == 1
+    assert "the size of ca_channel" in capsys.readouterr().err
+    put(tree, "build/lef/ca_channel.lef", "MACRO ca_channel\n  CLASS BLOCK ;\n"
+        "  SIZE 331.200 BY 385.300 ;\nEND ca_channel\n")
+    layout = section(sheet(tree), "Layout")
+    assert "331.20 by 385.30 um (the SIZE line of `build/lef/ca_channel.lef`)" in layout
+
+
+def wire_rows(text):
+    """{net: cells} of the wire-load table."""
+    out = {}
+    for line in section(text, "Wire loads between the blocks").splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if line.startswith("| ") and cells[0] not in ("Net",):
+            out[cells[0]] = cells[1:]
+    return out
+
+
+def test_wire_load_of_each_net_from_its_own_blocks(tree):
+    """Each net's extracted load is its total in the top less its ports'
+    totals in the blocks it reaches, to the femtofarad the tree drew: a net
+    counted twice, or a port taken from the wrong block, gives another."""
+    plan = Plan(tree)
+    top = Extraction(os.path.join(tree, "build/signoff/channel/netlists/ca_channel.spice"))
+    blocks = {cell: Extraction(os.path.join(tree, f"build/signoff/asapulse/netlists/{cell}.spice"))
+              for _, cell, _ in plan.blocks}
+    loads = read_wire_loads(os.path.join(tree, "ip", "ca_channel.sp"))
+    assert [net for net, _ in loads][:3] == ["GATE", "OUT", "ENA"]
+    for net, _ in loads:
+        load, coupling, _ = net_load(plan, top, blocks, net)
+        assert load * 1e15 == pytest.approx(drawn_load(net)[0], abs=1e-9), net
+        assert coupling * 1e15 == pytest.approx(drawn_load(net)[1], abs=1e-9), net
+    rows = wire_rows(sheet(tree))
+    assert rows["GATE"] == ["100.0", "14.5", "1.50", "VBP, 1.50", "we_ota GATE, core GATE"]
+    assert rows["OUT"] == ["20.0", "4.0", "0.00", "none", "core OUT, level_shifter IN"]
+    assert rows["ENA"] == ["30.0", "5.4", "0.40", "EN, 0.40", "core EN, up_shifter OUT"]
+
+
+@pytest.mark.parametrize("relative, named", [
+    ("build/signoff/asapulse/netlists/up_shifter.spice",
+     "the drawn wire load of ENA (the extraction of up_shifter)"),
+    ("build/signoff/channel/netlists/ca_channel.spice",
+     "the drawn wire load of GATE (the top's extraction)"),
+])
+def test_missing_netlist_fails_the_datasheet(tree, capsys, relative, named):
+    os.remove(os.path.join(tree, relative))
+    assert datasheet.main(["--root", tree]) == 1
+    err = capsys.readouterr().err
+    assert f"file {relative}" in err
+    assert named in err
+
+
+def test_missing_net_fails_the_datasheet(tree, capsys):
+    path = os.path.join(tree, "build/signoff/channel/netlists/ca_channel.spice")
+    put(tree, path, "".join(ln for ln in read(tree, path).splitlines(True)
+                            if "ena" not in ln.split()[1:3]))
+    assert datasheet.main(["--root", tree]) == 1
+    assert "the drawn wire load of ENA (net ena in the top's extraction)" in \
+        capsys.readouterr().err
+
+
+def test_views_of_the_ip(tree):
+    views = section(sheet(tree), "Views of the IP")
+    for command in ("`make layout`", "`make lef`", "`make model`", "`make flow`",
+                    "`make datasheet`", "`make antenna`"):
+        assert command in views
+    line = next(ln for ln in views.splitlines() if ln.startswith("| Antenna check |"))
+    assert "signoff does not run" in line and "not collected in this datasheet" in line
 
 
 def test_figures_carry_their_view_with_the_core_drawn_alone(tree):
@@ -114,7 +219,8 @@ def test_view_with_the_core_drawn_alone(tree):
     head = text.split("## 1. Pins")[0]
     assert "The core (mirror, integrator with its lead resistor, comparator and its " \
         "local bias) is drawn" in head
-    assert "while bias, pstat_ota, we_ota and level_shifter have no layout yet" in head
+    assert "while bias, pstat_ota, we_ota, level_shifter and up_shifter have no layout " \
+        "yet" in head
     assert f"labelled \"{CORE_VIEW}\"" in head
     assert f"\"{LOOP_VIEW}\"" in head
     # the core's own run: level_shifter, which core_tb includes, has no layout there
@@ -128,10 +234,11 @@ def test_view_with_every_block_drawn(tree, how):
     draw_every_block(tree, how)
     text = sheet(tree)
     head = text.split("## 1. Pins")[0]
-    assert "Every block of the channel (bias, pstat_ota, we_ota, core and level_shifter) " \
-        "is drawn" in head
-    assert "labelled \"extracted\"" in head
+    assert "Every block of the channel (bias, pstat_ota, we_ota, core, level_shifter and " \
+        "up_shifter) is drawn" in head
+    assert "labelled \"extracted\"" in head and "labelled \"extracted top\"" in head
     assert "on the schematic" not in head
+    assert "not drawn" not in head
     assert row_line(text, "linearity_40n").endswith("| met | extracted |")
     assert row_line(text, "we_phase_margin").endswith("| met | extracted |")
     # the records run records/records.toml, which includes signoff/asapulse.toml
@@ -141,8 +248,9 @@ def test_view_with_every_block_drawn(tree, how):
     # signoff/core.toml, as draw_core_only left it, runs the level shifter
     # from its schematic
     assert row_line(text, "core_linearity_40n").endswith(f"| met | {CORE_VIEW} |")
-    # the wires between the blocks, read from ca_channel
-    assert "capacitors of `ca_channel` (GATE 100 fF, OUT 20 fF" in head
+    # the wires between the blocks, read from ca_channel's wire_loads
+    assert "capacitors of `wire_loads` in `ca_channel` (GATE 100 fF, OUT 20 fF, ENA 30 fF" \
+        in head
 
 
 def test_view_with_nothing_drawn(tree):

@@ -138,3 +138,29 @@ def test_configuration_of_a_record_run():
     for run in ("python3 x", "signoff sim a.toml x; signoff sim b.toml y"):
         with pytest.raises(ViewError):
             run_config(run)
+
+
+def test_drawn_top_and_drawn_leaves(project):
+    """A configuration that gives the top cell a layout runs the channel
+    from the top's own extraction; one that gives every leaf a layout runs
+    the leaves' extractions with estimated wires between them."""
+    put(project, "signoff/top.toml", """[library]
+cells = ["ca_channel"]
+layout = "build/layout/{cell}.gds"
+[[bench]]
+name = "channel_top"
+deck = "benches/channel.sp"
+""")
+    v = Views(project)
+    assert v.blocks("signoff/top.toml", "channel_top") == ["ca_channel"]
+    assert v.bench("signoff/top.toml", "channel_top") == "extracted top"
+    put(project, "signoff/x.toml", open(os.path.join(project, "signoff/x.toml")).read()
+        .replace('schematic = "ip/{cell}.sp"', 'schematic = "ip/{cell}.sp"\n'
+                 'layout = "build/layout/{cell}.gds"'))
+    v = Views(project)
+    assert v.blocks("signoff/x.toml", "channel") == CHANNEL
+    assert v.bench("signoff/x.toml", "channel") == "extracted"
+    # the top listed without a layout is on its schematic
+    put(project, "signoff/top.toml", open(os.path.join(project, "signoff/top.toml")).read()
+        .replace('layout = "build/layout/{cell}.gds"\n', ""))
+    assert Views(project).bench("signoff/top.toml", "channel_top") == "schematic"

@@ -35,7 +35,7 @@ def with_lead(d, i, rl):
 def one_ramp(c=15e-12, d1=120e-9, w=70e-9, i=500e-9, rl=0.0):
     """A synthetic ramp from V2 through V1 and its one reset; the decision
     comes d1 after the plate reaches V1."""
-    d, period = channel_run(i, c=c, d1=d1, w=w, tau=TAU, n_periods=1.3)
+    d, period = channel_run(i, c=c, d1=d1, w=w, tau=TAU, n_periods=1.3, en_high=3.3)
     return with_lead(d, i, rl)
 
 
@@ -176,7 +176,7 @@ def test_block_timing_refuses_an_inverted_decision_and_a_second_one():
     d["pulse"] = 1.2 - d["pulse"]
     with pytest.raises(MeasurementError):
         block_timing(d, "pulse", 1.2, 1.5, 0.52, 500e-9)
-    d, _ = channel_run(500e-9, d1=120e-9, w=70e-9, n_periods=2.5)
+    d, _ = channel_run(500e-9, d1=120e-9, w=70e-9, n_periods=2.5, en_high=3.3)
     d = with_lead(d, 500e-9, 0.0)
     with pytest.raises(TooFewPulsesError):
         block_timing(d, "pulse", 1.2, 1.5, 0.52, 500e-9)
