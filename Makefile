@@ -118,7 +118,7 @@ psrr:         $(CORNERS:%=psrr_%)
 power_blocks_%: layout
 	$(RECORD) power_blocks --label $@ --corners $* \
 	  --title "Supply current of each block at 1 uA, $*" \
-	  --intro "Mean supply current and power of each block over the steady periods at 1 uA into WE, each block on its own VDDA meter; the level shifter draws from VDDL."
+	  --intro "Mean supply current and power of each block over the steady periods at 1 uA into WE, each block on its own VDDA meter; the level shifter draws from VDDL, and the up-shifter, its latch on VDDA, only gates from it."
 
 # front-end current noise and comparator noise, from .noise
 noise_%: layout

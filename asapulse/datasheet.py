@@ -850,7 +850,8 @@ def power(s, c):
     s.section("Power")
     blocks = (("bias", "bias (IBIAS included)"), ("pstat_ota", "pstat_ota"),
               ("we_ota", "we_ota"), ("core", "core (mirror 2I included)"),
-              ("level_shifter", "level_shifter (VDDL)"), ("total", "total"))
+              ("level_shifter", "level_shifter (VDDL)"), ("up_shifter", "up_shifter"),
+              ("total", "total"))
     rows = []
     for block, text in blocks:
         cells = [text]

@@ -21,13 +21,13 @@ BLOCKS = (("bias",          "bias",      "vdda"),
           ("we_ota",        "we_ota",    "vdda"),
           ("core",          "core",      "vdda"),
           ("level_shifter", "ls_vddl",   "vddl"),
-          ("up_shifter",    "us_vdda",   "vdda"),
-          ("up_shifter_vddl", "us_vddl", "vddl"))
+          ("up_shifter",    "us_vdda",   "vdda"))
 COLUMNS = ("time", "ramp", "pulse", "en", "vdda", "vddl", "iwe", "bias",
            "pstat_ota", "we_ota", "core", "ls_vdda", "ls_vddl", "us_vdda", "us_vddl")
 
-# no device of the level shifter draws from VDDA; more than this is a fault
-LS_VDDA_MAX = 1e-9
+# no device of the level shifter draws from VDDA, and VDDL reaches only
+# gates in the up-shifter; more than this on either is a fault
+GATES_ONLY_MAX = 1e-9
 
 
 def figures(d, label="1u"):
@@ -36,10 +36,11 @@ def figures(d, label="1u"):
     t = d["time"]
     t0, t1 = float(w.rises[0]), float(w.rises[-1])
 
-    ls_vdda = mean_over(t, d["ls_vdda"], t0, t1)
-    if abs(ls_vdda) > LS_VDDA_MAX:
-        raise MeasurementError(
-            f"the level shifter draws {ls_vdda * 1e9:.3g} nA from VDDA")
+    for column, what in (("ls_vdda", "the level shifter draws {} nA from VDDA"),
+                         ("us_vddl", "the up-shifter draws {} nA from VDDL")):
+        current = mean_over(t, d[column], t0, t1)
+        if abs(current) > GATES_ONLY_MAX:
+            raise MeasurementError(what.format(f"{current * 1e9:.3g}"))
 
     f = {"iwe_ua": mean_over(t, d["iwe"], t0, t1) * 1e6}
     total = 0.0

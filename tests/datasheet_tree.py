@@ -371,7 +371,8 @@ def make_tree(root, model=True):
         record(root, f"power_blocks_{corner}", "power", [("power_blocks", [(corner, "nominal", {
             "bias_ua": 4.0, "bias_uw": 13.2, "pstat_ota_ua": 4.0, "pstat_ota_uw": 13.2,
             "we_ota_ua": 4.0, "we_ota_uw": 13.2, "core_ua": 12.0, "core_uw": 39.6,
-            "level_shifter_ua": 0.004, "level_shifter_uw": 0.005, "total_uw": 79.2})])])
+            "level_shifter_ua": 0.004, "level_shifter_uw": 0.005, "up_shifter_ua": 0.002,
+            "up_shifter_uw": 0.007, "total_uw": 79.2})])])
         noise = {"upper_trip_v": 1.524, "ktc_uv": 16.6}
         for label in ("40n", "1u"):
             noise.update({f"density_{label}_pa": 4.4, f"current_{label}_pa": 170.0,

@@ -11,7 +11,7 @@ from asapulse.errors import MeasurementError, MissingColumnError
 from synth import channel_run, write_table
 
 CURRENTS = {"bias": 4e-6, "pstat_ota": 5e-6, "we_ota": 3e-6, "core": 12e-6,
-            "ls_vdda": 0.0, "ls_vddl": 2e-9, "us_vdda": 3e-9, "us_vddl": 1e-9}
+            "ls_vdda": 0.0, "ls_vddl": 2e-9, "us_vdda": 3e-9, "us_vddl": 0.0}
 
 
 def blocks_run(**override):
@@ -39,8 +39,7 @@ def test_known_currents_and_powers(tmp_path):
     assert f["core_uw"] == pytest.approx(12.0 * 3.3, rel=1e-9)
     assert f["level_shifter_uw"] == pytest.approx(2e-3 * 1.2, rel=1e-9)
     assert f["up_shifter_uw"] == pytest.approx(3e-3 * 3.3, rel=1e-9)
-    assert f["up_shifter_vddl_uw"] == pytest.approx(1e-3 * 1.2, rel=1e-9)
-    assert f["total_uw"] == pytest.approx(24.003 * 3.3 + 3e-3 * 1.2, rel=1e-9)
+    assert f["total_uw"] == pytest.approx(24.003 * 3.3 + 2e-3 * 1.2, rel=1e-9)
     assert f["period_us"] == pytest.approx(period * 1e6, rel=1e-6)
 
 
@@ -48,6 +47,13 @@ def test_level_shifter_drawing_vdda_refused(tmp_path):
     d, _ = blocks_run(ls_vdda=5e-9)
     write_run(str(tmp_path), d)
     with pytest.raises(MeasurementError, match="VDDA"):
+        datasheet_power.measure(str(tmp_path))
+
+
+def test_up_shifter_drawing_vddl_refused(tmp_path):
+    d, _ = blocks_run(us_vddl=5e-9)
+    write_run(str(tmp_path), d)
+    with pytest.raises(MeasurementError, match="up-shifter draws 5 nA from VDDL"):
         datasheet_power.measure(str(tmp_path))
 
 
