@@ -112,7 +112,7 @@ The loop rows give the range over Cdl of 400 pF, 2 nF and 10 nF and WE currents 
 
 The mirror's gate is referred to VDDA: we_ota's folded output sets the current of a V-I NMOS into a PMOS diode from VDDA at three times the mirror's current density, whose gate is GATE, so a step of VDDA moves GATE with the mirror's sources and the copy stays where the WE loop set it. A 100 mV step of VDDA in 1 us moves no period by more than 0.42% (supply_step), against 8.9 to 9.3% with the source follower that drove GATE before; what still reaches the ramp comes through the potentiostat, whose RE moves about 1.9 mV a volt of VDDA at 100 kHz at typ, which the WE loop answers through Cdl. The diode's pole and the V-I stage cost the WE loop some 8 degrees at its highest crossing (49.8 degrees at worst on the extracted blocks, slow, 400 pF, 1 uA), and a fourth Cz unit holds 51.6 degrees at 10 nA (note on the gate drive's margin). With the lead open, WE now rises only to about 2.3 V, where the loop turns the mirror off.
 
-The dead time td (the comparator's delay at V1, the reset and its release: about 143 to 182 ns on the extracted core over the corners and crossings, the remaining dead time plus RL C, calculated) is cancelled by the lead resistor RL, rppd (27.5 um) and four rsil units (33 um) in series, 8.98 kohm at typ: the comparator trips RL C early, 137 ns at typ (model bench's block run). td grows about 1800 ppm/K and RL C spreads with the resistors' and the MIM's corners, so the cancellation is decided at the crossings of the ranges where the two part most: with RL all rppd the stretch figure was 2.30% at ss, 3.0 V, 85 C with bcs passives. A fifth of RL in rsil (+3100 ppm/K) makes RL C grow with temperature too, and core_tb now gives 1.86% at that crossing and at ff, 3.6 V, 0 C with wcs passives, the two that decide it, which `signoff/core.toml` runs as corners beside the locked ones (project row core_stretch_10n), and 0.54 to 1.83% at the crossings record's other five (note on holding the dead time over temperature). What is left, td - RL C, is the intercept of T against 1/I: 23.0, 7.3 and 44.6 ns at typ, slow and fast in the channel. RL C sits a little below td on purpose: core_tb's dead time at each current (the period less the fitted line's 1/I part) runs 15, 43, 36, 21 and 3 ns at 40, 100, 250, 500 nA and 1 uA at typ, because the comparator's delay grows as the ramp slows, and that bend, left alone, would lift the 10 nA point above the stretch row's line. RAMP, the capacitor's plate, is where each ramp's start is read. The release by EN no longer dips below V2: the RSTB dummy is two thirds of the reset switch, and RST is driven by an inverter from RSTB, so that the dummy always acts first. ramp_above_v2 still misses by 1 to 6 uV (0.499994, 0.499997 and 0.499999 V at typ, slow and fast), at the end of a steady reset at 10 nA, where V2's own pin falls with the plate while the comparator's input draws a few tens of nA near the lower trip; after three attempts on the present circuit it is marked out of reach (review findings D6 and F2) and stays in `signoff/pending`.
+The dead time td (the comparator's delay at V1, the reset and its release: about 143 to 182 ns on the extracted core over the corners and crossings, the remaining dead time plus RL C, calculated) is cancelled by the lead resistor RL, rppd (27.5 um) and four rsil units (33 um) in series, 8.98 kohm at typ: the comparator trips RL C early, 137 ns at typ (model bench's block run). td grows about 1800 ppm/K and RL C spreads with the resistors' and the MIM's corners, so the cancellation is decided at the crossings of the ranges where the two part most: with RL all rppd the stretch figure was 2.30% at ss, 3.0 V, 85 C with bcs passives. A fifth of RL in rsil (+3100 ppm/K) makes RL C grow with temperature too, and core_tb now gives 1.86% at that crossing and at ff, 3.6 V, 0 C with wcs passives, the two that decide it, which `signoff/core.toml` runs as corners beside the locked ones (project row core_stretch_10n), and 0.54 to 1.83% at the crossings record's other five (note on holding the dead time over temperature). What is left, td - RL C, is the intercept of T against 1/I: 23.0, 7.3 and 44.6 ns at typ, slow and fast in the channel. RL C sits a little below td on purpose: core_tb's dead time at each current (the period less the fitted line's 1/I part) runs 15, 43, 36, 21 and 3 ns at 40, 100, 250, 500 nA and 1 uA at typ, because the comparator's delay grows as the ramp slows, and that bend, left alone, would lift the 10 nA point above the stretch row's line. RAMP, the capacitor's plate, is where each ramp's start is read. The release by EN no longer dips below V2: the RSTB dummy is two thirds of the reset switch, and RST is driven by an inverter from RSTB, so that the dummy always acts first. ramp_above_v2 still misses by 2 to 6 uV (0.499994, 0.499997 and 0.499998 V at typ, slow and fast), at the end of a steady reset at 10 nA, where V2's own pin falls with the plate while the comparator's input draws a few tens of nA near the lower trip; after three attempts on the present circuit it is marked out of reach (review findings D6 and F2) and stays in `signoff/pending`.
 
 The model's parameters (mirror ratio, capacitance, RL and its bypass, both trip points, the comparator's delays, the reset time and the cell voltage's error) come from short runs of the extracted core and of the channel at DC at the same corner; the comparator's delays and the reset time are taken on one ramp of the core alone at 1 uA into CIN. The model bench then compares the model with the whole transistor channel at 40 nA, 500 nA and 1 uA: 0.015, 0.0058 and 0.018% at typ. The model leaves out the loops (WE is held at 1.95 V through 1 ohm and V_WE - V_RE is a constant), the supply (nothing depends on VDDA but EN's threshold), the mirror's compliance and an open lead. The model's planted fault, the reset switch drawn at a tenth of its width in both schematic and layout, raises the model's dead time from 20 to 204 ns (extracted channel, typ) and is caught by model_dead_time; its linearity at 40 nA, 2.2%, no longer reaches model_linearity_40n's 3% now that RL C cancels the designed dead time (note on the model's reset-switch fault after the cancellation).
 
