@@ -182,20 +182,23 @@ def stack(cell, lower, upper, x, y, size=0.45):
         rect(cell, METAL[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def write_layout(lib, name):
-    """Write lib into build/layout/NAME.gds."""
+def write_gds(lib, name):
+    """Write lib into build/layout/NAME.gds; return its path."""
     out = os.path.join(ROOT, "build", "layout", f"{name}.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     lib.write_gds(out)
-    print(f"wrote {os.path.relpath(out, ROOT)}")
+    return out
+
+
+def write_layout(lib, name):
+    """Write lib into build/layout/NAME.gds and say so."""
+    print(f"wrote {os.path.relpath(write_gds(lib, name), ROOT)}")
 
 
 def write_part(module_draw, name):
     """Draw one part alone into build/layout/NAME.gds, for its own checks."""
     lib = gdstk.Library(name)
     cell, ports = module_draw(lib)
-    out = os.path.join(ROOT, "build", "layout", f"{name}.gds")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    lib.write_gds(out)
+    write_gds(lib, name)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{name} {x1 - x0:.2f} x {y1 - y0:.2f} um, ports {sorted(ports)}")

@@ -71,18 +71,10 @@ def hop(cell, lower, upper, x, y):
         stack(cell, min(lower, upper), max(lower, upper), x, y, size=0.45)
 
 
-def path(cell, points, levels, start=None, end=None, width=TRACK_WIDTH):
-    """A Manhattan net through points: segment k on metal levels[k], vias
-    wherever two segments meet on different levels, and vias from the
-    first point down or up to metal start and from the last one to end."""
-    for (a, b), level in zip(zip(points, points[1:]), levels):
-        wire(cell, level, [a, b], width=width)
-    for k in range(1, len(levels)):
-        hop(cell, levels[k - 1], levels[k], *points[k])
-    if start is not None:
-        hop(cell, start, levels[0], *points[0])
-    if end is not None:
-        hop(cell, levels[-1], end, *points[-1])
+def into(cell, x_column, x_landing, y):
+    """A Metal2 line from a Metal3 column into a block's landing."""
+    wire(cell, 2, [(x_column, y), (x_landing, y)], width=TRACK_WIDTH)
+    hop(cell, 2, 3, x_column, y)
 
 
 def pin(cell, net, level, x, y, side, length=2.0, width=0.6):
@@ -136,10 +128,6 @@ def track(cell, y, x0, x1, ends=()):
     wire(cell, 4, [(x0, y), (x1, y)], width=TRACK_WIDTH)
     for x in ends:
         hop(cell, 3, 4, x, y)
-
-
-def strap(cell, level, x0, y0, x1, y1):
-    rect(cell, METAL[level], x0, y0, x1, y1)
 
 
 def tie(cell, level, x_strap, rail_y0, rail_y1, x_rail):
@@ -278,7 +266,7 @@ def draw(lib):
     column(top, xg, yg, t["GATE"])
     track(top, t["GATE"], x_gap["GATE"], xg, ends=[x_gap["GATE"], xg])
     column(top, x_gap["GATE"], t["GATE"], y_mg)
-    path(top, [(x_gap["GATE"], y_mg), (x_mg, y_mg)], [2], start=3)
+    into(top, x_gap["GATE"], x_mg, y_mg)
 
     # WE: force line from the pin to the mirror's landing through the
     # channel and the gap, sense line from the pin to we_ota's input; the
@@ -287,7 +275,7 @@ def draw(lib):
     column(top, xl["WE"], t["WE"], y_pin["WE"])
     track(top, t["WE"], xl["WE"], x_gap["WE"], ends=[xl["WE"], x_gap["WE"]])
     column(top, x_gap["WE"], t["WE"], y_mw)
-    path(top, [(x_gap["WE"], y_mw), (x_mw, y_mw)], [2], start=3)
+    into(top, x_gap["WE"], x_mw, y_mw)
     _, xs, ys = port(at_w, w_ports, "INP")
     column(top, xl["WE_SENSE"], ys, y_pin["WE"])
     fan(top, xs, ys, xl["WE_SENSE"])
@@ -337,10 +325,10 @@ def draw(lib):
     x_out, y_out = core_port("OUT")
     _, xi, yi = port(at_l, l_ports, "IN")
     wire(top, 3, [(x_out, y_out), (x_out_col, y_out), (x_out_col, yi)], width=TRACK_WIDTH)
-    path(top, [(x_out_col, yi), (xi, yi)], [2], start=3)
+    into(top, x_out_col, xi, yi)
     _, xo, yo = port(at_u, u_ports, "OUT")
     wire(top, 3, [(x_en, y_en), (x_en_col, y_en), (x_en_col, yo)], width=TRACK_WIDTH)
-    path(top, [(x_en_col, yo), (xo, yo)], [2], start=3)
+    into(top, x_en_col, xo, yo)
 
     width_dig = max(l_w, u_w)
     ring = (x_dig - 2.5, y_us - 2.5, x_dig + width_dig + 2.5, y_ls + l_h + 2.5)
@@ -362,9 +350,9 @@ def draw(lib):
             for dy in (-0.4, 0.4):
                 via(top, 1, 2, ring[2] - 0.5, y0 + (r1 - r0) / 2 + dy)
     y_dig_low = y_us - 1.0
-    strap(top, 4, x_ds - STRAP / 2, y_dig_low, x_ds + STRAP / 2, ring[3] + 4.0)
-    strap(top, 4, x_dl - STRAP / 2, y_dig_low, x_dl + STRAP / 2, y_top)
-    strap(top, 4, x_da - STRAP / 2, y_core + 4.0, x_da + STRAP / 2, y_top)
+    rect(top, METAL[4], x_ds - STRAP / 2, y_dig_low, x_ds + STRAP / 2, ring[3] + 4.0)
+    rect(top, METAL[4], x_dl - STRAP / 2, y_dig_low, x_dl + STRAP / 2, y_top)
+    rect(top, METAL[4], x_da - STRAP / 2, y_core + 4.0, x_da + STRAP / 2, y_top)
     # VSS from the core's own strap on Metal5 over the ring; VDDA into the
     # core's strap below the ring (the core's two Metal4 straps along its
     # right edge, centred 239.22 and 242.72 um from its left, as core.py
@@ -392,8 +380,8 @@ def draw(lib):
     x_vss, x_vdda = X_VSS + STRAP / 2, X_VDDA + STRAP / 2
     (_, _), (p_w, p_h) = p_cell.bounding_box()
     y_ptop = y_core + 2.0 + p_h
-    strap(top, 5, X_VSS, Y_W, X_VSS + STRAP, y_top)
-    strap(top, 5, X_VDDA, y_channel - 1.5, X_VDDA + STRAP, y_ptop)
+    rect(top, METAL[5], X_VSS, Y_W, X_VSS + STRAP, y_top)
+    rect(top, METAL[5], X_VDDA, y_channel - 1.5, X_VDDA + STRAP, y_ptop)
     tie(top, 5, x_vss, Y_W, Y_W + 1.5, X_W)
     tie(top, 5, x_vss, y_core + 2.0, y_core + 3.5, X_W + 1.5)
     tie(top, 5, x_vss, y_core + core_h - 1.5, y_core + core_h, X_W)
@@ -406,7 +394,7 @@ def draw(lib):
         rect(top, METAL[1], x0, y_channel - 1.5, x0 + STRAP, y_channel)
     x_wr = X_W + w_w
     x_rs = snap(x_wr + 2.0)
-    strap(top, 5, x_rs - STRAP / 2, Y_W + b_h - 1.5, x_rs + STRAP / 2, y_channel)
+    rect(top, METAL[5], x_rs - STRAP / 2, Y_W + b_h - 1.5, x_rs + STRAP / 2, y_channel)
     tie(top, 5, x_rs, y_channel - 1.5, y_channel, x_wr)
     tie(top, 5, x_rs, Y_W + b_h - 1.5, Y_W + b_h, x_bias)
     rect(top, METAL[1], x_wr, Y_W, x_bias, Y_W + 1.5)
